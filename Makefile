@@ -1,0 +1,69 @@
+# dit_twogain_lna
+
+CELLS   := lna_esd lna_clamp lna_stage1 lna_stage2 lna_bias lna_atten lna_gain_drv
+MODES   := hg lg
+CORNERS := tt slow fast cold
+POLARITIES := ps nd
+
+MODE     ?= hg
+CORNER   ?= tt
+POLARITY ?= ps
+TEMP     ?=
+
+PYTHON  := .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RFDIR    := build/signoff/lna.sim.rf/spec/rf
+
+.PHONY: all netlists venv tb pulse check test layout extract model datasheet clean
+
+all: netlists
+
+# Leaf netlists from the schematics, one xschem run at a time
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: design/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# Python environment for the measurement scripts and tests
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	@echo "python environment in .venv"
+	@python3 -m venv .venv
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# RF figures of one mode at one corner
+tb:
+	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make tb: MODE must be one of: $(MODES) (got '$(MODE)')" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make tb: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@if [ -n "$(TEMP)" ] && ! echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$'; then echo "make tb: TEMP must be a number in degrees C (got '$(TEMP)')" >&2; exit 2; fi
+	@$(MAKE) --no-print-directory netlists venv
+	signoff sim signoff/lna.toml rf --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
+	@run=$$(ls -d $(RFDIR)/*/ | head -n 1); out=build/tb/$(MODE)_$(CORNER)$(if $(TEMP),_$(TEMP)C); \
+	  mkdir -p $$out && grep -E '^($(MODE)_|step_db)' $$run/post.log > $$out/figures.txt && cp $$run/lna_$(MODE).s2p $$out/ && \
+	  echo "$(MODE) at $(CORNER)$(if $(TEMP), $(TEMP) C), schematic:" && cat $$out/figures.txt && echo "written to $$out"
+
+# ESD pulse into the RF pad
+pulse:
+	@case " $(POLARITIES) " in *" $(POLARITY) "*) ;; *) echo "make pulse: POLARITY must be one of: $(POLARITIES) (got '$(POLARITY)')" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make pulse: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@$(MAKE) --no-print-directory netlists
+	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0
+
+# Tests of the measurement code, then the whole sign-off
+test: netlists venv
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/lna.toml
+
+layout extract model datasheet:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2
+
+clean:
+	rm -rf build

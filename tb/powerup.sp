@@ -1,0 +1,118 @@
+powerup: supply ramp, late reference, both gain modes and the largest input of each mode
+.include ../design/lna.spice
+
+* Supply ramps in 10 us, VDDD with it
+.param t_ramp=10u t_iref=30u
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vddd vddd 0 pwl(0 0 {t_ramp} {vdd_dig})
+
+* Reference arrives 20 us after the supply is up
+iref iref 0 pwl(0 0 {t_iref} 0 {t_iref+1u} 50u)
+
+* Gain controls through 1.2 V inverters: high gain from reset, low gain from 48 us, make before break
+vbyp_n byp_n 0 pwl(0 0 {t_ramp} {vdd_dig} 48u {vdd_dig} 48.05u 0)
+vs2_n s2_n 0 pwl(0 0 49u 0 49.05u {vdd_dig})
+xinv_s2 s2_en s2_n vddd 0 sg13g2_inv_1
+xinv_byp byp_en byp_n vddd 0 sg13g2_inv_1
+
+* Largest input of each mode at 2.44 GHz: -30 dBm in high gain, -15 dBm in low gain.
+* Each burst is two sines whose second cancels the first after exactly 73 cycles.
+.param freq=2.44g cycles=73 t_hg=44u t_lg=60u
+.param emf_hg={2*sqrt(2*50*1e-6)} emf_lg={2*sqrt(2*50*3.162e-5)}
+vrf_hg1 src n1 sin(0 {emf_hg} {freq} {t_hg})
+vrf_hg2 n1 n2 sin(0 {-emf_hg} {freq} {t_hg+cycles/freq})
+vrf_lg1 n2 n3 sin(0 {emf_lg} {freq} {t_lg})
+vrf_lg2 n3 0 sin(0 {-emf_lg} {freq} {t_lg+cycles/freq})
+rsrc src rfin 50
+rpad rfin pad 2
+cpad pad 0 80f
+xlna rfin rfout vdd 0 vddd iref s2_en byp_en lna
+rload rfout 0 50
+
+.control
+* Keep only the nets of the Vce list
+save v(rfin) v(rfout) v(vdd) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
+tran 2p 62u 0 2n
+
+* Check that the run reached its end
+let tend = time[length(time)-1]
+if tend < 61.9u
+  echo "powerup: transient stopped early"
+  quit 1
+end
+
+* Collector-emitter voltage of every npn13G2, as collector net minus emitter net
+let vce_q1 = abs(v(xlna.xcore.xs1.mid) - v(xlna.e1))
+let vce_q2 = abs(v(xlna.tank1) - v(xlna.xcore.xs1.mid))
+let vce_qd = abs(v(xlna.e1) - v(xlna.xcore.xs1.base))
+let vce_q3 = abs(v(xlna.xcore.xs2.mid) - v(xlna.xcore.xs2.emitter))
+let vce_q4 = abs(v(xlna.xcore.xs2.collector) - v(xlna.xcore.xs2.mid))
+let vce_qup1 = abs(v(rfin) - v(xlna.xcore.xesd.up_mid))
+let vce_qup2 = abs(v(xlna.xcore.xesd.up_mid) - v(vdd))
+let vce_qdn1 = abs(v(xlna.xcore.xesd.down_mid) - v(rfin))
+let vce_qdn2 = abs(0 - v(xlna.xcore.xesd.down_mid))
+let vce_qref1 = abs(v(xlna.xcore.xbias.coll1) - 0)
+let vce_qhelp1 = abs(v(xlna.xcore.xbias.help1) - v(xlna.xcore.vb1))
+let vce_qshift1 = abs(v(xlna.xcore.xbias.feed1) - v(xlna.xcore.xbias.coll1))
+let vce_qdrop1 = abs(v(xlna.xcore.xbias.sup1) - v(xlna.xcore.xbias.help1))
+let vce_qref2 = abs(v(xlna.xcore.xbias.coll2) - v(xlna.xcore.xbias.emit2))
+let vce_qhelp2 = abs(v(xlna.xcore.xbias.help2) - v(xlna.xcore.vb2))
+let vce_qshift2 = abs(v(xlna.xcore.xbias.feed2) - v(xlna.xcore.xbias.coll2))
+let vce_qdrop2 = abs(v(xlna.xcore.xbias.sup2) - v(xlna.xcore.xbias.help2))
+let vce_qcas1a = abs(v(xlna.xcore.xbias.div1a) - v(xlna.xcore.xbias.div1b))
+let vce_qcas1b = abs(v(xlna.xcore.xbias.div1b) - 0)
+let vce_qcas2a = abs(v(xlna.xcore.xbias.div2a) - v(xlna.xcore.xbias.div2b))
+let vce_qcas2b = abs(v(xlna.xcore.xbias.div2b) - 0)
+meas tran vce_q1_v max vce_q1
+meas tran vce_q2_v max vce_q2
+meas tran vce_qd_v max vce_qd
+meas tran vce_q3_v max vce_q3
+meas tran vce_q4_v max vce_q4
+meas tran vce_qup1_v max vce_qup1
+meas tran vce_qup2_v max vce_qup2
+meas tran vce_qdn1_v max vce_qdn1
+meas tran vce_qdn2_v max vce_qdn2
+meas tran vce_qref1_v max vce_qref1
+meas tran vce_qhelp1_v max vce_qhelp1
+meas tran vce_qshift1_v max vce_qshift1
+meas tran vce_qdrop1_v max vce_qdrop1
+meas tran vce_qref2_v max vce_qref2
+meas tran vce_qhelp2_v max vce_qhelp2
+meas tran vce_qshift2_v max vce_qshift2
+meas tran vce_qdrop2_v max vce_qdrop2
+meas tran vce_qcas1a_v max vce_qcas1a
+meas tran vce_qcas1b_v max vce_qcas1b
+meas tran vce_qcas2a_v max vce_qcas2a
+meas tran vce_qcas2b_v max vce_qcas2b
+
+* Largest of them
+let vce_max_v = vce_q1_v
+let vce_max_v = max(vce_max_v, vce_q2_v)
+let vce_max_v = max(vce_max_v, vce_qd_v)
+let vce_max_v = max(vce_max_v, vce_q3_v)
+let vce_max_v = max(vce_max_v, vce_q4_v)
+let vce_max_v = max(vce_max_v, vce_qup1_v)
+let vce_max_v = max(vce_max_v, vce_qup2_v)
+let vce_max_v = max(vce_max_v, vce_qdn1_v)
+let vce_max_v = max(vce_max_v, vce_qdn2_v)
+let vce_max_v = max(vce_max_v, vce_qref1_v)
+let vce_max_v = max(vce_max_v, vce_qhelp1_v)
+let vce_max_v = max(vce_max_v, vce_qshift1_v)
+let vce_max_v = max(vce_max_v, vce_qdrop1_v)
+let vce_max_v = max(vce_max_v, vce_qref2_v)
+let vce_max_v = max(vce_max_v, vce_qhelp2_v)
+let vce_max_v = max(vce_max_v, vce_qshift2_v)
+let vce_max_v = max(vce_max_v, vce_qdrop2_v)
+let vce_max_v = max(vce_max_v, vce_qcas1a_v)
+let vce_max_v = max(vce_max_v, vce_qcas1b_v)
+let vce_max_v = max(vce_max_v, vce_qcas2a_v)
+let vce_max_v = max(vce_max_v, vce_qcas2b_v)
+print vce_max_v
+
+* Settling of the stage-1 bias after the late reference
+meas tran vb1_final find v(xlna.xcore.vb1) at=43u
+meas tran t_settle when v(xlna.xcore.vb1)='vb1_final*0.99' rise=last
+let settle_us = (t_settle - 30e-6)*1e6
+print settle_us
+.endc
+.end

@@ -1,0 +1,18 @@
+noise figure of a through line at 105 C
+.temp 105
+
+* noiseless 50 ohm source and load
+vsrc emf 0 dc 0 ac 1
+rsrc emf out 50 noisy=0
+rload out 0 50 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out) vsrc lin 1 2.44G 2.44G
+setplot noise1
+wrdata noise_hg.txt onoise_spectrum
+ac lin 1 2.44G 2.44G
+wrdata gain_hg.txt v(out)
+.endc
+.end
