@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/draw_lna_bias.py from its device table; edit the table and run it again.} -40 -720 0 0 0.2 0.2 {}
 T {lna_bias: beta-helper bias and cascode dividers} -40 -680 0 0 0.6 0.6 {}
 T {MOS junction areas: as, ad, ps and pd are left out, so the PDK subcircuits
 compute them from w and ng.} -40 -600 0 0 0.25 0.25 {}
@@ -12,6 +13,10 @@ T {cap_cmim is about 1.5 fF/um2.} -40 -510 0 0 0.25 0.25 {}
 T {Self-heating is off (selft=0) in the eight reference-chain devices. They
 dissipate under 0.1 mW, and with it on, ngspice stops with timestep too small at
 105 C while they carry only leakage during a supply ramp.} -40 -475 0 0 0.25 0.25 {}
+T {The helper supplies MHELP1 and MHELP2 turn on over about 0.5 us. A supply that
+came up at once would put VDD less one Vbe on a helper collector while its
+emitter, VB1 or VB2, is still near 0 V (1.93 V Vce at 2.625 V in the powerup
+bench).} -40 -400 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=IREF}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=S2_ON}
 C {iopin.sym} 0 -140 0 0 {name=p3 lab=VB1}
@@ -212,86 +217,88 @@ C {lab_pin.sym} 1900 3490 0 1 {name=l103 lab=S2_BUF}
 C {lab_pin.sym} 1860 3460 0 0 {name=l104 lab=S2_OFF}
 C {lab_pin.sym} 1900 3430 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 1900 3460 0 1 {name=l106 lab=VDD}
-T {supplies MHELP2, a few mV drop at 15 uA} 1860 3510 0 0 0.2 0.2 {}
-T {Cascode dividers} -40 3970 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 200 4060 0 0 {name=RTOP1 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4030 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 200 4090 0 1 {name=l108 lab=VCAS1}
-T {12.9 kohm, sets about 45 uA in the divider} 180 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 4060 0 0 {name=RMID1 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 4030 0 1 {name=l109 lab=VCAS1}
-C {lab_pin.sym} 760 4090 0 1 {name=l110 lab=DIV1A}
-T {8.5 kohm, sets VCAS1 near 1.9 V at 2.5 V} 740 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1320 4060 0 0 {name=QCAS1A model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1340 4030 0 1 {name=l111 lab=DIV1A}
-C {lab_pin.sym} 1300 4060 0 0 {name=l112 lab=DIV1A}
-C {lab_pin.sym} 1340 4090 0 1 {name=l113 lab=DIV1B}
-C {lab_pin.sym} 1340 4060 0 1 {name=l114 lab=VSS}
+T {drives the gate of MPUP2} 1860 3510 0 0 0.2 0.2 {}
+T {Helper turn-on} -40 3970 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 200 4060 0 0 {name=RHGATE w=0.5e-6 l=67.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4030 0 1 {name=l107 lab=IREF}
+C {lab_pin.sym} 200 4090 0 1 {name=l108 lab=HGATE}
+T {200 kohm, 0.5 us with CHGATE; carries no
+DC current} 180 4110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 4060 0 0 {name=CHGATE model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 760 4030 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 760 4090 0 1 {name=l110 lab=HGATE}
+T {2.5 pF to VDD holds the helper PMOS off as
+the supply ramps} 740 4110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 4060 0 0 {name=MPASS2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 4090 0 1 {name=l111 lab=HPASS2}
+C {lab_pin.sym} 1300 4060 0 0 {name=l112 lab=S2_OFF}
+C {lab_pin.sym} 1340 4030 0 1 {name=l113 lab=HGATE}
+C {lab_pin.sym} 1340 4060 0 1 {name=l114 lab=VDD}
+T {passes HGATE to the stage-2 helper gate
+while stage 2 is on} 1300 4110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1880 4060 0 0 {name=RHGATE2 w=0.5e-6 l=67.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 4030 0 1 {name=l115 lab=HPASS2}
+C {lab_pin.sym} 1880 4090 0 1 {name=l116 lab=HGATE2}
+T {200 kohm, 0.5 us with CHGATE2 at every
+stage-2 turn-on} 1860 4110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 4360 0 0 {name=CHGATE2 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4330 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 200 4390 0 1 {name=l118 lab=HGATE2}
+T {2.5 pF} 180 4410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 4360 0 0 {name=MPUP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 4390 0 1 {name=l119 lab=HGATE2}
+C {lab_pin.sym} 740 4360 0 0 {name=l120 lab=S2_BUF}
+C {lab_pin.sym} 780 4330 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 780 4360 0 1 {name=l122 lab=VDD}
+T {holds MHELP2 off while stage 2 is off} 740 4410 0 0 0.2 0.2 {}
+T {Cascode dividers} -40 4870 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 200 4960 0 0 {name=RTOP1 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4930 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 200 4990 0 1 {name=l124 lab=VCAS1}
+T {12.9 kohm, sets about 45 uA in the divider} 180 5010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 4960 0 0 {name=RMID1 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 4930 0 1 {name=l125 lab=VCAS1}
+C {lab_pin.sym} 760 4990 0 1 {name=l126 lab=DIV1A}
+T {8.5 kohm, sets VCAS1 near 1.9 V at 2.5 V} 740 5010 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1320 4960 0 0 {name=QCAS1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1340 4930 0 1 {name=l127 lab=DIV1A}
+C {lab_pin.sym} 1300 4960 0 0 {name=l128 lab=DIV1A}
+C {lab_pin.sym} 1340 4990 0 1 {name=l129 lab=DIV1B}
+C {lab_pin.sym} 1340 4960 0 1 {name=l130 lab=VSS}
 T {two diodes, so VCAS1 falls about 1.3 mV/K
-with the cascode Vbe} 1300 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1880 4060 0 0 {name=QCAS1B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1900 4030 0 1 {name=l115 lab=DIV1B}
-C {lab_pin.sym} 1860 4060 0 0 {name=l116 lab=DIV1B}
-C {lab_pin.sym} 1900 4090 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1900 4060 0 1 {name=l118 lab=VSS}
-T {second diode of the VCAS1 divider} 1860 4110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 4360 0 0 {name=CCAS1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 4330 0 1 {name=l119 lab=VCAS1}
-C {lab_pin.sym} 200 4390 0 1 {name=l120 lab=VSS}
+with the cascode Vbe} 1300 5010 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1880 4960 0 0 {name=QCAS1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1900 4930 0 1 {name=l131 lab=DIV1B}
+C {lab_pin.sym} 1860 4960 0 0 {name=l132 lab=DIV1B}
+C {lab_pin.sym} 1900 4990 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 1900 4960 0 1 {name=l134 lab=VSS}
+T {second diode of the VCAS1 divider} 1860 5010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 5260 0 0 {name=CCAS1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 5230 0 1 {name=l135 lab=VCAS1}
+C {lab_pin.sym} 200 5290 0 1 {name=l136 lab=VSS}
 T {4 pF, RF ground at the Q2 bases, 16 ohm at
-2.44 GHz} 180 4410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 4360 0 0 {name=RTOP2 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 4330 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 760 4390 0 1 {name=l122 lab=VCAS2}
-T {12.9 kohm, as RTOP1} 740 4410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 4360 0 0 {name=RMID2 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 4330 0 1 {name=l123 lab=VCAS2}
-C {lab_pin.sym} 1320 4390 0 1 {name=l124 lab=DIV2A}
-T {8.5 kohm, as RMID1} 1300 4410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1880 4360 0 0 {name=QCAS2A model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1900 4330 0 1 {name=l125 lab=DIV2A}
-C {lab_pin.sym} 1860 4360 0 0 {name=l126 lab=DIV2A}
-C {lab_pin.sym} 1900 4390 0 1 {name=l127 lab=DIV2B}
-C {lab_pin.sym} 1900 4360 0 1 {name=l128 lab=VSS}
-T {as QCAS1A} 1860 4410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 4660 0 0 {name=QCAS2B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 4630 0 1 {name=l129 lab=DIV2B}
-C {lab_pin.sym} 180 4660 0 0 {name=l130 lab=DIV2B}
-C {lab_pin.sym} 220 4690 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 220 4660 0 1 {name=l132 lab=VSS}
-T {as QCAS1B} 180 4710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 4660 0 0 {name=CCAS2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 4630 0 1 {name=l133 lab=VCAS2}
-C {lab_pin.sym} 760 4690 0 1 {name=l134 lab=VSS}
-T {4 pF, RF ground at the Q4 bases} 740 4710 0 0 0.2 0.2 {}
-
-T {Helper turn-on} 2400 300 0 0 0.4 0.4 {}
-T {The helper supplies turn on over about 0.5 us. A supply that came up at once would put VDD less one Vbe on a helper collector while its emitter, VB1 or VB2, is still near 0 V (1.93 V Vce at 2.625 V in the powerup bench).} 2400 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 460 0 0 {name=RHGATE w=0.5e-6 l=67.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 430 0 1 {name=l901 lab=IREF}
-C {lab_pin.sym} 2400 490 0 1 {name=l902 lab=HGATE}
-T {200 kohm, with CHGATE 0.5 us; no DC current} 2440 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 460 0 0 {name=CHGATE model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 430 0 1 {name=l903 lab=VDD}
-C {lab_pin.sym} 2600 490 0 1 {name=l904 lab=HGATE}
-T {2.5 pF to VDD holds the helper PMOS off as the supply ramps} 2640 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 700 0 0 {name=MPASS2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 670 0 1 {name=l905 lab=HGATE}
-C {lab_pin.sym} 2380 700 0 0 {name=l906 lab=S2_OFF}
-C {lab_pin.sym} 2420 730 0 1 {name=l907 lab=HPASS2}
-C {lab_pin.sym} 2420 700 0 1 {name=l908 lab=VDD}
-T {passes HGATE to the stage-2 helper gate when stage 2 is on; carries no DC current} 2440 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2600 700 0 0 {name=RHGATE2 w=0.5e-6 l=67.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2600 670 0 1 {name=l909 lab=HPASS2}
-C {lab_pin.sym} 2600 730 0 1 {name=l910 lab=HGATE2}
-T {200 kohm, 0.5 us with CHGATE2, at every stage-2 turn-on} 2640 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 700 0 0 {name=CHGATE2 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 670 0 1 {name=l911 lab=VDD}
-C {lab_pin.sym} 2800 730 0 1 {name=l912 lab=HGATE2}
-T {2.5 pF} 2840 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 700 0 0 {name=MPUP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 670 0 1 {name=l913 lab=VDD}
-C {lab_pin.sym} 2980 700 0 0 {name=l914 lab=S2_BUF}
-C {lab_pin.sym} 3020 730 0 1 {name=l915 lab=HGATE2}
-C {lab_pin.sym} 3020 700 0 1 {name=l916 lab=VDD}
-T {holds MHELP2 off while stage 2 is off} 3040 750 0 0 0.2 0.2 {}
+2.44 GHz} 180 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 5260 0 0 {name=RTOP2 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 5230 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 760 5290 0 1 {name=l138 lab=VCAS2}
+T {12.9 kohm, as RTOP1} 740 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 5260 0 0 {name=RMID2 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 5230 0 1 {name=l139 lab=VCAS2}
+C {lab_pin.sym} 1320 5290 0 1 {name=l140 lab=DIV2A}
+T {8.5 kohm, as RMID1} 1300 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1880 5260 0 0 {name=QCAS2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1900 5230 0 1 {name=l141 lab=DIV2A}
+C {lab_pin.sym} 1860 5260 0 0 {name=l142 lab=DIV2A}
+C {lab_pin.sym} 1900 5290 0 1 {name=l143 lab=DIV2B}
+C {lab_pin.sym} 1900 5260 0 1 {name=l144 lab=VSS}
+T {as QCAS1A} 1860 5310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 5560 0 0 {name=QCAS2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 5530 0 1 {name=l145 lab=DIV2B}
+C {lab_pin.sym} 180 5560 0 0 {name=l146 lab=DIV2B}
+C {lab_pin.sym} 220 5590 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 220 5560 0 1 {name=l148 lab=VSS}
+T {as QCAS1B} 180 5610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 5560 0 0 {name=CCAS2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 760 5530 0 1 {name=l149 lab=VCAS2}
+C {lab_pin.sym} 760 5590 0 1 {name=l150 lab=VSS}
+T {4 pF, RF ground at the Q4 bases} 740 5610 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/draw_lna_gain_drv.py from its device table; edit the table and run it again.} -40 -720 0 0 0.2 0.2 {}
 T {lna_gain_drv: gain-switch level shifters} -40 -680 0 0 0.6 0.6 {}
 T {MOS junction areas: as, ad, ps and pd are left out, so the PDK subcircuits
 compute them from w and ng.} -40 -600 0 0 0.25 0.25 {}

@@ -105,7 +105,7 @@ T {5 pF: decouples the tank's supply end} 360 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=RPAR w=0.5e-6 l=20.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} 600 630 0 1 {name=l52 lab=FEED}
-T {600 ohm across L1: loaded Q near 5, so corners detune the gain little} 560 650 0 0 0.15 0.15 {}
+T {300 ohm across L1: loaded Q near 3, so the corners detune the gain little} 560 650 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CTANK model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l53 lab=OUT}

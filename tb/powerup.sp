@@ -1,6 +1,10 @@
 powerup: supply ramp, late reference, both gain modes and the largest input of each mode
 .include ../design/lna.spice
 
+* Integrate with trap here. With gear, the run stalls in Q1's self-heating at
+* the mode switch at 105 C.
+.option method=trap
+
 * Supply ramps in 10 us, VDDD with it
 .param t_ramp=10u t_iref=30u
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})

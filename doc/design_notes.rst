@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
+that went into the design or the testbench. Figures are from ngspice runs of the schematic.
+
+Amplifier
+---------
+
+Attenuator shunts loaded the tank
+  With the shunt switches on the tank side of the series switches, the 2 pF input coupling
+  capacitor and the on shunt switch hung across the L1 tank in high gain, and HG S21 fell from
+  26.8 dB to 13 dB. The shunts now sit on the pi side of the series switches, so the tank sees
+  only the off capacitance of one series switch.
+
+Stage-1 tank gain far too high
+  L1 alone, resonating with the device and stage-2 capacitance, needed 12 nH and gave 35.7 dB
+  with a tank Q near 10. L1 is now 4 nH with a 0.70 pF cap_cmim across it and a 300 ohm rsil in
+  parallel, so the loaded Q is near 3. The explicit capacitor also makes the tuning less
+  dependent on device capacitance over the corners.
+
+Gain step above 20 dB
+  The low-gain path cannot deliver more than about 5 dB, because it loads the tank and the
+  stage-2 load resistor stays across RFOUT. With a 10 ohm stage-2 emitter resistor the step was
+  21 to 24 dB. The emitter resistor is now 20 ohm and its replica in lna_bias 800 ohm, which gives
+  a step of 16.7 to 18.1 dB over the corners.
+
+Operating point did not converge
+  The operating point of the rf deck failed with "temperature limiting function received NaN"
+  and a singular matrix at the base-emitter clamp diode QD. The diode carries no current in
+  normal operation, and the self-heating network of a zero-current HBT misbehaves in gmin
+  stepping. A 1e12 ohm rshunt on every node (spice options in signoff/lna.toml) lets gmin
+  stepping finish. Its noise and loading are negligible.
+
+Helper transistors at 1.93 V during power-up
+  When IREF arrived, the helper supply PMOS came up at once and put VDD less one Vbe on the
+  helper collectors while VB1 and VB2 were still near 0 V: 1.93 V Vce at 2.625 V. The helper
+  supplies now turn on through a 0.5 us RC on their gates, and the stage-2 helper gets its own
+  RC at every stage-2 turn-on. The worst helper Vce is now 1.10 V.
+
+Q2 and Q3 over 1.5 V with the largest low-gain input
+  At -10 dBm in low gain the stage-1 tank swung 0.84 V peak, because the low-gain path has about
+  10 dB of loss after the tank. Q2 reached 1.46 V and Q3, off in low gain, 1.90 V: the tank swing
+  coupled through Q3's Cbc pumped its collector node up, since Q4 on its bleed current can only
+  pull that node up. The largest low-gain input is now stated as -15 dBm, the stage-1 drop
+  resistor is 200 ohm (0.5 V), and a 0.5 pF capacitor holds the stage-2 cascode node. The worst
+  Vce with both largest inputs is 1.43 V (fast corner).
+
+Powerup transient stalled at the mode change at 105 C
+  With gear integration the powerup deck stopped with "timestep too small" in Q1 when the
+  bypass switched on at the slow corner. Trapezoidal integration, set in that deck alone, runs
+  through. Gear with a shorter maximum step did not.
+
+Bias
+----
+
+Reference device over 1.5 V
+  With a beta helper the reference collector sat at two Vbe, about 1.7 V at -40 C. A
+  diode-connected npn13G2 (QSHIFT) takes one Vbe off, so the reference sees about 0.8 V.
+
+Helper over 1.5 V in steady state
+  With its collector at VDD the helper saw about 1.9 V, and with IREF absent its collector
+  floated to VDD. A diode (QDROP) now feeds it from a supply mirrored off IREF, and a weak
+  pull-down holds the collector low when IREF is absent.
+
+Helper loop rang
+  With 2 pF on VB1 the helper loop rang near 7 MHz and decayed slowly. A 0.15 pF Miller
+  capacitor from FEED to BASE sets its dominant pole.
+
+Replica resistor material
+  rhigh drifts -2300 ppm/K against rppd's +170 ppm/K, which would move Ic1 by a large factor at
+  cold. Both replica resistors are rppd, like the base resistors they copy.
+
+One diode in the cascode divider was not enough
+  Through the divider, one diode tracks only about a third of the Vbe drift. Two diodes make
+  VCAS fall about 1.3 mV/K, which keeps every cascode inside the Vce window on bleed current
+  alone at both temperature ends.
+
+Start-up stall at IREF turn-on at 105 C
+  The helper saturated and ngspice stopped. The helper supply PMOS is 80/0.5 um and each FEED
+  node has 1 pF.
+
+Stall during a supply ramp with IREF absent
+  At the slow corner the reference devices carry only leakage during the ramp, and their
+  self-heating stalled the run. Self-heating is off (selft=0) in the eight reference-chain
+  devices, which dissipate under 0.1 mW; it moves Ic1 by 0.07 %.
+
+ESD and clamp
+-------------
+
+Three-inverter trigger chain
+  VDD overshot to 3.4 to 3.7 V about 1 ns into the pulse, because the buffers' PMOS gates
+  followed VDD through their own capacitance and the chain started in the wrong state. One
+  inverter, whose PMOS gate sits on the node held down by the RC capacitor, brought the overshoot
+  to 1.4 to 1.8 V on the clamp alone.
+
+Ramp current 12.6 uA at slow
+  The inverter's gate capacitance stretched the time constant to 1.7 us, and the 0.4 V lag on a
+  10 us ramp turned the PMOS on weakly. R, C and the inverter were resized (90 kohm, 6.7 pF,
+  500 um and 2000 um), and the ramp current is 4.6 to 6.6 uA.
+
+Ramped supplies at 105 C stalled
+  A supply ramp at 105 C stopped with "timestep too small" near VDD = 1.15 V in an HBT that
+  changed from run to run. The leak deck therefore starts from the operating point with steady
+  supplies.
+
+Default gmin inflated the leakage
+  With the default gmin the ESD network read 64 pA at 105 C instead of 20 pA. The leak deck sets
+  gmin = 1e-15.
+
+Measurement code
+----------------
+
+Wide sweep ended short of 20 GHz
+  ``sp dec 40 0.1G 20G`` stops on its last grid point, 19.95 GHz. The post script accepts a wide
+  sweep that ends within one grid step of either limit.
+
+Resistor noise read zero
+  The first noise deck drove the resistor from a voltage source, which shorts its noise. The
+  decks drive it from a current source.
+
+ac lin 2 dropped the 2.44 GHz point
+  ngspice 45 drops the last point of ``ac lin 2 1Meg 2.44G``. The decks use three points.

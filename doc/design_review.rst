@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand and with the kit's model cards, and reported the faults below, each with
+its failing case. A second reading of the plan added cases S1 to S3. The table keeps the fix
+that went into the design and the bench or test that covers each finding. Where the covering
+run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pi attenuator alone does not set the gain step: the low-gain path loads the L1 tank,
+       and a stage-2 trickle current adds in antiphase at RFOUT, so the step leaves 14 to 20 dB.
+     - high
+     - Q3 is off in low gain (VB2 pulled to VSS) and Q4 runs on its mid-node bleed, so stage 2
+       passes no signal. Stage 2 has a 20 ohm emitter resistor, sized with the switches and the
+       pi for a step near 17 dB.
+     - rf at every corner and over mismatch (step_db). The run with the pi shorted is not built
+       yet.
+   * - R2
+     - A coil model whose Q is capped off band adds loss from 5 to 20 GHz and can pass K and mu
+       while the real circuit oscillates.
+     - medium
+     - lna_coil is L with a fixed series R for Q = 10 at 2.44 GHz.
+     - rf K and mu rows, both modes, every corner.
+   * - R3
+     - 200 fF of ESD and 2.4 V per stack at 0.5 A cannot both hold within the model's range.
+     - medium
+     - lna_esd is sized from the pulse (17 devices of Nx = 10 per diode, 2.9 mA per Nx) and the
+       input match is designed against pad plus ESD. The pulse figures are compact-model
+       estimates.
+     - esd_cap at every corner (581 fF at tt, 686 fF at slow, over the plan's 0.6 pF budget);
+       pulse_ps and pulse_nd at every corner.
+   * - R4
+     - The stage-1 base rppd drops enough at low beta that a plain 50:1 mirror gives 1.3 mA at
+       slow instead of 2.5 mA.
+     - medium
+     - The beta helper feeds each reference device through a replica of the stage's base
+       resistor (375 kohm and 300 kohm rppd).
+     - rf prints ic1_ma and ic3_ma at every corner (2.44 to 2.48 mA and 2.00 mA).
+   * - R5
+     - In low gain, stage 1 alone sets IIP3, about -14 dBm, short of the -8 dBm stretch row.
+     - low
+     - Stated as expected. Reaching -8 dBm needs attenuation ahead of Q1, which costs NF.
+     - model (iip3_lg_dbm), not built yet.
+   * - R6
+     - The up-stack diode next to VDD takes the whole supply in reverse, since collector-substrate
+       leakage pulls its mid node to the pad. A signed Vce would read -2.6 V and pass.
+     - high
+     - The up stack's mid node is held at VDD/2 by two 1.36 Mohm rhigh carrying 0.9 uA, over
+       700 times the 105 C leakage. vce_max takes abs(Vce) over every npn13G2.
+     - powerup (vce_max_v, ESD devices included) at every corner and over mismatch; leak.
+   * - R7
+     - With IREF absent, cascode bases that follow the reference leave every HBT off and put
+       about 2.6 V across the cascodes.
+     - high
+     - VCAS1 and VCAS2 come from rppd dividers of VDD with two diode-connected npn13G2, and every
+       cascode mid node has a 90 kohm bleed (about 12 uA). IREF arrives 20 us after VDD in the
+       powerup bench.
+     - powerup at every corner and over mismatch; bias bench with IREF absent.
+   * - R8
+     - With tau of 1 to 2 us and a VDD/2 trigger, the clamp gate follows a 10 us ramp far enough
+       to draw 1 to 130 mA.
+     - high
+     - tau near 1 us and a skewed trigger inverter. The trip point came out at about VDD/3
+       (0.86 V at 2.5 V), because VDD/4 lies at the NMOS threshold.
+     - clamp_ramp at every corner (4.6 to 6.6 uA).
+   * - R9
+     - Under the pulses the stage-1 base is overdriven both ways: Ib above 2 mA and a reverse
+       Vbe of 2.5 to 4 V.
+     - high
+     - DC block 0.70 pF, a 1.0 pF capacitor across Q1's base and emitter that takes most of the
+       edge current, and a diode-connected npn13G2 clamp across base and emitter.
+     - pulse_ps and pulse_nd at every corner (ib1_peak_ma at most 1.36 mA, vbe_rev_v at most
+       0.71 V).
+   * - R10
+     - During a mode change both paths are on and can cancel, and a reset taken in low gain drops
+       the bypass before stage 2 has settled.
+     - medium
+     - The dip is to be bounded and recorded; reset goes through the same sequence. The state
+       with both enables high runs through rf.
+     - rf both_k_min and both_mu_min at every corner. The mode bench and the controller are not
+       built yet.
+   * - R11
+     - An instance temp= on the source resistor does not set its noise temperature, so NF at
+       105 C reads low.
+     - high
+     - Noiseless source and load, and NF = 1 + S_out / (4 k 290 K Rs abs(H)^2).
+     - tests: a through line at 105 C reads 0.00 dB and a matched 3 dB pad at 105 C reads
+       3.62 dB; rppd and rsil make 4kTR noise.
+   * - R12
+     - 20 dB of high gain at tt does not leave 17 dB at slow, because the tank detunes and
+       stage-1 Gm falls.
+     - medium
+     - HG aims above 20 dB at tt, and the L1 tank is de-Q'd with a 300 ohm rsil and an explicit
+       0.70 pF capacitor.
+     - rf at slow (HG S21 19.4 dB). The crossing run at 105 C with bcs capacitors is not run
+       yet.
+   * - S1
+     - The Vce row was measured with no RF signal. The largest input swings the stage-1 tank and
+       can take Q2 past 1.5 V.
+     - high
+     - The largest inputs are stated as -30 dBm in high gain and -15 dBm in low gain. The powerup
+       bench applies each after settling. The stage-1 drop resistor is 200 ohm and the stage-2
+       cascode node has 0.5 pF.
+     - powerup at every corner and over mismatch (vce_max_v at most 1.43 V).
+   * - S2
+     - Extraction leaf by leaf never tests the wiring between leaves inside lna_core, such as the
+       ESD rails and the pad-to-Lb bus, which the extracted rows need.
+     - high
+     - The core's layout will get its own configuration of kind analog, extracted with wire
+       resistance, running rf, pulse_ps and pulse_nd on the extracted core inside lna.
+     - not built yet; signoff/pending lists it.
+   * - S3
+     - On bleed current alone the cascode window is about 0.05 V, not 0.3 V, with a resistive
+       divider.
+     - high
+     - Each VCAS divider has two diode-connected npn13G2, so VCAS follows Vbe over temperature.
+     - bias bench at -40 C and 105 C with IREF absent and stage 2 off; powerup at every corner.
