@@ -69,6 +69,10 @@ LG supply power 6.7 mW, Ic1 2.47 mA and Ic3 2.00 mA. With both enables high (the
 K is at least 37 and mu at least 1.017 over the four corners. The records are from the same
 run at tt unless a corner is named.
 
+The least mu of each mode lies at 0.1 GHz, where the output coupling capacitors make the output
+look nearly open (abs(S22) near 0.98), so mu is close to 1/abs(S22). The output is passive there,
+so mu stays above 1, but the margin is small.
+
 The pulse figures run the npn13G2 model beyond its stated range: on the flat top of the pulse
 the line drives 0.53 A, which is 3.1 mA per Nx in the 17-device diodes.
 
