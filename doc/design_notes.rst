@@ -36,7 +36,10 @@ Helper transistors at 1.93 V during power-up
   When IREF arrived, the helper supply PMOS came up at once and put VDD less one Vbe on the
   helper collectors while VB1 and VB2 were still near 0 V: 1.93 V Vce at 2.625 V. The helper
   supplies now turn on through a 0.5 us RC on their gates, and the stage-2 helper gets its own
-  RC at every stage-2 turn-on. The worst helper Vce is now 1.10 V.
+  RC at every stage-2 turn-on. The worst helper Vce is now 1.10 V. Stage 2 now takes about
+  0.8 us to reach 90 % of its current after S2_ON rises (t_stage2_on_ns in the bias bench, 770 ns
+  at tt), against about 0.2 us before, so the mode sequencer must wait that long before it drops
+  the bypass.
 
 Q2 and Q3 over 1.5 V with the largest low-gain input
   At -10 dBm in low gain the stage-1 tank swung 0.84 V peak, because the low-gain path has about
@@ -110,6 +113,12 @@ Default gmin inflated the leakage
 
 Measurement code
 ----------------
+
+Nested max() hung ngspice
+  The powerup deck first took the largest Vce as one nested expression of 21 max() calls, and
+  ngspice's control-language parser took longer than 30 s on it. The deck now folds the maxima
+  one at a time.
+
 
 Wide sweep ended short of 20 GHz
   ``sp dec 40 0.1G 20G`` stops on its last grid point, 19.95 GHz. The post script accepts a wide

@@ -79,8 +79,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - high
      - DC block 0.70 pF, a 1.0 pF capacitor across Q1's base and emitter that takes most of the
        edge current, and a diode-connected npn13G2 clamp across base and emitter.
-     - pulse_ps and pulse_nd at every corner (ib1_peak_ma at most 1.36 mA, vbe_rev_v at most
-       0.71 V).
+     - pulse_ps and pulse_nd at every corner (ib1_peak_ma at most 1.34 mA, vbe_rev_v at most
+       0.71 V, from signoff sim in tests/test_pulse.py).
    * - R10
      - During a mode change both paths are on and can cancel, and a reset taken in low gain drops
        the bypass before stage 2 has settled.

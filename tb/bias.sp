@@ -15,7 +15,7 @@ xq2a c2 vcas1 mid1 VSS npn13G2 Nx=10
 xq2b c2 vcas1 mid1 VSS npn13G2 Nx=10
 xq2c c2 vcas1 mid1 VSS npn13G2 Nx=10
 xrbleed1 mid1 VSS VSS rhigh w=0.5e-6 l=30.3e-6 m=1 b=0
-xrdrop1 VDD feed1 VSS rsil w=2e-6 l=27.4e-6 m=1 b=0
+xrdrop1 VDD feed1 VSS rsil w=2e-6 l=55.4e-6 m=1 b=0
 xcfeed1 feed1 VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xccas1 vcas1 VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
@@ -27,16 +27,17 @@ xcex1 base1 e1 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xrle e1 VSS VSS rsil w=30e-6 l=1.16e-6 m=1 b=0
 xrl1 feed1 c2 VSS rsil w=5e-6 l=3.08e-6 m=1 b=0
 
-* Stage 2, Q3 of 4 x Nx = 10 over 10 ohm and Q4 of 2 x Nx = 10
+* Stage 2, Q3 of 4 x Nx = 10 over 20 ohm and Q4 of 2 x Nx = 10
 xq3a mid2 base2 e3 VSS npn13G2 Nx=10
 xq3b mid2 base2 e3 VSS npn13G2 Nx=10
 xq3c mid2 base2 e3 VSS npn13G2 Nx=10
 xq3d mid2 base2 e3 VSS npn13G2 Nx=10
 xrb2 vb2 base2 VSS rppd w=0.5e-6 l=14.3e-6 m=1 b=0
-xre3 e3 VSS VSS rsil w=4e-6 l=4.44e-6 m=1 b=0
+xre3 e3 VSS VSS rsil w=4e-6 l=10.17e-6 m=1 b=0
 xq4a c4 vcas2 mid2 VSS npn13G2 Nx=10
 xq4b c4 vcas2 mid2 VSS npn13G2 Nx=10
 xrbleed2 mid2 VSS VSS rhigh w=0.5e-6 l=30.3e-6 m=1 b=0
+xcmid2 mid2 VSS cap_cmim w=18.2e-6 l=18.2e-6 m=1
 xrl2 VDD c4 VSS rsil w=2e-6 l=27.4e-6 m=1 b=0
 xccas2 vcas2 VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
