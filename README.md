@@ -156,12 +156,10 @@ the largest input of each mode.
 | design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice, lna.spice |
 | tb/ | benches and the rf post script |
 | tests/ | pytest tests; decks they write in tests/cases |
-| tools/ | scripts that draw the larger schematics from device tables, and the plot script |
+| tools/ | plot scripts |
 | signoff/ | lna.toml, the locked limits copy lna.limits.toml, and pending |
 | doc/ | design notes, the design review table, plots |
 
-lna_esd, lna_clamp, lna_bias and lna_gain_drv are drawn by the scripts in tools/; edit their
-device tables and run the script again, rather than editing the schematic.
 
 ## Status
 
