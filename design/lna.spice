@@ -7,7 +7,7 @@
 xcore RFIN lbin e1 feed1 tank1 RFOUT IREF s2_on VDD VSS lna_core
 
 * Coils, off the drawn core
-xlb RFIN lbin lna_coil L=10.25n
+xlb RFIN lbin lna_coil L=9.5n
 xle e1 VSS lna_coil L=0.37n
 xl1 feed1 tank1 lna_coil L=4n
 

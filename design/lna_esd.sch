@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Input ESD, dual stacked diodes} -200 -640 0 0 0.6 0.6 {}
-T {Each diode is 17 npn13G2 of Nx = 10 with base and collector tied as the anode, which keeps 0.5 A within the model's 3 mA per Nx.} -200 -560 0 0 0.2 0.2 {}
+T {Each diode is 6 npn13G2 of Nx = 10 with base and collector tied as the anode, the smallest array that keeps the pad at or below 4.0 V at every corner. At 0.52 A that is 8.7 mA per Nx, about three times the model's stated 3 mA per Nx, so the pulse figures are compact-model estimates.} -200 -560 0 0 0.2 0.2 {}
 T {R1 and R2 hold up_mid at VDD/2 to give each up diode half the supply in reverse (1.31 V at 2.625 V).} -200 -535 0 0 0.2 0.2 {}
-T {The esd_cap bench reads 581 fF and 563 uS added at the pad at 2.44 GHz at tt, and 686 fF and 854 uS at slow.} -200 -510 0 0 0.2 0.2 {}
+T {The esd_cap bench reads 209 fF and 199 uS added at the pad at 2.44 GHz at tt, and 246 fF and 301 uS at slow (schematic).} -200 -510 0 0 0.2 0.2 {}
 T {Most of the conductance is the substrate resistance behind the collector-substrate capacitance of QUP1.} -200 -485 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=PAD}
 C {iopin.sym} -200 -400 0 1 {name=p2 lab=VDD}
@@ -18,21 +18,21 @@ N -200 400 480 400 {lab=VSS}
 N -200 0 220 0 {lab=PAD}
 
 N 220 -400 220 -330 {lab=VDD}
-C {sg13g2_pr/npn13G2.sym} 200 -300 2 1 {name=QUP2[16:0] model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 -300 2 1 {name=QUP2[5:0] model=npn13G2 spiceprefix=X Nx=10}
 N 180 -300 180 -270 {lab=up_mid}
 N 180 -270 220 -270 {lab=up_mid}
 N 220 -300 320 -300 {lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l1 lab=VSS}
-T {up stack, VDD side: 17 in parallel
-carry 0.5 A at 2.9 mA per Nx} -120 -320 0 0 0.15 0.15 {}
+T {up stack, VDD side: 6 in parallel
+carry 0.52 A at 8.7 mA per Nx} -120 -320 0 0 0.15 0.15 {}
 N 220 -270 220 -130 {lab=up_mid}
-C {sg13g2_pr/npn13G2.sym} 200 -100 2 1 {name=QUP1[16:0] model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 -100 2 1 {name=QUP1[5:0] model=npn13G2 spiceprefix=X Nx=10}
 N 180 -100 180 -70 {lab=PAD}
 N 180 -70 220 -70 {lab=PAD}
 N 220 -100 320 -100 {lab=VSS}
 C {lab_pin.sym} 320 -100 0 1 {name=l2 lab=VSS}
-T {up stack, pad side: 17 in parallel
-carry 0.5 A at 2.9 mA per Nx} -120 -120 0 0 0.15 0.15 {}
+T {up stack, pad side: 6 in parallel
+carry 0.52 A at 8.7 mA per Nx} -120 -120 0 0 0.15 0.15 {}
 N 220 -70 220 0 {lab=PAD}
 
 N 220 -200 480 -200 {lab=up_mid}
@@ -47,20 +47,20 @@ N 480 -70 480 400 {lab=VSS}
 T {Equal to R1 to hold up_mid at VDD/2} 640 -120 0 0 0.15 0.15 {}
 
 N 220 0 220 70 {lab=PAD}
-C {sg13g2_pr/npn13G2.sym} 200 100 2 1 {name=QDN1[16:0] model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 100 2 1 {name=QDN1[5:0] model=npn13G2 spiceprefix=X Nx=10}
 N 180 100 180 130 {lab=down_mid}
 N 180 130 220 130 {lab=down_mid}
 N 220 100 320 100 {lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=VSS}
-T {down stack, pad side: 17 in parallel
-carry 0.5 A at 2.9 mA per Nx} -120 80 0 0 0.15 0.15 {}
+T {down stack, pad side: 6 in parallel
+carry 0.52 A at 8.7 mA per Nx} -120 80 0 0 0.15 0.15 {}
 N 220 130 220 270 {lab=down_mid}
 C {lab_wire.sym} 220 200 0 0 {name=l5 lab=down_mid}
-C {sg13g2_pr/npn13G2.sym} 200 300 2 1 {name=QDN2[16:0] model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 300 2 1 {name=QDN2[5:0] model=npn13G2 spiceprefix=X Nx=10}
 N 180 300 180 330 {lab=VSS}
 N 180 330 220 330 {lab=VSS}
 N 220 300 320 300 {lab=VSS}
 C {lab_pin.sym} 320 300 0 1 {name=l6 lab=VSS}
-T {down stack, VSS side: 17 in parallel
-carry 0.5 A at 2.9 mA per Nx} -120 280 0 0 0.15 0.15 {}
+T {down stack, VSS side: 6 in parallel
+carry 0.52 A at 8.7 mA per Nx} -120 280 0 0 0.15 0.15 {}
 N 220 330 220 400 {lab=VSS}

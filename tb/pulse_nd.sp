@@ -1,9 +1,9 @@
 dit_twogain_lna ND pulse at RFIN, VDD grounded, VSS floating
 
 * These figures are compact-model estimates. During the flat top the line
-* drives 0.53 A through the down stack (pulse_nd at tt, pad at -3.08 V),
-* which is 3.1 mA per Nx over its 17 devices of Nx = 10, beyond the 3 mA per
-* Nx that the npn13G2 model states. The model has no junction breakdown either.
+* drives 0.52 A through the down stack (pulse_nd at tt, pad at -3.37 V), which
+* is 8.7 mA per Nx over its 6 devices of Nx = 10, about three times the 3 mA
+* per Nx that the npn13G2 model states. The model has no junction breakdown either.
 
 .include ../design/lna.spice
 

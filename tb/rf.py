@@ -18,10 +18,6 @@ STABILITY_RANGE = (0.1e9, 20e9)
 # Frequencies are matched within this fraction, well inside the 0.5 MHz band step.
 F_TOLERANCE = 1e-6
 
-# ngspice ends a decade sweep on its last grid point, up to one step short of the stop
-# (19.95 GHz for sp dec 40 0.1G 20G), so the wide sweep may end that far inside.
-DECADE_STEP = 10 ** (1 / 40)
-
 MODES = ("hg", "lg", "both")
 NOISE_MODES = ("hg", "lg")
 FIGURE_ORDER = (
@@ -165,7 +161,7 @@ def mu_load(s):
 
 
 def stability_min(freq, s, span=STABILITY_RANGE, name="sweep"):
-    mask = in_range(freq, *span, name, DECADE_STEP)
+    mask = in_range(freq, *span, name)
     return float(np.min(rollett_k(s[mask]))), float(np.min(mu_load(s[mask])))
 
 
@@ -213,7 +209,7 @@ def mode_figures(folder, mode):
     index_at(band[0], F_CENTER, band_name)
 
     # find least K and mu
-    in_range(wide[0], *STABILITY_RANGE, wide_name, DECADE_STEP)
+    in_range(wide[0], *STABILITY_RANGE, wide_name)
     k_min, mu_min = stability_min(freq, s)
     figures = {f"{mode}_k_min": k_min, f"{mode}_mu_min": mu_min}
 

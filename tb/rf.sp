@@ -72,7 +72,9 @@ let ic3_ma = ic3 * 1000
 print ic1_ma ic3_ma
 
 * Sweep 0.1 to 20 GHz for K and mu
-sp dec 40 0.1G 20G
+* A decade sweep stops on its last grid point, so it starts at 20 GHz / 10^(93/40)
+* to land exactly on 20 GHz; the one point below 0.1 GHz is not judged.
+sp dec 40 94.6302518Meg 20G
 wrdata sp_hg_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 wrdata sp_lg_wide.txt S_3_3 S_4_3 S_3_4 S_4_4
 wrdata sp_both_wide.txt S_5_5 S_6_5 S_5_6 S_6_6

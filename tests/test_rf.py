@@ -85,12 +85,17 @@ def test_stability_min_takes_least_in_range(rf):
         rf.stability_min(freq[:3], s[:3])
 
 
-def test_stability_range_allows_one_decade_step(rf):
-    print("decade sweep ending one step short of 20 GHz")
+def test_stability_range_reaches_20_ghz(rf):
+    print("sweep ending at 20 GHz, and one ending a decade step short")
     s = np.array([ATTENUATOR] * 3)
-    rf.stability_min(np.array([0.1e9, 1e9, 10 ** 10.3]), s)
+    rf.stability_min(np.array([0.1e9, 1e9, 20e9]), s)
     with pytest.raises(rf.InputError, match="covers"):
-        rf.stability_min(np.array([0.1e9, 1e9, 10 ** 10.275]), s)
+        rf.stability_min(np.array([0.1e9, 1e9, 10 ** 10.3]), s)
+
+    # a point below 0.1 GHz is not judged
+    low = matrix(0.9, 5, 0.5, 0.9)
+    k_min, mu_min = rf.stability_min(np.array([0.09e9, 1e9, 20e9]), np.array([low, ATTENUATOR, ATTENUATOR]))
+    assert k_min > 1 and mu_min > 1
 
 
 def test_s21_db_at_center(rf):
@@ -157,7 +162,7 @@ def test_noise_figure_known_answers(rf):
 
 
 # build a synthetic run folder
-WIDE = [0.1e9, 1e9, 2.3e9, 2.6e9, 5e9, 10 ** 10.3]
+WIDE = [0.1e9, 1e9, 2.3e9, 2.6e9, 5e9, 20e9]
 BAND = [2.400e9, 2.420e9, 2.440e9, 2.460e9, 2.4835e9]
 EXPECTED = {
     "hg_s21_db": 20.0,
@@ -296,6 +301,7 @@ GARBLES = {
     "band too short": ("sp_lg_band.txt", drop_line(5), "covers"),
     "band starts late": ("sp_both_band.txt", drop_line(1), "covers"),
     "wide too short": ("sp_both_wide.txt", drop_line(6), "covers"),
+    "wide a step short of 20 GHz": ("sp_lg_wide.txt", replace_field(6, 0, "1.995262e+10"), "covers"),
     "out of order": ("sp_hg_wide.txt", swap_lines(2, 3), "order"),
 }
 
@@ -356,5 +362,5 @@ def test_ngspice_files(ngspice, run_rf, tmp_path):
         assert figures[name] == pytest.approx(1.0, abs=1e-3), name
 
     network = skrf.Network(str(tmp_path / "lna_lg.s2p"))
-    assert len(network.f) == 93 + 168
-    assert network.f[0] == pytest.approx(0.1e9) and network.f[-1] == pytest.approx(10 ** 10.3)
+    assert len(network.f) == 94 + 168
+    assert network.f[0] == pytest.approx(94.6302518e6) and network.f[-1] == pytest.approx(20e9)

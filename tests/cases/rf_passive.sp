@@ -26,7 +26,7 @@ rload_lg out_lg 0 50 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-sp dec 40 0.1G 20G
+sp dec 40 94.6302518Meg 20G
 wrdata sp_hg_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 wrdata sp_lg_wide.txt S_3_3 S_4_3 S_3_4 S_4_4
 wrdata sp_both_wide.txt S_5_5 S_6_5 S_5_6 S_6_6
