@@ -15,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
-.PHONY: all netlists venv tb pulse check test layout extract model datasheet clean
+.PHONY: all netlists venv tb pulse check test crossings layout extract model datasheet clean
 
 all: netlists
 
@@ -42,7 +42,7 @@ tb:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make tb: MODE must be one of: $(MODES) (got '$(MODE)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make tb: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 	@if [ -n "$(TEMP)" ] && ! echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$'; then echo "make tb: TEMP must be a number in degrees C (got '$(TEMP)')" >&2; exit 2; fi
-	@$(MAKE) --no-print-directory netlists venv
+	@$(MAKE) --no-print-directory netlists venv layout
 	signoff sim signoff/lna.toml rf --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 	@run=$$(ls -d $(RFDIR)/*/ | head -n 1); out=build/tb/$(MODE)_$(CORNER)$(if $(TEMP),_$(TEMP)C); \
 	  mkdir -p $$out && grep -E '^($(MODE)_|step_db)' $$run/post.log > $$out/figures.txt && cp $$run/lna_$(MODE).s2p $$out/ && \
@@ -52,17 +52,42 @@ tb:
 pulse:
 	@case " $(POLARITIES) " in *" $(POLARITY) "*) ;; *) echo "make pulse: POLARITY must be one of: $(POLARITIES) (got '$(POLARITY)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make pulse: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists
+	@$(MAKE) --no-print-directory netlists layout
 	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0
 
 # Tests of the measurement code, then the whole sign-off
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run signoff/lna.toml
+	signoff run signoff/lna_core.toml
 
-layout extract model datasheet:
+# Every bench at the crossing corners, run outside CI
+crossings: netlists venv
+	$(PYTHON) tb/crossings/run.py
+
+# Drawn core: kit devices from KLayout's PCells, then one Magic script per cell
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := lna_stage2 lna_bias lna_stage1 lna_esd lna_core
+
+layout:
+	@mkdir -p build/layout
+	@echo "layout devices"
+	@rm -f build/layout/devices.gds
+	@KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py > build/layout/devices.log 2>&1 \
+	  || { cat build/layout/devices.log >&2; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  echo "layout $$cell"; rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	    grep "^Error" build/layout/$$cell.log >&2; echo "make layout: Magic did not write $$cell; see build/layout/$$cell.log" >&2; exit 1; fi; \
+	done
+
+extract: netlists layout
+	signoff extract signoff/lna_core.toml lna_core
+
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:

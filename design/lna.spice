@@ -4,10 +4,19 @@
 .include lna_core.spice
 
 .subckt lna RFIN RFOUT VDD VSS VDDD IREF S2_EN BYP_EN
-xcore RFIN lbin e1 feed1 tank1 RFOUT IREF s2_on VDD VSS lna_core
+xcore rfin_core lbin e1 feed1 tank1 RFOUT IREF s2_on vdd_core vss_core lna_core
+
+* Bus resistances of the drawn core, where the pulse current flows
+* Magic gives npn13G2 wires no resistance, so these come from the drawn widths of lna_core and
+* lna_esd: 1.65 squares of 20 um TopMetal2 from each ESD pad to the core pin (11 mohm/sq, 18 mohm)
+* and the ESD array's Metal1-Metal4 bar, 6.5 um by 44 um (23 mohm/sq, 0.16 ohm end to end).
+* The clamp's own wiring is not drawn yet.
+xbus_pad RFIN rfin_core Rparasitic r=0.18
+xbus_vdd VDD vdd_core Rparasitic r=0.18
+xbus_vss VSS vss_core Rparasitic r=0.18
 
 * Coils, off the drawn core
-xlb RFIN lbin lna_coil L=9.5n
+xlb rfin_core lbin lna_coil L=9.5n
 xle e1 VSS lna_coil L=0.37n
 xl1 feed1 tank1 lna_coil L=4n
 
@@ -16,7 +25,13 @@ xatt tank1 RFOUT byp_on byp_onb VSS lna_atten
 xdrv S2_EN BYP_EN s2_on byp_on byp_onb VDDD VDD VSS lna_gain_drv
 xclamp VDD VSS lna_clamp
 
-* Estimated wire loads between the core and the schematic blocks
-xwire_tank tank1 VSS cparasitic c=30f
-xwire_out RFOUT VSS cparasitic c=30f
+* Wiring between the leaves, from the flat extraction of lna_core less the leaves' own
+* extractions (make extract). The bias nets carry 4 to 14 fF more, under 1 % of their
+* decoupling capacitors, and are left out because they are not ports of the core.
+xwire_rfin rfin_core vss_core cparasitic c=6f
+xwire_tank tank1 vss_core cparasitic c=63f
+
+* Estimated wiring to the attenuator, which is not drawn yet
+xwire_atten_in tank1 VSS cparasitic c=30f
+xwire_atten_out RFOUT VSS cparasitic c=30f
 .ends lna

@@ -7,11 +7,4 @@ xesd RFIN VDD VSS lna_esd
 xs1 LBIN TANK1 E1 FEED1 vb1 vcas1 VDD VSS lna_stage1
 xs2 TANK1 RFOUT vb2 vcas2 VDD VSS lna_stage2
 xbias IREF S2_ON vb1 vb2 vcas1 vcas2 VDD VSS lna_bias
-
-* Estimated wire loads
-xwire_rfin RFIN VSS cparasitic c=30f
-xwire_lbin LBIN VSS cparasitic c=10f
-xwire_e1 E1 VSS cparasitic c=10f
-xwire_tank TANK1 VSS cparasitic c=20f
-xwire_rfout RFOUT VSS cparasitic c=20f
 .ends lna_core

@@ -35,7 +35,7 @@ rload rfout 0 50
 
 .control
 * Keep only the nets of the Vce list
-save v(rfin) v(rfout) v(vdd) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
+save v(rfin) v(rfout) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
 tran 2p 62u 0 2n
 
 * Check that the run reached its end
@@ -51,11 +51,11 @@ let vce_q2 = abs(v(xlna.tank1) - v(xlna.xcore.xs1.mid))
 let vce_qd = abs(v(xlna.e1) - v(xlna.xcore.xs1.base))
 let vce_q3 = abs(v(xlna.xcore.xs2.mid) - v(xlna.xcore.xs2.emitter))
 let vce_q4 = abs(v(xlna.xcore.xs2.collector) - v(xlna.xcore.xs2.mid))
-let vce_qup1 = abs(v(rfin) - v(xlna.xcore.xesd.up_mid))
-let vce_qup2 = abs(v(xlna.xcore.xesd.up_mid) - v(vdd))
-let vce_qdn1 = abs(v(xlna.xcore.xesd.down_mid) - v(rfin))
-let vce_qdn2 = abs(0 - v(xlna.xcore.xesd.down_mid))
-let vce_qref1 = abs(v(xlna.xcore.xbias.coll1) - 0)
+let vce_qup1 = abs(v(xlna.rfin_core) - v(xlna.xcore.xesd.up_mid))
+let vce_qup2 = abs(v(xlna.xcore.xesd.up_mid) - v(xlna.vdd_core))
+let vce_qdn1 = abs(v(xlna.xcore.xesd.down_mid) - v(xlna.rfin_core))
+let vce_qdn2 = abs(v(xlna.vss_core) - v(xlna.xcore.xesd.down_mid))
+let vce_qref1 = abs(v(xlna.xcore.xbias.coll1) - v(xlna.vss_core))
 let vce_qhelp1 = abs(v(xlna.xcore.xbias.help1) - v(xlna.xcore.vb1))
 let vce_qshift1 = abs(v(xlna.xcore.xbias.feed1) - v(xlna.xcore.xbias.coll1))
 let vce_qdrop1 = abs(v(xlna.xcore.xbias.sup1) - v(xlna.xcore.xbias.help1))
@@ -64,9 +64,9 @@ let vce_qhelp2 = abs(v(xlna.xcore.xbias.help2) - v(xlna.xcore.vb2))
 let vce_qshift2 = abs(v(xlna.xcore.xbias.feed2) - v(xlna.xcore.xbias.coll2))
 let vce_qdrop2 = abs(v(xlna.xcore.xbias.sup2) - v(xlna.xcore.xbias.help2))
 let vce_qcas1a = abs(v(xlna.xcore.xbias.div1a) - v(xlna.xcore.xbias.div1b))
-let vce_qcas1b = abs(v(xlna.xcore.xbias.div1b) - 0)
+let vce_qcas1b = abs(v(xlna.xcore.xbias.div1b) - v(xlna.vss_core))
 let vce_qcas2a = abs(v(xlna.xcore.xbias.div2a) - v(xlna.xcore.xbias.div2b))
-let vce_qcas2b = abs(v(xlna.xcore.xbias.div2b) - 0)
+let vce_qcas2b = abs(v(xlna.xcore.xbias.div2b) - v(xlna.vss_core))
 meas tran vce_q1_v max vce_q1
 meas tran vce_q2_v max vce_q2
 meas tran vce_qd_v max vce_qd

@@ -29,10 +29,10 @@ xinv_byp byp_en 0 vddd 0 sg13g2_inv_1
 riref iref 0 1g
 
 .control
-save v(rfin) v(xlna.e1) v(xlna.xcore.xs1.base)
-+ @q.xlna.xcore.xs1.xq1a.qnpn13g2[ib] @q.xlna.xcore.xs1.xq1b.qnpn13g2[ib]
-+ @q.xlna.xcore.xs1.xq1c.qnpn13g2[ib] @q.xlna.xcore.xs1.xq1d.qnpn13g2[ib]
-+ @q.xlna.xcore.xs1.xq1e.qnpn13g2[ib]
+* Find Q1's five devices by their nets, since an extracted leaf renumbers them
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xlna.xcore.xs1 mid base E ib ib1_sum --count 5 --out q1.ngs
+source q1.ngs
+save v(rfin) v(xlna.e1) v(xlna.xcore.xs1.base) $ib1_sum_list
 tran 50p 325n 0 50p
 
 * Fail the run if the transient stopped short
@@ -42,9 +42,7 @@ if time[length(time) - 1] < 324n
 end
 
 * Sum the base currents of Q1
-let ib1 = @q.xlna.xcore.xs1.xq1a.qnpn13g2[ib] + @q.xlna.xcore.xs1.xq1b.qnpn13g2[ib]
-+ + @q.xlna.xcore.xs1.xq1c.qnpn13g2[ib] + @q.xlna.xcore.xs1.xq1d.qnpn13g2[ib]
-+ + @q.xlna.xcore.xs1.xq1e.qnpn13g2[ib]
+let ib1 = $ib1_sum
 
 * Take each figure over the pulse and the 200 ns after it
 let vemit = v(xlna.e1)

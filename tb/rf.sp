@@ -64,11 +64,15 @@ set wr_singlescale
 set wr_vecnames
 
 * Record the stage currents
+* Parallel npn13G2 are renumbered in an extracted leaf, so Q1 and Q3 are found by their nets
+* in the run's netlist. A missing file or variable is an ngspice error and voids the run.
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xhg.xcore.xs1 mid base E ic ic1_sum --count 5 --out q1.ngs
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage2 xhg.xcore.xs2 mid base emitter ic ic3_sum --count 4 --out q3.ngs
+source q1.ngs
+source q3.ngs
 op
-let ic1 = @q.xhg.xcore.xs1.xq1a.qnpn13g2[ic] + @q.xhg.xcore.xs1.xq1b.qnpn13g2[ic] + @q.xhg.xcore.xs1.xq1c.qnpn13g2[ic] + @q.xhg.xcore.xs1.xq1d.qnpn13g2[ic] + @q.xhg.xcore.xs1.xq1e.qnpn13g2[ic]
-let ic3 = @q.xhg.xcore.xs2.xq3a.qnpn13g2[ic] + @q.xhg.xcore.xs2.xq3b.qnpn13g2[ic] + @q.xhg.xcore.xs2.xq3c.qnpn13g2[ic] + @q.xhg.xcore.xs2.xq3d.qnpn13g2[ic]
-let ic1_ma = ic1 * 1000
-let ic3_ma = ic3 * 1000
+let ic1_ma = ($ic1_sum) * 1000
+let ic3_ma = ($ic3_sum) * 1000
 print ic1_ma ic3_ma
 
 * Sweep 0.1 to 20 GHz for K and mu

@@ -1,0 +1,166 @@
+# lna_bias layout
+source [file join [file dirname [info script]] paint.tcl]
+begin lna_bias
+
+# Set the channel tracks above the device row
+set y 82
+foreach net {VSS VDD} {
+    track $net $y 2
+    set y [expr {$y + 3}]
+}
+foreach net {IREF S2_ON VB1 VB2 VCAS1 VCAS2 FEED1 MIR2 FEED2 S2_OFF SUP1 HGATE SUP2 HGATE2
+             COLL1 BASE1 HELP1 COLL2 BASE2 EMIT2 HELP2 S2_BUF HPASS2 DIV1A DIV1B DIV2A DIV2B} {
+    track $net $y
+    set y [expr {$y + 1.3}]
+}
+set channel_top $y
+
+# Place devices left to right
+set at 0
+proc next_npn {collector base emitter} {
+    npn1 [expr {$::at + 3.35}] 4 $collector $base $emitter
+    set ::at [expr {$::at + 9.2}]
+}
+proc next_resistor {cell w l top bottom} {
+    resistor $cell [expr {$::at + 0.2}] 2 $w $l $top $bottom
+    set ::at [expr {$::at + $w + 3.7}]
+}
+proc next_mos {cell ng p l ws drain gate source} {
+    mos $cell [expr {$::at + 1.2}] 3 $ng $p $l $ws $drain $gate $source
+    set ::at [expr {$::at + $ng * $p + 5.8}]
+}
+proc next_tie {cell net} {
+    tie $cell [expr {$::at + 0.3}] 2 $net
+    set ::at [expr {$::at + 3.3}]
+}
+
+# Chain equal resistor segments in series, both ends at the top
+proc next_chain {cell count l first last} {
+    set pitch 2.0
+    set x0 [expr {$::at + 0.2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k == 0} {
+            resistor $cell $x 2 0.5 $l $first ""
+        } elseif {$k == $count - 1} {
+            resistor $cell $x 2 0.5 $l $last ""
+        } else {
+            resistor $cell $x 2 0.5 $l "" ""
+        }
+        if {$k % 2 == 0} {
+            rect metal1 $x 1.5 [expr {$x + $pitch + 0.5}] 1.95
+        } elseif {$k < $count - 1} {
+            rect metal1 $x [expr {2 + $l + 0.05}] [expr {$x + $pitch + 0.5}] [expr {2 + $l + 0.55}]
+        }
+    }
+    set ::at [expr {$::at + $count * $pitch + 2.5}]
+}
+
+# Put the stage-1 reference and its replica resistor at the left edge, beside stage 1
+next_npn COLL1 BASE1 VSS
+next_chain rppd_l72p95 10 72.95 VB1 BASE1
+next_resistor rhigh_l50p6 0.5 50.6 VB1 VSS
+next_npn FEED1 FEED1 COLL1
+next_npn HELP1 FEED1 VB1
+next_npn SUP1 SUP1 HELP1
+next_tie ptap VSS
+next_mos nmos_w0p3_l20 1 20.38 20 0.3 HELP1 VDD VSS
+
+# Add the stage-1 cascode divider
+next_resistor rppd_l24p8 0.5 24.8 VDD VCAS1
+next_resistor rppd_l16p27 0.5 16.27 VCAS1 DIV1A
+next_npn DIV1A DIV1A DIV1B
+next_npn DIV1B DIV1B VSS
+next_tie ptap VSS
+
+# Put the PMOS mirrors, helpers and S2_ON inverters in one well
+set well_start $at
+next_tie ntap VDD
+next_mos pmos_w20_l1_ng4 4 1.38 1 5 IREF IREF VDD
+next_mos pmos_w20_l1_ng4 4 1.38 1 5 FEED1 IREF VDD
+next_tie ntap VDD
+next_mos pmos_w20_l1_ng4 4 1.38 1 5 MIR2 IREF VDD
+next_mos pmos_w10_l0p4_ng2 2 0.78 0.4 5 FEED2 S2_OFF MIR2
+next_tie ntap VDD
+next_mos pmos_w80_l0p5_ng16 16 0.88 0.5 5 SUP1 HGATE VDD
+next_tie ntap VDD
+next_mos pmos_w80_l0p5_ng16 16 0.88 0.5 5 SUP2 HGATE2 VDD
+next_tie ntap VDD
+next_mos pmos_w2_l0p4 1 0.78 0.4 2 S2_OFF S2_ON VDD
+next_mos pmos_w4_l0p4 1 0.78 0.4 4 S2_BUF S2_OFF VDD
+next_mos pmos_w2_l0p4 1 0.78 0.4 2 HPASS2 S2_OFF HGATE
+next_mos pmos_w1_l0p4 1 0.78 0.4 1 HGATE2 S2_BUF VDD
+next_tie ntap VDD
+rect nwell [expr {$well_start - 1}] -0.5 [expr {$at - 1}] 11.5
+
+# Add the NMOS switches and the stage-2 pull-down
+set at [expr {$at + 2}]
+next_tie ptap VSS
+next_mos nmos_w2_l0p45 1 0.83 0.45 2 VB2 S2_OFF VSS
+next_mos nmos_w1_l0p45 1 0.83 0.45 1 S2_OFF S2_ON VSS
+next_mos nmos_w1_l0p45 1 0.83 0.45 1 S2_BUF S2_OFF VSS
+next_mos nmos_w0p3_l20 1 20.38 20 0.3 HELP2 VDD VSS
+
+# Add the helper gate filters
+next_resistor rhigh_l67p5 0.5 67.5 IREF HGATE
+next_resistor rhigh_l67p5 0.5 67.5 HPASS2 HGATE2
+
+# Add the stage-2 reference, replica and emitter resistors
+next_npn COLL2 BASE2 EMIT2
+set x [expr {$at + 0.2}]
+resistor rsil_w1_l57p05 $x 2 1 57.05 EMIT2 ""
+resistor rsil_w1_l57p05 [expr {$x + 3}] 2 1 57.05 VSS ""
+rect metal1 $x 1.5 [expr {$x + 4}] 1.95
+set at [expr {$at + 6.5}]
+next_chain rppd_l72p95 8 72.95 VB2 BASE2
+next_resistor rhigh_l50p6 0.5 50.6 VB2 VSS
+next_npn FEED2 FEED2 COLL2
+next_npn HELP2 FEED2 VB2
+next_npn SUP2 SUP2 HELP2
+
+# Add the stage-2 cascode divider
+next_resistor rppd_l24p8 0.5 24.8 VDD VCAS2
+next_resistor rppd_l16p27 0.5 16.27 VCAS2 DIV2A
+next_npn DIV2A DIV2A DIV2B
+next_npn DIV2B DIV2B VSS
+next_tie ptap VSS
+puts "device row ends at $at"
+
+# Place the capacitor row above the channel
+set y [expr {$channel_top + 12}]
+set x 2
+foreach {cell w top bottom} {
+    cmim_10 10 FEED1 BASE1
+    cmim_36p5 36.5 VB1 VSS
+    cmim_26 26 FEED1 VSS
+    cmim_51p6 51.6 VCAS1 VSS
+    cmim_40p8 40.8 VDD HGATE
+    cmim_40p8 40.8 VDD HGATE2
+    cmim_10 10 FEED2 BASE2
+    cmim_36p5 36.5 VB2 VSS
+    cmim_26 26 FEED2 VSS
+    cmim_51p6 51.6 VCAS2 VSS
+} {
+    # Slide the capacitor right until both its columns miss the device columns
+    while {![clear $top [expr {$x + 1.75}] [expr {$y - 9}] 0.5 0.6 1] || ![clear $bottom [expr {$x + $w - 2.25}] [expr {$y - 9}] 0.5 0.6 1]} {
+        set x [expr {$x + 0.5}]
+    }
+    capacitor $cell $x $y $w $top $bottom
+    set x [expr {$x + $w + 6}]
+}
+puts "capacitor row ends at $x"
+
+# Label the ports at the left end of their tracks
+set spans {}
+foreach net {IREF S2_ON VB1 VB2 VCAS1 VCAS2 VDD VSS} {
+    dict set spans $net [list -4 -2]
+}
+tracks $spans
+foreach net {IREF S2_ON VB1 VB2 VCAS1 VCAS2 VDD VSS} {
+    set ty $::track_y($net)
+    box -4um ${ty}um -2um [expr {$ty + $::track_w($net)}]um
+    label $net FreeSans 0.5um 0 0 0 c metal3
+    port make
+}
+
+finish lna_bias

@@ -1,0 +1,89 @@
+# lna_core layout
+source [file join [file dirname [info script]] paint.tcl]
+begin lna_core
+
+# Place the leaves so that QREF1 and RREP1 of lna_bias face the Q1 array and RB of lna_stage1
+place lna_stage1 0 0
+place lna_bias 44 20
+place lna_stage2 525 0
+
+# The ESD array grows downward with its device count, so place it by its upper right corner
+box -175um 198um -175um 198um
+getcell lna_esd child ur
+
+# Run VB1 and VCAS1 down the gap between lna_stage1 and lna_bias
+stack 3 4 40 110.6 40.6 111.2
+rect metal4 34 110.6 40.6 111.2
+stack 4 5 34 110.6 34.6 111.2
+rect metal5 34 8 34.6 111.2
+rect metal5 29.8 8 34.6 10
+stack 3 5 29.8 8 31.8 10
+stack 3 4 40 113.2 40.6 113.8
+rect metal4 36 113.2 40.6 113.8
+stack 4 5 36 113.2 36.6 113.8
+rect metal5 36 95 36.6 113.8
+stack 5 6 35.5 95 37.5 97
+rect metal6 -1 95 37.5 97
+
+# Run VB2 and VCAS2 from the right end of their tracks to lna_stage2
+rect metal3 300 111.9 451 112.5
+stack 3 5 450.4 111.9 451 112.5
+rect metal5 450.4 25 451 112.5
+rect metal5 450.4 25 512 27
+stack 3 5 510 25 512 27
+rect metal3 300 114.5 453.6 115.1
+stack 3 5 453 114.5 453.6 115.1
+rect metal5 453 30 453.6 115.1
+rect metal5 453 30 525 31
+rect metal5 522 30 525 57
+
+# Run TANK1 on narrow TopMetal2 from the CTANK plate to the CIN plate, to keep its load low
+stack 6 7 -152 105 -142 115
+rect metal7 -148.5 105 -145.5 219
+rect metal7 -148.5 216 476.5 219
+rect metal7 473.5 72 476.5 219
+stack 6 7 470 72 480 82
+pin TANK1 metal7 -148.5 216 -145.5 219
+
+# Draw the ESD pad, VDD and VSS buses in TopMetal2, 20 um wide for the 0.5 A pulse
+stack 6 7 -237.5 190 -231 198
+rect metal7 -244 190 -224 232
+pin RFIN metal7 -244 222 -224 232
+stack 6 7 -293.5 190 -287 198
+rect metal7 -300 -75 -280 232
+pin VDD metal7 -300 222 -280 232
+stack 6 7 -181.5 190 -175 198
+rect metal7 -188 -45 -168 232
+pin VSS metal7 -188 222 -168 232
+rect metal7 -300 -75 560 -55
+rect metal7 -188 -45 540 -25
+
+# Feed the supplies of the leaves
+stack 2 7 -110 -14 -100 -11
+rect metal7 -110 -25 -100 -11
+stack 3 6 -30 17.5 -28 19.5
+rect metal6 -31 -75 -28 19.5
+stack 6 7 -31 -75 -28 -55
+rect metal3 400 102 439 104
+stack 3 6 436 102 439 104
+rect metal6 436 -45 439 104
+stack 6 7 436 -45 439 -25
+rect metal3 400 105 447 107
+stack 3 6 444 105 447 107
+rect metal6 444 -75 447 107
+stack 6 7 444 -75 447 -55
+stack 4 7 531 -14 534 -11
+rect metal7 531 -25 534 -11
+stack 3 6 553 14 555 16
+rect metal6 552 -75 555 16
+stack 6 7 552 -75 555 -55
+
+# Label the ports on the leaves' own pads
+pin LBIN metal3 -64 91 -61 94
+pin E1 metal3 -16 91 -13 94
+pin FEED1 metal3 -140 91 -137 94
+pin RFOUT metal3 595 54 598 57
+pin IREF metal3 40 108 42 108.6
+pin S2_ON metal3 40 109.3 42 109.9
+
+finish lna_core

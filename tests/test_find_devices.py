@@ -1,0 +1,85 @@
+"""Probes of parallel npn13G2 found by their nets"""
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "tb" / "find_devices.py"
+
+NETLIST = """\
+* extracted leaves
+.subckt lna_stage1 IN OUT E FEED VB VCAS VDD VSS
+X0 mid VSS VSS rhigh l=30.3u w=0.5u b=0
+X12 mid base E VSS npn13g2 nx=10
+X13 mid base E VSS npn13g2
++ nx=10
+X14 MID BASE e VSS npn13G2 nx=10
+X9 OUT VCAS mid VSS npn13g2 nx=10
+X15 E base mid VSS npn13g2 nx=10
+X16 mid base E VSS npn13g2_hv nx=10
+XQD E E base VSS npn13g2 nx=1
+.ends lna_stage1
+.subckt lna_stage2 IN OUT VB VCAS VDD VSS
+X8 mid base emitter VSS npn13g2 nx=10
+.ends lna_stage2
+"""
+
+
+def run(tmp_path, *args, text=NETLIST):
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    out = tmp_path / "probes.ngs"
+    command = [sys.executable, str(SCRIPT), str(netlist), *args, "--out", str(out)]
+    print("running", " ".join(command[2:]))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=30)
+    return result, out
+
+
+def test_finds_parallel_devices(tmp_path):
+    result, out = run(tmp_path, "lna_stage1", "xhg.xcore.xs1", "mid", "base", "E", "ic", "ic1_sum",
+                      "--count", "3")
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert lines[0] == "*ng_script"
+    probes = [f"@q.xhg.xcore.xs1.{name}.qnpn13g2[ic]" for name in ("x12", "x13", "x14")]
+    assert lines[1] == f"set ic1_sum_list = ( {' '.join(probes)} )"
+    assert lines[2] == f'set ic1_sum = "{" + ".join(probes)}"'
+
+
+def test_swapped_collector_and_emitter_not_taken(tmp_path):
+    result, out = run(tmp_path, "lna_stage1", "xs1", "E", "base", "mid", "ib", "ib1",
+                      "--count", "1")
+    assert result.returncode == 0, result.stderr
+    assert "@q.xs1.x15.qnpn13g2[ib]" in out.read_text()
+    assert "x12" not in out.read_text()
+
+
+def test_other_subckt(tmp_path):
+    result, out = run(tmp_path, "lna_stage2", "xhg.xcore.xs2", "mid", "base", "emitter", "ic", "ic3",
+                      "--count", "1")
+    assert result.returncode == 0, result.stderr
+    assert "@q.xhg.xcore.xs2.x8.qnpn13g2[ic]" in out.read_text()
+
+
+@pytest.mark.parametrize("case, text, count, message", [
+    ("wrong count", NETLIST, "4", "3 npn13G2 on mid base E, expected 4"),
+    ("no such subckt", NETLIST.replace("lna_stage1", "lna_stageX"), "3", "no subcircuit lna_stage1"),
+    ("no .ends", NETLIST.replace(".ends lna_stage1\n", ""), "3", "has no .ends"),
+    ("last .ends missing", NETLIST.replace(".ends lna_stage1\n", "").split(".subckt lna_stage2")[0], "3", "has no .ends"),
+    ("defined twice", NETLIST + NETLIST, "3", "defined 2 times"),
+    ("garbled continuation", "+ nx=10\n" + NETLIST, "3", "continuation line"),
+    ("missing netlist", None, "3", "No such file"),
+])
+def test_bad_input_fails(tmp_path, case, text, count, message):
+    print(case)
+    stale = tmp_path / "probes.ngs"
+    stale.write_text("*ng_script\nset ic1_sum = \"1\"\n")
+    result, out = run(tmp_path, "lna_stage1", "xs1", "mid", "base", "E", "ic", "ic1_sum",
+                      "--count", count, text=text)
+    assert result.returncode != 0
+    assert "FAILED" in result.stderr and message in result.stderr, result.stderr
+    assert not out.exists()
