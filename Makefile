@@ -13,6 +13,8 @@ TEMP     ?=
 PYTHON  := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+AROUND   := lna_atten lna_gain_drv lna_clamp
+SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
 .PHONY: all netlists venv tb pulse check test crossings layout extract model datasheet clean
@@ -20,13 +22,19 @@ RFDIR    := build/signoff/lna.sim.rf/spec/rf
 all: netlists
 
 # Leaf netlists from the schematics, one xschem run at a time
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCKTS)
 
 build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@echo "netlist $*"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# Subcircuit copies of the blocks around the core, which the core's own testbench includes
+build/netlist/sub/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/sub
+	@sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@" >&2; rm -f $@; exit 1; }
 
 # Python environment for the measurement scripts and tests
 venv: .venv/.done

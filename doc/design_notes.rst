@@ -91,6 +91,97 @@ Stall during a supply ramp with IREF absent
 ESD and clamp
 -------------
 
+ESD array sized against its capacitance
+  The first array had 17 devices of Nx = 10 per diode, sized to keep the pulse current within
+  the model's stated 3 mA per Nx, and added 581 fF at tt and 686 fF at slow. The pad peak has
+  room to spare, so the array was traded against the capacitance it adds. Each case below is
+  the schematic with lna_esd changed to N devices per diode, run with the esd_cap, pulse_ps,
+  pulse_nd and rf decks of signoff sim (the pulse figures at cold, the worst corner for every
+  case). Lb was re-tuned for each case to the value that gives the best worst-case S11 over
+  slow and fast, in 0.2 nH steps. In arrangement B the pad-side up device has its collector on
+  up_mid instead of the pad, which keeps its collector-substrate capacitance off the pad.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Devices per diode
+       - Pad-side up device
+       - Added C, tt / slow (fF)
+       - Pad peak, PS / ND (V)
+       - Ib1, PS (mA)
+       - Lb (nH)
+       - HG NF, tt / slow (dB)
+     * - 4
+       - A
+       - 141 / 166
+       - 4.12 / 4.10
+       - 1.38
+       -
+       - not tuned, over 4.0 V
+     * - 5
+       - A
+       - 175 / 206
+       - 3.93 / 3.92
+       - 1.37
+       - 9.4
+       - 2.38 / 3.39
+     * - 6
+       - A
+       - 209 / 246
+       - 3.79 / 3.78
+       - 1.37
+       - 9.4
+       - 2.39 / 3.40
+     * - 6
+       - B
+       - 196 / 225
+       - 4.06 / 3.79
+       - 1.37
+       - 9.4
+       - 2.36 / 3.36
+     * - 8
+       - A
+       - 277 / 326
+       - 3.62 / 3.61
+       - 1.35
+       - 9.6
+       - 2.44 / 3.48
+     * - 8
+       - B
+       - 258 / 296
+       - 3.84 / 3.61
+       - 1.36
+       - 9.6
+       - 2.40 / 3.41
+     * - 10
+       - A
+       - 344 / 406
+       - 3.52 / 3.51
+       - 1.36
+       - 9.8
+       - 2.50 / 3.56
+     * - 12
+       - A
+       - 412 / 486
+       - 3.47 / 3.45
+       - 1.35
+       - 10.0
+       - 2.57 / 3.65
+     * - 17
+       - A
+       - 581 / 686
+       - 3.45 / 3.40
+       - 1.34
+       - 10.25
+       - 2.71 / 3.86
+
+  Arrangement B saves about 7 % of the capacitance but raises the PS peak by 0.1 to 0.25 V,
+  because the collector no longer carries part of the current. Six devices per diode in
+  arrangement A were chosen, with Lb = 9.5 nH. Five devices give 0.015 dB less NF at tt, which
+  is less than one 0.2 nH step of Lb moves it, and leave only 0.07 V below 4.0 V at cold against
+  0.21 V for six. At 0.52 A the chosen array carries 8.7 mA per Nx, about three times the
+  model's stated range, so the pulse figures are compact-model estimates.
+
 Three-inverter trigger chain
   VDD overshot to 3.4 to 3.7 V about 1 ns into the pulse, because the buffers' PMOS gates
   followed VDD through their own capacitance and the chain started in the wrong state. One
@@ -121,8 +212,14 @@ Nested max() hung ngspice
 
 
 Wide sweep ended short of 20 GHz
-  ``sp dec 40 0.1G 20G`` stops on its last grid point, 19.95 GHz. The post script accepts a wide
-  sweep that ends within one grid step of either limit.
+  ``sp dec 40 0.1G 20G`` stops on its last grid point, 19.95 GHz, and the post script accepted a
+  sweep that ended within one grid step of 20 GHz. The sweep now starts at 94.63 MHz, which is
+  20 GHz / 10^(93/40), so that its last point is exactly 20 GHz, and rf.py requires it.
+
+Base current read 3e-5 mA on the probe change
+  The pulse decks first sourced an ngspice script holding a ``save`` of Q1's base currents. The
+  save never reached the transient, and the deck read the devices' last values instead of the
+  waveform. The script now sets a list variable, and the deck saves ``$ib1_sum_list`` itself.
 
 Resistor noise read zero
   The first noise deck drove the resistor from a voltage source, which shorts its noise. The
@@ -130,3 +227,36 @@ Resistor noise read zero
 
 ac lin 2 dropped the 2.44 GHz point
   ngspice 45 drops the last point of ``ac lin 2 1Meg 2.44G``. The decks use three points.
+
+Layout
+------
+
+Estimated wire loads broke the core's LVS
+  design/lna_core.spice held five cparasitic wire loads, which the LVS of lna_core refuses as
+  ideal elements. The file now holds only the four leaves. The drawn wiring between the leaves
+  and the bus resistances sit one level up, in design/lna.spice.
+
+Core testbench needed blocks with no layout
+  The S21 row of signoff/lna_core.toml failed while lna_atten, lna_gain_drv and lna_clamp were
+  listed as cells with no layout. The core's testbench now includes subcircuit copies of their
+  schematic netlists (build/netlist/sub), which the Makefile makes from the xschem output.
+
+Magic reopened the previous run
+  Magic's ``load`` reopened the last run's .mag and painted over it. The scripts delete the old
+  .mag first.
+
+Contacts, wells and vias in the first drawing
+  Poly contacts failed Cnt.d and M1.c1 because Magic fills the whole contact area with cuts; each
+  is now one small contact inside wider poly. The PMOS well failed LU.a until ntaps were placed
+  between the PMOS devices. TopVia1 failed TV1.d until its area was inset by 0.4 um. A Metal2
+  notch (M2.b) formed where two columns of one net sat side by side, so the capacitors were moved
+  clear of the columns.
+
+Opens and shorts found by LVS
+  A Metal1 bar extension shorted the ESD divider chain (140 um of rhigh seen instead of 420 um),
+  and a missing via3 split the OUT net of lna_stage1. Both were mended in the scripts.
+
+Tank wiring cost 1 dB of gain at slow
+  The drawn TANK1 route to lna_stage2 adds 63 fF, and the leaves' own wiring adds more. On the
+  extracted leaves HG S21 at slow is 18.4 dB against 19.6 dB on the schematic, still 4.4 dB above
+  the limit. The route runs on 3 um TopMetal2 to keep its load low.

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and with the kit's model cards, and reported the faults below, each with
-its failing case. A second reading of the plan added cases S1 to S3. The table keeps the fix
+its failing case. A second reading of the plan added cases S1 to S3, the review of the first
+circuit added C1 to C5, and the review of the steps after it added T1 to T4. The table keeps the fix
 that went into the design and the bench or test that covers each finding. Where the covering
 run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
 
@@ -23,8 +24,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - Q3 is off in low gain (VB2 pulled to VSS) and Q4 runs on its mid-node bleed, so stage 2
        passes no signal. Stage 2 has a 20 ohm emitter resistor, sized with the switches and the
        pi for a step near 17 dB.
-     - rf at every corner and over mismatch (step_db). The run with the pi shorted is not built
-       yet.
+     - rf at every corner and over mismatch (step_db); the crossing run in low gain with the pi
+       shorted (doc/crossings.rst).
    * - R2
      - A coil model whose Q is capped off band adds loss from 5 to 20 GHz and can pass K and mu
        while the real circuit oscillates.
@@ -34,11 +35,10 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
    * - R3
      - 200 fF of ESD and 2.4 V per stack at 0.5 A cannot both hold within the model's range.
      - medium
-     - lna_esd is sized from the pulse (17 devices of Nx = 10 per diode, 2.9 mA per Nx) and the
-       input match is designed against pad plus ESD. The pulse figures are compact-model
-       estimates.
-     - esd_cap at every corner (581 fF at tt, 686 fF at slow, over the plan's 0.6 pF budget);
-       pulse_ps and pulse_nd at every corner.
+     - lna_esd is sized against the capacitance it adds (6 devices of Nx = 10 per diode, see C3)
+       and the input match is designed against pad plus ESD. The pulse figures are compact-model
+       estimates at 8.7 mA per Nx.
+     - esd_cap at every corner; pulse_ps and pulse_nd at every corner on the extracted leaves.
    * - R4
      - The stage-1 base rppd drops enough at low beta that a plain 50:1 mirror gives 1.3 mA at
        slow instead of 2.5 mA.
@@ -79,8 +79,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - high
      - DC block 0.70 pF, a 1.0 pF capacitor across Q1's base and emitter that takes most of the
        edge current, and a diode-connected npn13G2 clamp across base and emitter.
-     - pulse_ps and pulse_nd at every corner (ib1_peak_ma at most 1.34 mA, vbe_rev_v at most
-       0.71 V, from signoff sim in tests/test_pulse.py).
+     - pulse_ps and pulse_nd at every corner (ib1_peak_ma, vbe_rev_v, pad_slope_v_ns), judged by
+       signoff run.
    * - R10
      - During a mode change both paths are on and can cancel, and a reset taken in low gain drops
        the bypass before stage 2 has settled.
@@ -102,8 +102,7 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - medium
      - HG aims above 20 dB at tt, and the L1 tank is de-Q'd with a 300 ohm rsil and an explicit
        0.70 pF capacitor.
-     - rf at slow (HG S21 19.4 dB). The crossing run at 105 C with bcs capacitors is not run
-       yet.
+     - rf at slow; the crossing run at 105 C with bcs capacitors (doc/crossings.rst).
    * - S1
      - The Vce row was measured with no RF signal. The largest input swings the stage-1 tank and
        can take Q2 past 1.5 V.
@@ -116,12 +115,78 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - Extraction leaf by leaf never tests the wiring between leaves inside lna_core, such as the
        ESD rails and the pad-to-Lb bus, which the extracted rows need.
      - high
-     - The core's layout will get its own configuration of kind analog, extracted with wire
-       resistance, running rf, pulse_ps and pulse_nd on the extracted core inside lna.
-     - not built yet; signoff/pending lists it.
+     - The leaves are extracted one by one, and the wiring between them (TANK1, RFIN) and the
+       drawn pad, VDD and VSS bus resistances sit in design/lna.spice (see T4). lna_core has its
+       own configuration of kind analog, with HG S21 on the flat extraction of the whole core.
+     - every row on the extracted leaves; signoff/lna_core.toml (s21_hg_core).
    * - S3
      - On bleed current alone the cascode window is about 0.05 V, not 0.3 V, with a resistive
        divider.
      - high
      - Each VCAS divider has two diode-connected npn13G2, so VCAS follows Vbe over temperature.
      - bias bench at -40 C and 105 C with IREF absent and stage 2 off; powerup at every corner.
+   * - C1
+     - The pulse decks model an unpowered chip and use no corner supply, so signoff did not judge
+       the pulse rows.
+     - medium
+     - The locked rows now say that the chip is unpowered in the pulse test, and signoff judges
+       them at every corner. The stand-in test of the same limits was removed.
+     - pulse_ps and pulse_nd rows in signoff run.
+   * - C2
+     - Every leaf schematic was a grid of symbols with a label on each pin and no wire, and four
+       were written by scripts.
+     - medium
+     - Every leaf is redrawn by hand with wires, signal left to right, VDD at the top and VSS at
+       the bottom. The writer scripts are gone. Each redrawn leaf netlists to the same devices,
+       parameters and nets as before.
+     - a comparison of the sorted device lines of each leaf before and after the redraw.
+   * - C3
+     - The ESD array was sized from the model's 3 mA per Nx rather than against the capacitance it
+       adds: 581 fF at tt and 686 fF at slow, of which about 9 fF per pad-side up device goes
+       straight to the substrate and is not halved by the stack.
+     - high
+     - The trade of devices per diode and of the pad-side terminal arrangement against added
+       capacitance, pad peak, base current and NF is in the design notes. Six devices of
+       Nx = 10 per diode keep the pad at or below 4.0 V on the schematic at every corner and add
+       209 fF at tt (schematic). HG NF at tt fell from 2.71 dB to 2.40 dB.
+     - esd_cap, pulse_ps, pulse_nd and rf at every corner.
+   * - C4
+     - The wide sweep ended at 19.95 GHz, one decade step short of 20 GHz, and the post script
+       accepted it.
+     - low
+     - The sweep starts at 20 GHz / 10^(93/40) so that its last point is 20 GHz, and rf.py
+       requires the sweep to reach 20 GHz.
+     - tests/test_rf.py (a sweep one step short fails).
+   * - C5
+     - The least mu (1.02 to 1.04) sits at 0.1 GHz, where the output coupling capacitor leaves
+       RFOUT nearly open.
+     - low
+     - Kept above 1 on the extracted leaves at every corner, so RFOUT gets no added termination.
+       The margin is stated in the README.
+     - rf mu rows at every corner on the extracted leaves.
+   * - T1
+     - On an extracted core, probes of inner nets through a flat cell and of parallel npn13G2
+       (Q1's five, Q3's four) by name are ngspice errors that void every run.
+     - high
+     - The four leaves are extracted one by one, so their nets keep their names. The rf and pulse
+       decks find Q1 and Q3 by their nets in the run's netlist (tb/find_devices.py). The deck on
+       the flat core probes its ports only.
+     - every bench on the extracted leaves; tests/test_find_devices.py.
+   * - T2
+     - A flat lna_core hides the leaves that esd_cap and the model's benches instantiate alone.
+     - high
+     - Follows from T1: the leaves stay listed cells with their own layouts.
+     - esd_cap on the extracted lna_esd.
+   * - T3
+     - A patch to a drawn leaf's schematic changes no simulated netlist, and stretch rows catch no
+       fault.
+     - high
+     - The circuit fault targets lna_clamp, still simulated from its schematic, and the binding
+       row pad_peak_ps. The layout fault targets the LVS of lna_core.
+     - the [[fault]] entries of signoff/lna.toml and signoff/lna_core.toml.
+   * - T4
+     - Magic gives npn13G2 wires no resistance, so a drawn ESD bus of about 1 ohm passes unseen.
+     - high
+     - The pad, VDD and VSS bus resistances (0.18 ohm each, from the drawn widths and the kit's
+       sheet resistance) sit in design/lna.spice between the pad, the ESD array and the clamp.
+     - pulse_ps and pulse_nd at every corner.

@@ -1,6 +1,11 @@
 core_rf: high-gain S21 of dit_twogain_lna around the fully extracted core
 .include ../design/lna.spice
 
+* Blocks around the core, from their schematics
+.include ../build/netlist/sub/lna_atten.spice
+.include ../build/netlist/sub/lna_gain_drv.spice
+.include ../build/netlist/sub/lna_clamp.spice
+
 * Supplies and enables
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd_dig}
