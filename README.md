@@ -7,9 +7,10 @@ High gain (HG) uses both stages. Low gain (LG) turns stage 2's input device off 
 stage 1 through a switched rsil pi attenuator to the output, for use near a strong transmitter.
 Its main figure is the noise figure with the ESD network in place.
 
-The circuit is a first cut at transistor level. Every figure below comes from ngspice runs of
-the schematic netlists. Nothing is drawn or extracted yet, and the model, the gain controller
-and its flow are not built (see [Status](#status)).
+The core (both cascodes, the DC block, the bias and the ESD array) is drawn in Magic and
+extracted, and every row below is signed off on its extracted leaves. The attenuator, the gain
+driver and the rail clamp are still simulated from their schematics. The Verilog-A model, the
+gain controller and its flow and the datasheet are not built yet (see [Status](#status)).
 
 ## Block diagram
 
@@ -18,12 +19,12 @@ and its flow are not built (see [Status](#status)).
                |                           |                        |
              [L1 4 nH]                   [RL 100]               lna_clamp
                |                           |                    (RC 1 us, hv inverter,
-RFIN --+--[Lb 10.25 nH]--lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
+RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
  pad   |                 Q1/Q2        |   Q3/Q4      |               |
        |                 cascode      |   cascode    |              VSS
     lna_esd              0.70 pF DC   +--lna_atten---+
   2 + 2 stacked           block          (switched rsil pi)
-  npn13G2 diodes          |                    ^ BYP_ON, BYP_ONB
+  diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
                         [Le 0.37 nH]           |
                           |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                          VSS                   | S2_ON
@@ -31,54 +32,76 @@ IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
 ```
 
 The coils are lumped models (design/lna_coil.spice): L with a fixed series R for Q = 10 at
-2.44 GHz, so they add no damping above the band. The drawn core, lna_core, will hold lna_esd,
-lna_stage1, lna_stage2 and lna_bias.
+2.44 GHz, so they add no damping above the band. The drawn core, lna_core, holds lna_esd,
+lna_stage1, lna_stage2 and lna_bias. Each ESD diode is six npn13G2 of Nx = 10, the smallest
+array that keeps the pad at or below 4.0 V on the schematic at every corner, and the array adds
+209 fF at the pad at tt on the schematic (283 fF with its drawn pads and bars). The trade of
+array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 
 ## Results
 
-Rows of the specification, from `signoff run signoff/lna.toml` on the schematic at the corners
-tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs, 2.375 V,
--40 C). The pulse rows come from the same decks run by `signoff sim` at each corner
-(tests/test_pulse.py), because signoff does not judge them yet (signoff/pending says why).
+Rows of the specification from `signoff run signoff/lna.toml`, with lna_esd, lna_stage1,
+lna_stage2 and lna_bias extracted one by one from their layouts (lna_atten, lna_gain_drv and
+lna_clamp from their schematics), at the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff,
+bcs, 2.625 V, -40 C) and cold (ss, wcs, 2.375 V, -40 C). Mismatch rows are fixed-seed samples
+at tt. The last row is from `signoff run signoff/lna_core.toml`, with the whole core extracted
+flat.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| HG S21 at 2.44 GHz | >= 14 dB | 21.7 dB | 19.4 dB | slow |
-| HG NF with ESD, 290 K | <= 4.5 dB | 2.71 dB | 3.86 dB | slow |
-| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -21.9 dB | -12.5 dB | fast |
-| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -21.8 dB | -12.5 dB | fast |
-| Gain step HG - LG | 14 to 20 dB | 17.0 dB | 16.7 / 18.1 dB | slow / cold |
-| HG K, 0.1 to 20 GHz | > 1 | 9020 | 7200 | slow |
+| HG S21 at 2.44 GHz | >= 14 dB | 21.3 dB | 18.4 dB | slow |
+| HG NF with ESD, 290 K | <= 4.5 dB | 2.47 dB | 3.53 dB | slow |
+| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -16.0 dB | -11.9 dB | slow |
+| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -15.9 dB | -11.8 dB | fast |
+| Gain step HG - LG | 14 to 20 dB | 17.0 dB | 16.1 / 17.7 dB | slow / cold |
+| HG K, 0.1 to 20 GHz | > 1 | 102 | 89 | fast |
 | HG mu, 0.1 to 20 GHz | > 1 | 1.040 | 1.025 | fast |
-| LG K, 0.1 to 20 GHz | > 1 | 937 | 801 | fast |
-| LG mu, 0.1 to 20 GHz | > 1 | 1.054 | 1.039 | fast |
-| Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.17 V | 3.45 V | cold |
-| Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.14 V | 3.40 V | cold |
-| Stage-1 base current, PS pulse | <= 2 mA | 1.13 mA | 1.34 mA | cold |
-| Stage-1 base current, ND pulse | <= 2 mA | 0.18 mA | 0.21 mA | cold |
-| Supply power, HG | <= 20 mW at tt | 11.9 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.40 V | 1.43 V | fast |
+| LG K, 0.1 to 20 GHz | > 1 | 102 | 83 | fast |
+| LG mu, 0.1 to 20 GHz | > 1 | 1.053 | 1.039 | fast |
+| Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.68 V | 3.93 V | cold |
+| Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.67 V | 3.91 V | cold |
+| Stage-1 base current, PS pulse | <= 2 mA | 1.19 mA | 1.38 mA | cold |
+| Stage-1 base current, ND pulse | <= 2 mA | 0.19 mA | 0.22 mA | slow |
+| Supply power, HG | <= 20 mW at tt | 12.0 mW | | |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.39 V | 1.42 V | fast |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
-| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 21.1 dB | sample 10 |
-| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.3 / 17.8 dB | |
-| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.40 V | sample 3 |
+| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 20.8 dB | sample 9 |
+| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.4 / 17.8 dB | |
+| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.40 V | sample 5 |
+| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 21.0 dB | 17.6 dB | slow |
 
-Records: LG S21 4.7 dB, LG NF 3.27 dB, ESD capacitance at the pad 581 fF (686 fF at slow),
-pad leakage 0.020 nA at 2.625 V and 105 C, stage-1 reverse Vbe under ND 0.56 V (0.61 V at cold),
-LG supply power 6.7 mW, Ic1 2.47 mA and Ic3 2.00 mA. With both enables high (the mode change),
-K is at least 37 and mu at least 1.017 over the four corners. The records are from the same
-run at tt unless a corner is named.
+Records, at tt on the extracted leaves unless a corner is named: LG S21 4.3 dB, LG NF 3.12 dB
+(4.47 dB worst), ESD capacitance at the pad 283 fF (251 to 320 fF over the corners), pad leakage
+0.014 nA at 2.625 V and 105 C, stage-1 reverse Vbe under ND 0.59 V (0.67 V worst), LG supply
+power 6.7 mW, Ic1 2.49 mA and Ic3 2.01 mA. With both enables high (the mode change) K is 5.4 and
+mu 1.020 at tt. lna_core is 907 um by 307 um (278,450 um2).
 
-The least mu of each mode lies at 0.1 GHz, where the output coupling capacitors make the output
-look nearly open (abs(S22) near 0.98), so mu is close to 1/abs(S22). The output is passive there,
-so mu stays above 1, but the margin is small.
+The least mu of each mode lies near 0.1 GHz, where the output coupling capacitor makes the
+output look nearly open (abs(S22) near 0.98), so mu is close to 1/abs(S22). The output is
+passive there, so mu stays above 1, but the margin is small.
 
 The pulse figures run the npn13G2 model beyond its stated range: on the flat top of the pulse
-the line drives 0.53 A, which is 3.1 mA per Nx in the 17-device diodes.
+the line drives 0.52 A, which is 8.7 mA per Nx in the six-device diodes. They include the drawn
+bus resistances (0.18 ohm each for the pad, VDD and VSS buses), which Magic does not extract.
+
+The crossing corners (slow and cold, fast and hot at low supply, passives against transistors,
+and the two design review cases) are recorded in doc/crossings.rst. They run outside CI with
+`make crossings`.
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
 
 The plot is drawn by tools/plot_sparams.py from the Touchstone files of the rf runs.
+
+## Layout
+
+![lna_core](doc/lna_core_layout.png)
+
+lna_core places the four leaves: lna_esd at the top left with the 20 um TopMetal2 pad, VDD and
+VSS buses, lna_stage1 on the left, lna_bias in the middle and lna_stage2 on the right. The
+stage-1 reference device QREF1 sits beside the Q1 array in the same orientation, the replica
+rppd chain starts beside the stage-1 base rppd, and the Q1 array has a dummy at each end. The
+picture is drawn by tools/plot_layout.py. Each cell has zero DRC errors in the kit's KLayout deck
+and lna_core matches design/lna_core.spice in LVS.
 
 ## Pins
 
@@ -97,14 +120,15 @@ HG and -15 dBm in LG. Above those levels a collector can exceed the 1.5 V Vce li
 
 ## Getting started
 
-You need the project's sign-off command `signoff`, ngspice, xschem, python3 and make, and the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a run that ends in SIGNOFF PASS is signed
-off. Two commands cover the normal work, and each sets up what it needs (the leaf netlists from
-the schematics, and a Python environment in .venv from requirements.txt):
+You need the project's sign-off command `signoff`, ngspice, xschem, Magic, KLayout, python3 and
+make, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a run that ends in SIGNOFF PASS
+is signed off. Two commands cover the normal work, and each sets up what it needs (the leaf
+netlists from the schematics, the layout of the core, and a Python environment in .venv from
+requirements.txt):
 
 ```
 make tb MODE=hg CORNER=tt     # S21, S11, NF, K and mu of one mode at one corner, and its Touchstone file
-make check                    # the tests, then signoff run signoff/lna.toml
+make check                    # the tests, then signoff run on signoff/lna.toml and signoff/lna_core.toml
 ```
 
 `make check` is the test command that CI runs (.ci/run).
@@ -113,12 +137,15 @@ make check                    # the tests, then signoff run signoff/lna.toml
 
 | Command | What it does |
 |---|---|
-| `make tb MODE=hg\|lg CORNER=tt\|slow\|fast\|cold [TEMP=-40]` | rf bench through `signoff sim`; figures and lna_MODE.s2p in build/tb/ |
+| `make tb MODE=hg\|lg CORNER=tt\|slow\|fast\|cold [TEMP=-40]` | rf bench through `signoff sim` on the extracted leaves; figures and lna_MODE.s2p in build/tb/ |
 | `make pulse POLARITY=ps\|nd [CORNER=...]` | 0.5 A, 100 ns pulse into RFIN; PS grounds VSS and floats VDD, ND grounds VDD and floats VSS |
 | `make netlists` | leaf netlists from design/*.sch with xschem |
-| `make test` | pytest: measurement code, NF known answers, resistor noise, pulse limits |
-| `make check` | `make test`, then `signoff run signoff/lna.toml` |
-| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make layout` | the core's cells from the Magic Tcl scripts in layout/, with the kit's devices from its KLayout PCells, in build/layout |
+| `make extract` | extraction and LVS of lna_core (`signoff extract`), into build/extracted/lna_core.spice |
+| `make crossings` | every bench at the crossing corners, outside CI (doc/crossings.rst) |
+| `make test` | pytest: measurement code, NF known answers, resistor noise, device probes |
+| `make check` | `make test` and `make layout`, then `signoff run` on both configurations |
+| `make model`, `make datasheet` | not built yet; they stop with a message |
 
 An unknown MODE, CORNER, POLARITY or a TEMP that is no number stops the command with a message
 before anything runs.
@@ -126,21 +153,25 @@ before anything runs.
 ## Benches
 
 Plain ngspice decks in tb/. The rf deck instantiates the IP five times (HG, LG and both enables
-high for S-parameters, HG and LG for noise), and tb/rf.py turns its output into figures.
+high for S-parameters, HG and LG for noise), and tb/rf.py turns its output into figures. An
+extracted leaf renumbers npn13G2 that share all three nets, so the rf and pulse decks find the
+devices of Q1 and Q3 by their nets in the run's netlist (tb/find_devices.py) before they sum
+their currents.
 
 | Bench | Prints | Run time at tt |
 |---|---|---|
-| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 23 s |
-| esd_cap | ESD capacitance and conductance at the pad | 1 s |
-| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 13 s each |
-| power | HG and LG supply power | 24 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs | 52 s |
-| clamp_ramp | clamp current on a 10 us ramp | 1 s |
-| leak | pad leakage | 1 s |
+| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 67 s |
+| esd_cap | ESD capacitance and conductance at the pad | 3 s |
+| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 38 s each |
+| power | HG and LG supply power | 77 s |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs | 156 s |
+| clamp_ramp | clamp current on a 10 us ramp | 2 s |
+| leak | pad leakage | 8 s |
+| core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
 
-Times are wall-clock times of one `signoff sim` run on this machine. The whole `signoff run`
-took under 3 minutes on 8 cores.
+Times are wall-clock times of one `signoff sim` run at tt on this machine, with the extraction
+of the leaves that the bench uses, while other runs shared the machine.
 
 Bench conditions: the 50 ohm source and load are noiseless, and NF is F = 1 + S_out /
 (4 k 290 K 50 ohm abs(H)^2) with H the gain from the source EMF, so it is referred to 290 K at
@@ -149,26 +180,37 @@ S2_EN and BYP_EN are driven through sg13g2_inv_1 cells on VDDD. The powerup benc
 VDDD in 10 us, brings IREF 20 us later, switches from HG to LG make-before-break, and applies
 the largest input of each mode.
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
+lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.0 to 5.9 V) |
+| core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice, lna.spice |
-| tb/ | benches and the rf post script |
-| tests/ | pytest tests; decks they write in tests/cases |
+| design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice (the four leaves, also the LVS netlist of the core), lna.spice (the IP, with the drawn bus resistances and wiring) |
+| layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, and the KLayout script that makes the kit's devices |
+| tb/ | benches, the rf post script, the device finder and the crossing runs |
+| tests/ | pytest tests; decks they write in tests/cases, planted faults in tests/faults |
 | tools/ | plot scripts |
-| signoff/ | lna.toml, the locked limits copy lna.limits.toml, and pending |
-| doc/ | design notes, the design review table, plots |
-
+| signoff/ | lna.toml, lna_core.toml, the locked limits copy lna.limits.toml, and pending |
+| doc/ | design notes, the design review table, the crossing runs, plots |
 
 ## Status
 
 signoff/pending lists every row and part that is open, and `signoff run` prints it. In short:
-the pulse rows are met but signoff cannot judge their decks, the Verilog-A model, the gain
-controller with its testbench and flow, the layout and its extraction, the mode-change bench,
-the datasheet and the planted faults are not built, and the ESD array adds 686 fF at the slow
-corner against the plan's 0.6 pF budget.
+the Verilog-A model, the gain controller with its testbench and flow, the mode-change bench,
+the datasheet, and the faults that come with the model and the logic are not built. The
+specification leaves the SCR-based clamp to later work.
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
 0.5 to 0.8 us after a pulse edge.
+
+The whole CI run (.ci/run on a clean clone) takes about RUNTIME minutes on 8 cores.
