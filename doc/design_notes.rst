@@ -256,6 +256,14 @@ Opens and shorts found by LVS
   A Metal1 bar extension shorted the ESD divider chain (140 um of rhigh seen instead of 420 um),
   and a missing via3 split the OUT net of lna_stage1. Both were mended in the scripts.
 
+Input match at the fast and hot crossing
+  With Le = 0.37 nH the input match held -11.8 dB at the CI corners on the extracted leaves, but
+  only -10.2 dB in LG at the crossing of ff and bcs with 105 C and 2.375 V, where the hot device
+  gives the lowest real part and the bcs capacitors the highest resonance. The real part was
+  below 50 ohm at every corner, so Le went to 0.47 nH with Lb kept at 9.5 nH. In the same rf
+  deck on the extracted leaves the crossing now reads -11.5 dB and the CI corners -12.1 dB or
+  better, for 0.45 dB less HG S21 at slow and 0.04 dB more HG NF at tt.
+
 Tank wiring cost 1 dB of gain at slow
   The drawn TANK1 route to lna_stage2 adds 63 fF, and the leaves' own wiring adds more. On the
   extracted leaves HG S21 at slow is 18.4 dB against 19.6 dB on the schematic, still 4.4 dB above

@@ -25,7 +25,7 @@ RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
     lna_esd              0.70 pF DC   +--lna_atten---+
   2 + 2 stacked           block          (switched rsil pi)
   diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
-                        [Le 0.37 nH]           |
+                        [Le 0.47 nH]           |
                           |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                          VSS                   | S2_ON
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
