@@ -6,7 +6,7 @@ S {}
 E {}
 T {lna_stage1: npn13G2 cascode, inductive emitter degeneration} -200 -540 0 0 0.4 0.4 {}
 T {Q1 runs at 50 uA per Nx, well inside the model's 3 mA per Nx, so rb is low (about 2.5 ohm) and C_pi large enough to tune with Lb.} -200 -490 0 0 0.2 0.2 {}
-T {Le (about 0.37 nH) sits outside, between E and VSS. L1 sits outside, between FEED and OUT.} -200 -465 0 0 0.2 0.2 {}
+T {Le (0.47 nH) sits outside, between E and VSS. L1 sits outside, between FEED and OUT.} -200 -465 0 0 0.2 0.2 {}
 C {iopin.sym} -200 300 0 1 {name=p1 lab=IN}
 C {iopin.sym} 1500 -20 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 1500 240 0 0 {name=p3 lab=E}

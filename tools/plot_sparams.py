@@ -41,7 +41,7 @@ def main(target="doc/lna_sparams.png"):
     match.set_ylabel("S11 (dB)")
     match.set_ylim(-30, 0)
     match.legend(fontsize=6, ncol=2)
-    figure.suptitle("dit_twogain_lna, schematic, signoff run rf at four corners", fontsize=9)
+    figure.suptitle("dit_twogain_lna, extracted leaves, signoff run rf at four corners", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"wrote {target}", file=sys.stderr)

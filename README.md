@@ -40,41 +40,42 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 
 ## Results
 
-Rows of the specification from `signoff run signoff/lna.toml`, with lna_esd, lna_stage1,
-lna_stage2 and lna_bias extracted one by one from their layouts (lna_atten, lna_gain_drv and
-lna_clamp from their schematics), at the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff,
-bcs, 2.625 V, -40 C) and cold (ss, wcs, 2.375 V, -40 C). Mismatch rows are fixed-seed samples
-at tt. The last row is from `signoff run signoff/lna_core.toml`, with the whole core extracted
-flat.
+Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
+clean clone of commit c1a2fd3, with lna_esd, lna_stage1, lna_stage2 and lna_bias extracted one
+by one from their layouts and lna_atten, lna_gain_drv and lna_clamp from their schematics, at
+the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
+2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The last row is from
+`signoff run signoff/lna_core.toml` in the same CI run, with the whole core extracted flat.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| HG S21 at 2.44 GHz | >= 14 dB | 21.3 dB | 18.4 dB | slow |
-| HG NF with ESD, 290 K | <= 4.5 dB | 2.47 dB | 3.53 dB | slow |
-| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -16.0 dB | -11.9 dB | slow |
-| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -15.9 dB | -11.8 dB | fast |
-| Gain step HG - LG | 14 to 20 dB | 17.0 dB | 16.1 / 17.7 dB | slow / cold |
-| HG K, 0.1 to 20 GHz | > 1 | 102 | 89 | fast |
-| HG mu, 0.1 to 20 GHz | > 1 | 1.040 | 1.025 | fast |
-| LG K, 0.1 to 20 GHz | > 1 | 102 | 83 | fast |
+| HG S21 at 2.44 GHz | >= 14 dB | 20.7 dB | 17.9 dB | slow |
+| HG NF with ESD, 290 K | <= 4.5 dB | 2.51 dB | 3.58 dB | slow |
+| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -19.4 dB | -12.4 dB | fast |
+| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -19.1 dB | -12.1 dB | fast |
+| Gain step HG - LG | 14 to 20 dB | 17.1 dB | 16.1 / 17.7 dB | slow / cold |
+| HG K, 0.1 to 20 GHz | > 1 | 105 | 95 | fast |
+| HG mu, 0.1 to 20 GHz | > 1 | 1.039 | 1.025 | fast |
+| LG K, 0.1 to 20 GHz | > 1 | 105 | 87 | fast |
 | LG mu, 0.1 to 20 GHz | > 1 | 1.053 | 1.039 | fast |
 | Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.68 V | 3.93 V | cold |
 | Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.67 V | 3.91 V | cold |
-| Stage-1 base current, PS pulse | <= 2 mA | 1.19 mA | 1.38 mA | cold |
+| Stage-1 base current, PS pulse | <= 2 mA | 1.18 mA | 1.37 mA | slow |
 | Stage-1 base current, ND pulse | <= 2 mA | 0.19 mA | 0.22 mA | slow |
-| Supply power, HG | <= 20 mW at tt | 12.0 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.39 V | 1.42 V | fast |
+| Supply power, HG | <= 20 mW at tt | 11.9 mW | | |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.38 V | 1.41 V | fast |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
-| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 20.8 dB | sample 9 |
-| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.4 / 17.8 dB | |
-| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.40 V | sample 5 |
-| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 21.0 dB | 17.6 dB | slow |
+| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 20.2 dB | sample 9 |
+| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.4 / 17.7 dB | |
+| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.39 V | sample 5 |
+| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 20.5 dB | 17.2 dB | slow |
 
-Records, at tt on the extracted leaves unless a corner is named: LG S21 4.3 dB, LG NF 3.12 dB
-(4.47 dB worst), ESD capacitance at the pad 283 fF (251 to 320 fF over the corners), pad leakage
-0.014 nA at 2.625 V and 105 C, stage-1 reverse Vbe under ND 0.59 V (0.67 V worst), LG supply
-power 6.7 mW, Ic1 2.49 mA and Ic3 2.01 mA. With both enables high (the mode change) K is 5.4 and
-mu 1.020 at tt. lna_core is 907 um by 307 um (278,450 um2).
+Records from the same run, at tt unless a corner is named: LG S21 3.7 dB (1.8 dB at slow), LG
+NF 3.24 dB (4.59 dB at slow), ESD capacitance at the pad 283 fF (251 to 320 fF over the
+corners, with the drawn pads and bars), pad leakage 0.014 nA at 2.625 V and 105 C, stage-1
+reverse Vbe under ND 0.59 V (0.67 V at cold), LG supply power 6.7 mW, Ic1 2.47 mA and Ic3
+2.01 mA. With both enables high (the mode change) K is at least 4.5 and mu at least 1.016 over
+the four corners. lna_core is 907 um by 307 um (278,450 um2).
 
 The least mu of each mode lies near 0.1 GHz, where the output coupling capacitor makes the
 output look nearly open (abs(S22) near 0.98), so mu is close to 1/abs(S22). The output is
@@ -90,7 +91,8 @@ and the two design review cases) are recorded in doc/crossings.rst. They run out
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
 
-The plot is drawn by tools/plot_sparams.py from the Touchstone files of the rf runs.
+The plot is drawn by tools/plot_sparams.py from the Touchstone files of the rf runs of that CI
+run, on the extracted leaves.
 
 ## Layout
 
@@ -213,4 +215,5 @@ The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 l
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
 0.5 to 0.8 us after a pulse edge.
 
-The whole CI run (.ci/run on a clean clone) takes about RUNTIME minutes on 8 cores.
+The whole CI run (.ci/run on a clean clone with an empty HOME) took 606 s on 8 cores, of which
+the sign-off of lna.toml took about 8 minutes.
