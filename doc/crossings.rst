@@ -151,14 +151,14 @@ Results
 
 The figures come from the schematic netlists (the leaf netlists that ``make netlists`` builds
 from the schematics, inside design/lna.spice), not from the extracted leaves that CI now
-simulates. They were made by ``make crossings``, started on 2026-12-20 at 21:10 UTC on commit
-6127b80 with no uncommitted change to the design or the benches, in 74 runs with no failed
+simulates. They were made by ``make crossings``, started on 2026-12-20 at 21:47 UTC on commit
+4b5d9fb with no uncommitted change to the design or the benches, in 74 runs with no failed
 run.
 
 Every figure meets its row at every crossing, so no row is missed and nothing is listed as
 open. The supply power row is stated at tt only and the Vce row at 2.625 V, and both are judged
 here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the largest abs(Vce) is
-1.38 V.
+1.37 V.
 
 .. list-table::
    :header-rows: 1
@@ -177,43 +177,43 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
    * - HG S21 at 2.44 GHz, dB
      - rf
      - >= 14
-     - 23.2
-     - 19.5
-     - 20.3
-     - 22.9
-     - 18.5
-     - 20.9
-     - 19.3
+     - 22.6
+     - 19.0
+     - 19.7
+     - 22.2
+     - 18.0
+     - 20.4
+     - 18.8
    * - HG NF, 290 K, dB
      - rf
      - <= 4.5
-     - 2.02
-     - 2.89
-     - 2.50
-     - 2.36
-     - 3.21
-     - 3.04
-     - 3.15
+     - 2.05
+     - 2.93
+     - 2.53
+     - 2.40
+     - 3.24
+     - 3.09
+     - 3.18
    * - HG S11 in band, dB
      - rf
      - <= -10
-     - -16.34
-     - -10.12
-     - -11.22
-     - -14.77
-     - -10.32
-     - -12.76
-     - -10.27
+     - -18.20
+     - -11.39
+     - -12.38
+     - -17.02
+     - -11.65
+     - -14.67
+     - -11.61
    * - LG S11 in band, dB
      - rf
      - <= -10
-     - -16.77
-     - -10.11
-     - -11.19
-     - -15.04
-     - -10.32
-     - -12.94
-     - -10.31
+     - -18.67
+     - -11.36
+     - -12.30
+     - -17.38
+     - -11.62
+     - -14.93
+     - -11.61
    * - Gain step, dB
      - rf
      - 14 to 20
@@ -227,13 +227,13 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
    * - HG K
      - rf
      - > 1
-     - 94.8
-     - 116
-     - 109
-     - 107
-     - 130
-     - 123
-     - 125
+     - 99.6
+     - 121
+     - 114
+     - 112
+     - 135
+     - 128
+     - 129
    * - HG mu
      - rf
      - > 1
@@ -247,13 +247,13 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
    * - LG K
      - rf
      - > 1
-     - 362
-     - 395
-     - 390
-     - 392
-     - 451
-     - 434
-     - 434
+     - 379
+     - 412
+     - 407
+     - 411
+     - 466
+     - 449
+     - 445
    * - LG mu
      - rf
      - > 1
@@ -287,13 +287,13 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
    * - Base current, PS, mA
      - pulse_ps
      - <= 2
-     - 1.42
-     - 0.90
-     - 1.07
-     - 1.32
+     - 1.41
+     - 0.89
+     - 1.06
+     - 1.31
      - 1.03
      - 1.23
-     - 1.16
+     - 1.17
    * - Base current, ND, mA
      - pulse_nd
      - <= 2
@@ -302,27 +302,27 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
      - 0.22
      - 0.16
      - 0.22
-     - 0.17
+     - 0.16
      - 0.24
    * - HG supply power, mW
      - power
      - <= 20
-     - 11.2
-     - 11.4
+     - 11.1
+     - 11.3
      - 11.9
      - 11.9
      - 12.0
-     - 12.1
+     - 12.0
      - 11.3
    * - Largest abs(Vce), V
      - powerup
      - <= 1.5
      - 1.26
-     - 1.27
+     - 1.26
+     - 1.31
      - 1.32
-     - 1.33
-     - 1.32
-     - 1.32
+     - 1.31
+     - 1.31
      - 1.28
    * - Clamp current on the ramp, uA
      - clamp_ramp
@@ -346,11 +346,14 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
      - none
      - none
 
-The input match has the least margin. HG S11 is -10.12 dB and LG S11 -10.11 dB at crossing 2,
-where the ff devices run hot on bcs passives, and both lie between -10.27 and -10.32 dB at
-crossings 3c and 4. No mismatch samples were run at the crossings, so that margin of 0.1 dB is
-not checked against mismatch. The least HG S21 is 18.5 dB, at crossing 3c. The pulse rows are
-worst at crossing 1 (3.93 V and 1.42 mA under PS).
+The input match has the least margin. HG S11 is -11.39 dB and LG S11 -11.36 dB at crossing 2,
+where the ff devices run hot on bcs passives, and both lie between -11.61 and -11.65 dB at
+crossings 3c and 4. No mismatch samples were run at the crossings. The least HG S21 is 18.0 dB,
+at crossing 3c. The pulse rows are worst at crossing 1 (3.93 V and 1.41 mA under PS).
+
+An earlier run of the same target, with Le at 0.37 nH, read -10.11 dB of LG S11 at crossing 2.
+Le is now 0.47 nH, which raises the real part of the input impedance at every corner (Design
+notes, section Amplifier, "Input match at the fast and hot crossing").
 
 Records and block checks
 ------------------------
@@ -373,31 +376,31 @@ block does not work, and every one of them ran to its end.
      - 4
    * - LG S21, dB
      - rf
-     - 5.1
-     - 3.8
-     - 4.1
-     - 5.0
-     - 3.0
-     - 3.8
-     - 3.9
+     - 4.5
+     - 3.2
+     - 3.5
+     - 4.4
+     - 2.6
+     - 3.3
+     - 3.4
    * - LG NF, 290 K, dB
      - rf
-     - 2.49
-     - 3.71
-     - 3.17
-     - 2.93
-     - 4.08
-     - 3.81
-     - 3.85
+     - 2.60
+     - 3.84
+     - 3.29
+     - 3.05
+     - 4.21
+     - 3.93
+     - 3.95
    * - Both enables high, K
      - rf
-     - 9.27
-     - 15.1
-     - 17.1
+     - 9.54
+     - 15.4
+     - 17.6
      - 10
-     - 21.8
-     - 14.9
-     - 16.4
+     - 22.1
+     - 15.3
+     - 16.6
    * - Both enables high, mu
      - rf
      - 1.018
@@ -409,13 +412,13 @@ block does not work, and every one of them ran to its end.
      - 1.024
    * - Ic1, mA
      - rf
-     - 2.46
-     - 2.49
+     - 2.44
      - 2.48
+     - 2.46
+     - 2.47
      - 2.49
      - 2.50
-     - 2.52
-     - 2.49
+     - 2.48
    * - Ic3, mA
      - rf
      - 2.00
@@ -428,10 +431,10 @@ block does not work, and every one of them ran to its end.
    * - LG supply power, mW
      - power
      - 6.2
-     - 6.5
-     - 6.8
+     - 6.4
      - 6.7
-     - 6.9
+     - 6.6
+     - 6.8
      - 6.8
      - 6.4
    * - ESD capacitance at the pad, fF
@@ -501,7 +504,7 @@ block does not work, and every one of them ran to its end.
 Stage 2 takes 1.6 us to reach 90 % of its current at crossing 1, twice the 770 ns at tt that the
 design notes give (Design notes, section Amplifier, "Helper transistors at 1.93 V during
 power-up"). The mode sequencer of the gain controller must wait that long before it drops the
-bypass. LG NF reaches 4.08 dB at crossing 3c.
+bypass. LG NF reaches 4.21 dB at crossing 3c.
 
 Design review cases
 -------------------
@@ -523,39 +526,39 @@ the gain step. Crossing 5 shorts its series resistor and leaves everything else 
      - LG S11, dB
      - HG NF, dB
    * - tt (CI corner)
-     - 21.92
-     - 4.77
-     - 17.14
-     - -15.99
-     - -16.04
-     - 2.38
+     - 21.30
+     - 4.15
+     - 17.15
+     - -19.31
+     - -19.18
+     - 2.42
    * - 5, tt with XRSER shorted
-     - 21.92
-     - 5.49
+     - 21.30
+     - 4.86
      - 16.43
-     - -15.99
-     - -16.04
-     - 2.38
+     - -19.31
+     - -19.18
+     - 2.42
    * - slow (CI corner)
-     - 19.46
-     - 2.82
-     - 16.63
-     - -12.27
-     - -12.48
-     - 3.39
+     - 18.98
+     - 2.34
+     - 16.64
+     - -13.97
+     - -14.25
+     - 3.43
    * - 4, slow with bcs capacitors
-     - 19.33
-     - 3.89
+     - 18.84
+     - 3.40
      - 15.44
-     - -10.27
-     - -10.31
-     - 3.15
+     - -11.61
+     - -11.61
+     - 3.18
 
-At crossing 4 HG S21 loses only 0.13 dB against slow and stays 5.3 dB above its row. The
-detuned tank shows in the match instead (S11 2 dB worse than at slow) and in the gain step,
+At crossing 4 HG S21 loses only 0.15 dB against slow and stays 4.8 dB above its row. The
+detuned tank shows in the match instead (S11 2.4 dB worse than at slow) and in the gain step,
 which falls by 1.2 dB to 15.4 dB because LG S21 rises.
 
-With XRSER shorted, LG S21 rises by 0.71 dB and the step falls from 17.14 dB to 16.43 dB, still
+With XRSER shorted, LG S21 rises by 0.71 dB and the step falls from 17.15 dB to 16.43 dB, still
 within 14 to 20 dB. The series resistor sets less than 1 dB of the step, so most of the step is
 set elsewhere in the low-gain path, as case R1 expects. High gain does not change, because the
 attenuator's series switches are off in that mode.
