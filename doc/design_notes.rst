@@ -95,7 +95,8 @@ ESD array sized against its capacitance
   The first array had 17 devices of Nx = 10 per diode, sized to keep the pulse current within
   the model's stated 3 mA per Nx, and added 581 fF at tt and 686 fF at slow. The pad peak has
   room to spare, so the array was traded against the capacitance it adds. Each case below is
-  the schematic with lna_esd changed to N devices per diode, run with the esd_cap, pulse_ps,
+  the schematic (before the bus resistances and with Le at 0.37 nH) with lna_esd changed to N
+  devices per diode, run with the esd_cap, pulse_ps,
   pulse_nd and rf decks of signoff sim (the pulse figures at cold, the worst corner for every
   case). Lb was re-tuned for each case to the value that gives the best worst-case S11 over
   slow and fast, in 0.2 nH steps. In arrangement B the pad-side up device has its collector on

@@ -148,7 +148,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - The trade of devices per diode and of the pad-side terminal arrangement against added
        capacitance, pad peak, base current and NF is in the design notes. Six devices of
        Nx = 10 per diode keep the pad at or below 4.0 V on the schematic at every corner and add
-       209 fF at tt (schematic). HG NF at tt fell from 2.71 dB to 2.40 dB.
+       209 fF at tt (schematic). On the schematic with Le at 0.37 nH, HG NF at tt fell from
+       2.71 dB to 2.40 dB.
      - esd_cap, pulse_ps, pulse_nd and rf at every corner.
    * - C4
      - The wide sweep ended at 19.95 GHz, one decade step short of 20 GHz, and the post script
