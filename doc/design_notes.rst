@@ -222,6 +222,11 @@ Base current read 3e-5 mA on the probe change
   save never reached the transient, and the deck read the devices' last values instead of the
   waveform. The script now sets a list variable, and the deck saves ``$ib1_sum_list`` itself.
 
+Crossing figures mixed two versions of the design
+  The first crossing run went on while design/lna.spice and the decks were being changed, so its
+  figures came from two versions. tb/crossings/run.py now stops with an error when design/, tb/
+  or build/netlist/ change during a run, and the recorded run was made on a clean commit.
+
 Resistor noise read zero
   The first noise deck drove the resistor from a voltage source, which shorts its noise. The
   decks drive it from a current source.

@@ -34,8 +34,9 @@ IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
 The coils are lumped models (design/lna_coil.spice): L with a fixed series R for Q = 10 at
 2.44 GHz, so they add no damping above the band. The drawn core, lna_core, holds lna_esd,
 lna_stage1, lna_stage2 and lna_bias. Each ESD diode is six npn13G2 of Nx = 10, the smallest
-array that keeps the pad at or below 4.0 V on the schematic at every corner, and the array adds
-209 fF at the pad at tt on the schematic (283 fF with its drawn pads and bars). The trade of
+array that keeps the pad at or below 4.0 V on the schematic at every corner. The esd_cap bench
+reads 209 fF added at the pad at tt on the schematic (`signoff sim` during the array trade) and
+283 fF on the extracted lna_esd with its drawn pads and bars (the CI run below). The trade of
 array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 
 ## Results
@@ -102,8 +103,8 @@ lna_core places the four leaves: lna_esd at the top left with the 20 um TopMetal
 VSS buses, lna_stage1 on the left, lna_bias in the middle and lna_stage2 on the right. The
 stage-1 reference device QREF1 sits beside the Q1 array in the same orientation, the replica
 rppd chain starts beside the stage-1 base rppd, and the Q1 array has a dummy at each end. The
-picture is drawn by tools/plot_layout.py. Each cell has zero DRC errors in the kit's KLayout deck
-and lna_core matches design/lna_core.spice in LVS.
+picture is drawn by tools/plot_layout.py. In the CI run, lna_core, which holds every leaf, has
+zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in LVS.
 
 ## Pins
 
