@@ -17,7 +17,7 @@ AROUND   := lna_atten lna_gain_drv lna_clamp
 SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
-.PHONY: all netlists venv tb pulse check test crossings layout extract model datasheet clean
+.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots check test crossings layout extract model datasheet clean
 
 all: netlists
 
@@ -35,6 +35,14 @@ build/netlist/sub/%.spice: build/netlist/%.spice
 	@mkdir -p build/netlist/sub
 	@sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@" >&2; rm -f $@; exit 1; }
+
+# Gain controller compiled for Icarus, which the powerup and mode benches run through d_cosim
+rtl: build/rtl/lna_gain_ctrl.vvp
+
+build/rtl/lna_gain_ctrl.vvp: rtl/lna_gain_ctrl.sv
+	@mkdir -p build/rtl
+	@echo "iverilog $<"
+	@iverilog -g2012 -o $@ $<
 
 # Python environment for the measurement scripts and tests
 venv: .venv/.done
@@ -63,11 +71,31 @@ pulse:
 	@$(MAKE) --no-print-directory netlists layout
 	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0
 
+# Output dip of each gain change with the controller in the loop, outside CI: every corner,
+# or the one given as CORNER, then doc/mode_change.csv
+space := $(subst ,, )
+comma := ,
+MODE_RUN_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(subst $(space),$(comma),$(CORNERS)))
+
+mode:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make mode: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@$(MAKE) --no-print-directory netlists venv layout rtl
+	signoff sim signoff/lna.toml mode --corner $(MODE_RUN_CORNERS) --at scenario=1,2,3 --samples 0 -j 6 --out build/signoff/lna.mode
+	$(PYTHON) tools/record_mode.py
+
+# Gain controller testbench in Icarus
+logic:
+	bash rtl/run_logic.sh build/logic
+
+# Gain controller through the OpenROAD flow
+flow:
+	bash flow/run.sh build/flow
+
 # Tests of the measurement code, then the whole sign-off
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout rtl
 	signoff run signoff/lna.toml
 	signoff run signoff/lna_core.toml
 
@@ -95,8 +123,28 @@ layout:
 extract: netlists layout
 	signoff extract signoff/lna_core.toml lna_core
 
-model datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 2
+# Model fitted from the block benches at one corner
+model:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@$(MAKE) --no-print-directory netlists venv layout
+	signoff sim signoff/lna.toml model --corner $(CORNER)
+
+# Two-tone and compression sweeps of the model at every corner, into doc/linearity.rst
+linearity: netlists venv layout
+	$(PYTHON) model/linearity.py --config signoff/lna.toml
+
+# Two-tone run of the whole amplifier on transistors at tt, outside CI
+twotone: netlists venv layout
+	signoff sim signoff/lna.toml twotone --corner tt --samples 0
+
+# Plots of the last signoff run: S-parameters, NF against frequency and pulse waveforms
+plots: venv
+	$(PYTHON) tools/plot_sparams.py
+	$(PYTHON) tools/plot_pulse.py
+
+# Datasheet from the last signoff run and the committed plots
+datasheet: venv
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -234,6 +234,30 @@ Resistor noise read zero
 ac lin 2 dropped the 2.44 GHz point
   ngspice 45 drops the last point of ``ac lin 2 1Meg 2.44G``. The decks use three points.
 
+Gain controller
+---------------
+
+Counter counted twice as fast under d_cosim
+  In the first powerup run with the controller in the loop, BYP_EN fell 1.44 us after reset
+  instead of 3.0 us. The clock's adc_bridge had separate low and high thresholds, so each edge
+  passed through X, and Verilog takes 0 to X and X to 1 as two rising edges. The input bridges
+  now have one threshold at half the logic supply.
+
+Reset released before the reference
+  With RST_N released 1 us after VDDD, as first planned, BYP_EN fell at 14 us while IREF was
+  still absent, so stage 2 was at 0 % of its current when the bypass went off. Neither stage
+  carries current before IREF, so no signal is lost, but the sequence then does not wait for
+  stage 2. The powerup bench releases RST_N 1 us after IREF is up, and the datasheet asks for
+  the same. Stage 2 is then at 99 % of its current or more at every fall of BYP_EN (tt and
+  cold, schematic runs with signoff sim).
+
+Mode-change runs took an hour a corner and stopped at S2_EN
+  The first mode bench held a tone for 10.5 us with reltol 1e-4. It ran at about 10 ms of CPU a
+  time point, mostly in the transistor models, and stopped after 40 minutes with "timestep too
+  small" in the stage-2 helper when S2_EN rose under the tone. Each change is now its own
+  run with the tone only around it, at reltol 1e-3, and the 16 MHz clock is a sine, because the
+  corners of a pulse clock set two breakpoints an edge and doubled the time points.
+
 Layout
 ------
 

@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and with the kit's model cards, and reported the faults below, each with
 its failing case. A second reading of the plan added cases S1 to S3, the review of the first
-circuit added C1 to C5, and the review of the steps after it added T1 to T4. The table keeps the fix
+circuit added C1 to C5, and the review of the steps after it added T1 to T5. The table keeps the fix
 that went into the design and the bench or test that covers each finding. Where the covering
 run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
 
@@ -177,13 +177,17 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - A flat lna_core hides the leaves that esd_cap and the model's benches instantiate alone.
      - high
      - Follows from T1: the leaves stay listed cells with their own layouts.
-     - esd_cap on the extracted lna_esd.
+     - esd_cap on the extracted lna_esd; the model bench's block benches on the extracted
+       leaves.
    * - T3
      - A patch to a drawn leaf's schematic changes no simulated netlist, and stretch rows catch no
        fault.
      - high
-     - The circuit fault targets lna_clamp, still simulated from its schematic, and the binding
-       row pad_peak_ps. The layout fault targets the LVS of lna_core.
+     - The circuit faults target blocks still simulated from their schematics and binding rows.
+       The clamp NMOS typed as m=1 fails pad_peak_ps. lna_gain_drv taking S2_ON from the wrong
+       side of its level shifter turns stage 2 off in HG, which fails s21_hg, and the model,
+       whose block benches set S2_ON themselves, no longer agrees (model_s21_agreement). The
+       layout fault targets the LVS of lna_core.
      - the [[fault]] entries of signoff/lna.toml and signoff/lna_core.toml.
    * - T4
      - Magic gives npn13G2 wires no resistance, so a drawn ESD bus of about 1 ohm passes unseen.
@@ -191,3 +195,17 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - The pad, VDD and VSS bus resistances (0.18 ohm each, from the drawn widths and the kit's
        sheet resistance) sit in design/lna.spice between the pad, the ESD array and the clamp.
      - pulse_ps and pulse_nd at every corner.
+   * - T5
+     - Stage 2 takes 770 ns to turn on at tt but 1625 ns at cold, and nothing in CI ran the
+       controller with the transistors. A count sized from 0.8 us drops BYP_EN 0.4 us early at
+       cold, and a reset taken in LG that forces HG drops the bypass while stage 2 is still off.
+     - high
+     - lna_gain_ctrl holds the bypass for 48 cycles of the 16 MHz clock (3.0 us, 1.8 times the
+       cold turn-on) before BYP_EN falls. Reset leaves both enables on and heads for HG through
+       the same count, turning to LG after the overlap when GAIN is low. The powerup bench runs
+       the controller through d_cosim at every corner, and the project row
+       s2_current_at_bypass_off requires stage 2 at 90 % of its current or more at each fall of
+       BYP_EN. The bench releases RST_N 1 us after IREF is up, as the datasheet asks, because
+       before IREF neither stage carries current.
+     - powerup at every corner (s2_current_at_bypass_off); the logic testbench's reset cases;
+       the mode bench (make mode).

@@ -1,4 +1,4 @@
-powerup: supply ramp, late reference, both gain modes and the largest input of each mode
+powerup: supply ramp, late reference, gain controller in the loop, largest input of each mode
 .include ../design/lna.spice
 
 * Integrate with trap here. With gear, the run stalls in Q1's self-heating at
@@ -13,15 +13,30 @@ vddd vddd 0 pwl(0 0 {t_ramp} {vdd_dig})
 * Reference arrives 20 us after the supply is up
 iref iref 0 pwl(0 0 {t_iref} 0 {t_iref+1u} 50u)
 
-* Gain controls through 1.2 V inverters: high gain from reset, low gain from 48 us, make before break
-vbyp_n byp_n 0 pwl(0 0 {t_ramp} {vdd_dig} 48u {vdd_dig} 48.05u 0)
-vs2_n s2_n 0 pwl(0 0 49u 0 49.05u {vdd_dig})
-xinv_s2 s2_en s2_n vddd 0 sg13g2_inv_1
-xinv_byp byp_en byp_n vddd 0 sg13g2_inv_1
+* Controller inputs: 16 MHz clock, reset released 1 us after the reference is up,
+* high gain from the start, low gain from 42 us to 48 us
+.param t_reset=32u t_to_lg=42u t_to_hg=48u
+vclk clk 0 pulse(0 {vdd_dig} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd_dig})
+vgain gain 0 pwl(0 {vdd_dig} {t_to_lg} {vdd_dig} {t_to_lg+1n} 0 {t_to_hg} 0 {t_to_hg+1n} {vdd_dig})
+
+* Gain controller in Icarus. The input bridge has one threshold, because a
+* clock that passes through X gives Verilog two rising edges.
+.model ctrl_in adc_bridge(in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=10p fall_delay=10p)
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd_dig} out_undef={vdd_dig/2} t_rise=0.1n t_fall=0.1n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_gain_ctrl.vvp"]
+abridge_in [clk rst_n gain] [clk_d rst_n_d gain_d] ctrl_in
+actrl [clk_d rst_n_d gain_d] [s2_en_d byp_en_d ready_d] ctrl
+abridge_out [s2_en_d byp_en_d ready_d] [s2_core byp_core ready] ctrl_out
+
+* Controller outputs reach the amplifier through 1.2 V buffers on VDDD
+xbuf_s2 s2_en s2_core vddd 0 sg13g2_buf_1
+xbuf_byp byp_en byp_core vddd 0 sg13g2_buf_1
+rready ready 0 1meg
 
 * Largest input of each mode at 2.44 GHz: -30 dBm in high gain, -15 dBm in low gain.
 * Each burst is two sines whose second cancels the first after exactly 73 cycles.
-.param freq=2.44g cycles=73 t_hg=44u t_lg=60u
+.param freq=2.44g cycles=73 t_hg=40u t_lg=46u
 .param emf_hg={2*sqrt(2*50*1e-6)} emf_lg={2*sqrt(2*50*3.162e-5)}
 vrf_hg1 src n1 sin(0 {emf_hg} {freq} {t_hg})
 vrf_hg2 n1 n2 sin(0 {-emf_hg} {freq} {t_hg+cycles/freq})
@@ -35,12 +50,12 @@ rload rfout 0 50
 
 .control
 * Keep only the nets of the Vce list
-save v(rfin) v(rfout) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
-tran 2p 62u 0 2n
+save v(rfin) v(rfout) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(s2_en) v(byp_en) v(ready) v(rst_n) v(gain) v(vddd) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
+tran 2p 54u 0 2n
 
 * Check that the run reached its end
 let tend = time[length(time)-1]
-if tend < 61.9u
+if tend < 53.9u
   echo "powerup: transient stopped early"
   quit 1
 end
@@ -114,9 +129,34 @@ let vce_max_v = max(vce_max_v, vce_qcas2b_v)
 print vce_max_v
 
 * Settling of the stage-1 bias after the late reference
-meas tran vb1_final find v(xlna.xcore.vb1) at=43u
+meas tran vb1_final find v(xlna.xcore.vb1) at=39u
 meas tran t_settle when v(xlna.xcore.vb1)='vb1_final*0.99' rise=last
 let settle_us = (t_settle - 30e-6)*1e6
 print settle_us
+
+* Stage-2 current, as the drop on its emitter resistor, when BYP_EN falls, against its
+* settled value in the same high-gain spell: after reset, and on the return from low gain
+meas tran vddd_final find v(vddd) at=20u
+let logic_half = vddd_final/2
+meas tran t_reset_rise when v(rst_n)=logic_half rise=1
+meas tran t_gain_fall when v(gain)=logic_half fall=1
+meas tran t_gain_rise when v(gain)=logic_half rise=1
+meas tran t_byp_fall1 when v(byp_en)=logic_half fall=1
+meas tran t_byp_fall2 when v(byp_en)=logic_half fall=2
+meas tran t_s2_fall when v(s2_en)=logic_half fall=1
+meas tran t_ready_last when v(ready)=logic_half rise=last
+meas tran ve_fall1 find v(xlna.xcore.xs2.emitter) at=t_byp_fall1
+meas tran ve_fall2 find v(xlna.xcore.xs2.emitter) at=t_byp_fall2
+meas tran ve_hg1 avg v(xlna.xcore.xs2.emitter) from=39u to=39.9u
+meas tran ve_hg2 avg v(xlna.xcore.xs2.emitter) from=53u to=53.9u
+let s2_at_byp_fall_pct = 100*min(ve_fall1/ve_hg1, ve_fall2/ve_hg2)
+print s2_at_byp_fall_pct
+
+* Controller timing at the amplifier's pins
+let byp_fall_after_reset_us = (t_byp_fall1 - t_reset_rise)*1e6
+let s2_fall_after_gain_us = (t_s2_fall - t_gain_fall)*1e6
+let byp_fall_after_gain_us = (t_byp_fall2 - t_gain_rise)*1e6
+let ready_after_gain_us = (t_ready_last - t_gain_rise)*1e6
+print byp_fall_after_reset_us s2_fall_after_gain_us byp_fall_after_gain_us ready_after_gain_us
 .endc
 .end

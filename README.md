@@ -9,8 +9,11 @@ Its main figure is the noise figure with the ESD network in place.
 
 The core (both cascodes, the DC block, the bias and the ESD array) is drawn in Magic and
 extracted, and every row below is signed off on its extracted leaves. The attenuator, the gain
-driver and the rail clamp are still simulated from their schematics. The Verilog-A model, the
-gain controller and its flow and the datasheet are not built yet (see [Status](#status)).
+driver and the rail clamp are still simulated from their schematics. The gain controller
+lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs in the loop
+of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
+block benches at each corner, carries the linearity records. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -121,10 +124,28 @@ zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in L
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -30 dBm in
 HG and -15 dBm in LG. Above those levels a collector can exceed the 1.5 V Vce limit at 2.625 V.
 
+The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 16 MHz clock |
+| RST_N | in | asynchronous reset, active low; release it no sooner than 1 us after IREF is applied |
+| GAIN | in | 1 requests HG, 0 requests LG; synchronised inside |
+| S2_EN, BYP_EN | out | to the amplifier pins of the same names |
+| READY | out | 1 while the requested gain is in force |
+
+GAIN passes a two-flop synchroniser. To LG, BYP_EN rises first and S2_EN falls 8 clock cycles
+(500 ns) later. To HG, S2_EN rises first and BYP_EN falls 48 cycles (3.0 us) later, because
+stage 2 takes 1.6 us to turn on at the cold corner. Reset holds both enables on, and after its
+release the controller heads for HG through the same 48 cycles, or turns to LG after the
+overlap when GAIN is low, so a reset taken in LG never drops the bypass before stage 2 is up.
+
 ## Getting started
 
-You need the project's sign-off command `signoff`, ngspice, xschem, Magic, KLayout, python3 and
-make, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a run that ends in SIGNOFF PASS
+You need the project's sign-off command `signoff`, ngspice (with its d_cosim code model and
+Icarus shim), xschem, Magic, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, python3 and make, and the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`. Only a run that ends in SIGNOFF PASS
 is signed off. Two commands cover the normal work, and each sets up what it needs (the leaf
 netlists from the schematics, the layout of the core, and a Python environment in .venv from
 requirements.txt):
@@ -146,12 +167,21 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make layout` | the core's cells from the Magic Tcl scripts in layout/, with the kit's devices from its KLayout PCells, in build/layout |
 | `make extract` | extraction and LVS of lna_core (`signoff extract`), into build/extracted/lna_core.spice |
 | `make crossings` | every bench at the crossing corners, outside CI (doc/crossings.rst) |
-| `make test` | pytest: measurement code, NF known answers, resistor noise, device probes |
-| `make check` | `make test` and `make layout`, then `signoff run` on both configurations |
-| `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make model CORNER=...` | the model bench at one corner: block benches, fit, the model against the transistors' HG S21, IIP3 and P1dB |
+| `make linearity` | two-tone and compression sweeps of the fitted model in both modes at every corner, into doc/linearity.rst |
+| `make twotone` | two-tone run of the whole amplifier on transistors at tt in both modes, outside CI |
+| `make mode [CORNER=...]` | output dip of each gain change with the controller in the loop, at every corner or one, into doc/mode_change.csv; outside CI |
+| `make logic` | the controller's self-checking testbench in Icarus |
+| `make flow` | the controller through the kit's stock OpenROAD flow, in build/flow |
+| `make rtl` | the controller compiled for Icarus, which the powerup and mode benches load |
+| `make plots` | the S-parameter, NF and pulse plots of doc/ from the last signoff run |
+| `make datasheet` | doc/datasheet.md from the last signoff run and the committed plots |
+| `make test` | pytest: measurement code, NF known answers, resistor noise, device probes, model fit, datasheet |
+| `make check` | `make test`, `make layout` and `make rtl`, then `signoff run` on both configurations |
 
 An unknown MODE, CORNER, POLARITY or a TEMP that is no number stops the command with a message
-before anything runs.
+before anything runs. `make datasheet` stops with a message when there is no signoff run to
+read.
 
 ## Benches
 
@@ -167,11 +197,15 @@ their currents.
 | esd_cap | ESD capacitance and conductance at the pad | 3 s |
 | pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 38 s each |
 | power | HG and LG supply power | 77 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs | 156 s |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs, with lna_gain_ctrl in the loop; stage-2 current at each fall of BYP_EN | 279 s |
 | clamp_ramp | clamp current on a 10 us ramp | 2 s |
 | leak | pad leakage | 8 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
+| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 75 to 116 s |
+| logic (command, rtl/run_logic.sh) | failures of the controller's self-checking testbench, unknown outputs in its reset cases | 2 s |
+| flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 119 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
+| twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 8 min; 20 to 40 min a run |
 
 Times are wall-clock times of one `signoff sim` run at tt on this machine, with the extraction
 of the leaves that the bench uses, while other runs shared the machine.
@@ -180,8 +214,10 @@ Bench conditions: the 50 ohm source and load are noiseless, and NF is F = 1 + S_
 (4 k 290 K 50 ohm abs(H)^2) with H the gain from the source EMF, so it is referred to 290 K at
 every corner. The pad model is 80 fF in series with 2 ohm to VSS. IREF is a 50 uA sink, and
 S2_EN and BYP_EN are driven through sg13g2_inv_1 cells on VDDD. The powerup bench ramps VDD and
-VDDD in 10 us, brings IREF 20 us later, switches from HG to LG make-before-break, and applies
-the largest input of each mode.
+VDDD in 10 us and brings IREF 20 us later. lna_gain_ctrl runs in Icarus through d_cosim, clocked
+at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD. Its reset is
+released 1 us after IREF is up, GAIN goes from HG to LG and back, and the largest input of each
+mode is applied.
 
 ## Planted faults
 
@@ -191,6 +227,8 @@ lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.0 to 5.9 V) |
+| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg, and model_s21_agreement because the model's block benches set S2_ON themselves |
+| ctrl_break_before_make | on a change from a steady mode the controller drops the old path at the same edge as it turns on the new one | logic_failures |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
 
 ## Files
@@ -200,10 +238,13 @@ lines say that it is a deliberate test bug.
 | design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice (the four leaves, also the LVS netlist of the core), lna.spice (the IP, with the drawn bus resistances and wiring) |
 | layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, and the KLayout script that makes the kit's devices |
 | tb/ | benches, the rf post script, the device finder and the crossing runs |
-| tests/ | pytest tests; decks they write in tests/cases, planted faults in tests/faults |
-| tools/ | plot scripts |
+| rtl/ | lna_gain_ctrl.sv, its self-checking testbench and the script that runs it |
+| flow/ | the controller's OpenROAD-flow-scripts configuration, constraints and run script |
+| model/ | lna.va, the fit and its bench (bench.py, fit.py, decks/), the linearity sweeps and the two-tone post script |
+| tests/ | pytest tests; decks and tables they write in tests/cases, planted faults in tests/faults |
+| tools/ | plot scripts, the datasheet generator and the mode-change recorder |
 | signoff/ | lna.toml, lna_core.toml, the locked limits copy lna.limits.toml, and pending |
-| doc/ | design notes, the design review table, the crossing runs, plots |
+| doc/ | datasheet, design notes, the design review table, the crossing runs, the linearity records, the mode-change record, plots |
 
 ## Status
 
