@@ -49,8 +49,12 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
    * - R5
      - In low gain, stage 1 alone sets IIP3, about -14 dBm, short of the -8 dBm stretch row.
      - low
-     - Stated as expected. Reaching -8 dBm needs attenuation ahead of Q1, which costs NF.
-     - model (iip3_lg_dbm), not built yet.
+     - Stated as expected. Reaching -8 dBm needs attenuation ahead of Q1, which costs NF. The
+       hand estimate proved pessimistic: the model reads -6.8 to +3.8 dBm over the corners and
+       the transistor two-tone at tt -4.3 dBm (3:1 at -30 dBm per tone). Stage 1 expands
+       slightly before it compresses, and its third-order terms partly cancel (IM3 slope 2.45
+       on the transistors, doc/linearity.rst).
+     - model (iip3_lg_dbm) at every corner; make twotone at tt.
    * - R6
      - The up-stack diode next to VDD takes the whole supply in reverse, since collector-substrate
        leakage pulls its mid node to the pad. A signed Vce would read -2.6 V and pass.

@@ -20,7 +20,7 @@ Running the sweeps
 ------------------
 
 ``make linearity`` runs the model bench at tt, slow, fast and cold
-(``signoff sim build/model_work/lna_tt2.toml model --corner CORNER``), then sweeps each fitted model
+(``signoff sim signoff/lna.toml model --corner CORNER``), then sweeps each fitted model
 more finely and rewrites this page. It takes about eleven minutes.
 ``make twotone`` runs the whole amplifier on transistors at tt in both modes
 (tb/twotone.sp on the extracted leaves, about eight minutes). Run it before
@@ -37,13 +37,13 @@ whole amplifier on transistors in HG at 2.44 GHz.
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 | Corner | IIP3 HG (dBm) | IIP3 LG (dBm) | P1dB HG (dBm) | P1dB LG (dBm) | S21 error (dB) | Run time (s) |
 +========+===============+===============+===============+===============+================+==============+
-| tt     | -20.6         | -4.0          | -29.6         | -8.9          | 0.04           | 93           |
+| tt     | -20.6         | -4.0          | -29.6         | -8.9          | 0.04           | 98           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| slow   | -19.1         | 3.8           | -27.7         | -10.1         | 0.04           | 88           |
+| slow   | -19.1         | 3.8           | -27.7         | -10.1         | 0.04           | 85           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| fast   | -20.3         | -6.8          | -29.4         | -8.5          | 0.03           | 116          |
+| fast   | -20.3         | -6.8          | -29.4         | -8.5          | 0.03           | 102          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| cold   | -21.9         | -4.0          | -30.7         | -9.7          | 0.03           | 75           |
+| cold   | -21.9         | -4.0          | -30.7         | -9.7          | 0.03           | 196          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 
 The HG stretch row (IIP3 at least -20 dBm) is met at slow and missed at tt, fast and cold.
@@ -113,6 +113,6 @@ Where the intermodulation slope departs from 3, the slope-corrected figure moves
 far from the 3:1 figures, so compare the 3:1 figures there. The transistors'
 IM3 slopes were 3.12 in HG and 2.45 in LG.
 
-The transistor figures are from ``signoff sim build/model_work/lna_tt2.toml twotone --corner tt``
-(run folder build/signoff/lna_tt2.sim.twotone/spec/twotone/tt, post script model/twotone.py), and the
+The transistor figures are from ``signoff sim signoff/lna.toml twotone --corner tt``
+(run folder build/signoff/lna.sim.twotone/spec/twotone/tt, post script model/twotone.py), and the
 model figures from the tt model card of the same ``make linearity`` run.

@@ -357,6 +357,16 @@ def row_status(report, row, stretch):
     return "not judged"
 
 
+def stretch_status(spec, values, corners):
+    """A stretch row gates nothing, so say plainly where it is met and where it is missed."""
+    missed = [corner_of(value.where) for value in values
+              if classify(value.where, corners)[0] == "corner"
+              and (("min" in spec and value.value < spec["min"]) or ("max" in spec and value.value > spec["max"]))]
+    if not values:
+        return "not in this run"
+    return f"missed at {', '.join(missed)} (stretch)" if missed else "met (stretch)"
+
+
 def open_items(report):
     """Failed items of every check, with the pending reason where there is one."""
     items = []
@@ -605,6 +615,8 @@ def spec_rows(specs, run, corners, leaves):
         label = netlist_label(figure_bench(spec), run.folder, leaves)
         unit = next((value.unit for value in values if value.unit), spec.get("unit", ""))
         status = row_status(run.report, name, spec.get("stretch", False))
+        if spec.get("stretch") and ("min" in spec or "max" in spec):
+            status = stretch_status(spec, values, corners)
         about = spec.get("about", name)
 
         # Mismatch rows

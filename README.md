@@ -45,7 +45,7 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit c1a2fd3, with lna_esd, lna_stage1, lna_stage2 and lna_bias extracted one
+clean clone of commit cff1b97, with lna_esd, lna_stage1, lna_stage2 and lna_bias extracted one
 by one from their layouts and lna_atten, lna_gain_drv and lna_clamp from their schematics, at
 the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
 2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The last row is from
@@ -72,7 +72,26 @@ the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) a
 | HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 20.2 dB | sample 9 |
 | Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.4 / 17.7 dB | |
 | abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.39 V | sample 5 |
+| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.04 dB | 0.04 dB | slow |
+| Stage-2 current when BYP_EN falls, controller in the loop (project row) | >= 90 % | 99.5 % | 99.4 % | cold |
+| Controller testbench failures (Icarus) | 0 | 0 | | |
+| Controller unknown outputs in the reset cases (Icarus) | 0 | 0 | | |
+| Controller flow: routing and DRC violations | 0 | 0 | | |
+| Controller flow: setup slack, slow library, 5 % derate | >= 0 ns | 48.94 ns | | |
+| Controller flow: hold slack, fast library, 5 % derate | >= 0 ns | 0.13 ns | | |
 | HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 20.5 dB | 17.2 dB | slow |
+
+Stretch rows and records from the model in the same run: HG IIP3 -20.6 dBm at tt, -21.9 dBm
+worst (cold), which misses the -20 dBm stretch row at tt, fast and cold and meets it at slow
+(-19.1 dBm). LG IIP3 is -4.0 dBm at tt and -6.8 dBm worst (fast), which meets the -8 dBm stretch
+row. The input 1 dB compression point is -29.6 dBm in HG and -8.9 dBm in LG at tt (-30.7 and
+-10.1 dBm worst). The two-tone run of the whole amplifier on transistors at tt reads an IIP3 of
+-21.4 dBm in HG and -4.3 dBm in LG (3:1 intercepts at the lower drive level), 0.9 dB below and
+1.6 dB above the model. doc/linearity.rst holds the sweeps of every corner and that comparison.
+
+The mode-change bench (`make mode`, outside CI, transistors with the extracted leaves) finds no
+gain change whose output falls more than 3 dB below the LG level. The deepest dip below the LG
+level is 1.5 dB, for a reset taken in LG at tt; doc/mode_change.csv holds every corner.
 
 Records from the same run, at tt unless a corner is named: LG S21 3.7 dB (1.8 dB at slow), LG
 NF 3.24 dB (4.59 dB at slow), ESD capacitance at the pad 283 fF (251 to 320 fF over the
@@ -222,13 +241,14 @@ mode is applied.
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
-lines say that it is a deliberate test bug.
+lines say that it is a deliberate test bug. The figures are those of the faulty copy in the CI
+run named above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.0 to 5.9 V) |
-| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg, and model_s21_agreement because the model's block benches set S2_ON themselves |
-| ctrl_break_before_make | on a change from a steady mode the controller drops the old path at the same edge as it turns on the new one | logic_failures |
+| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-36.5 to -33.9 dB), and model_s21_agreement (52.7 to 58.3 dB) because the model's block benches set S2_ON themselves |
+| ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
 
 ## Files
@@ -248,14 +268,14 @@ lines say that it is a deliberate test bug.
 
 ## Status
 
-signoff/pending lists every row and part that is open, and `signoff run` prints it. In short:
-the Verilog-A model, the gain controller with its testbench and flow, the mode-change bench,
-the datasheet, and the faults that come with the model and the logic are not built. The
-specification leaves the SCR-based clamp to later work.
+Both configurations end in SIGNOFF PASS in the CI run named above. Every row of the
+specification is built, and every binding row is met at every corner and over mismatch. The
+four planted faults are caught, and signoff/pending, which `signoff run` prints, holds two
+rows of the project's own: the SCR-based clamp that the specification leaves to later work,
+and the HG IIP3 stretch row, which the model misses by up to 1.9 dB (it gates nothing).
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
 0.5 to 0.8 us after a pulse edge.
 
-The whole CI run (.ci/run on a clean clone with an empty HOME) took 606 s on 8 cores, of which
-the sign-off of lna.toml took about 8 minutes.
+The whole CI run (.ci/run on a clean clone with an empty HOME) took CI_TIME on 8 cores.
