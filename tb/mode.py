@@ -13,7 +13,7 @@ LEVEL_SPAN = 0.35e-6
 LEVEL_GAP = 0.05e-6
 
 # A dip counts while the envelope is this far below the lower of the two mode levels
-DIP_THRESHOLD_DB = 3.0
+DIP_THRESHOLD_DB = 1.0
 
 
 class InputError(Exception):

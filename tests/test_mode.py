@@ -69,9 +69,9 @@ def test_factor_of_two_in_depth_is_seen(mode):
 
 
 def test_shallow_dip_has_no_length(mode):
-    print("a dip of 2 dB is under the 3 dB threshold")
-    figures = mode.figures(EVENTS, *tone(HG_LEVEL, LG_LEVEL, [(2.3e-6, 100e-9, 0.1 * 10 ** (-2 / 20))]))
-    assert figures["dip_db"] == pytest.approx(2.0, abs=0.1)
+    print("a dip of 0.6 dB is under the 1 dB threshold")
+    figures = mode.figures(EVENTS, *tone(HG_LEVEL, LG_LEVEL, [(2.3e-6, 100e-9, 0.1 * 10 ** (-0.6 / 20))]))
+    assert figures["dip_db"] == pytest.approx(0.6, abs=0.05)
     assert figures["dip_ns"] == 0
 
 

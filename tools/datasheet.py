@@ -836,6 +836,11 @@ def section_model(run, corners, specs):
         f".model lna_model {module}",
         f"Nlna {instance} lna_model",
         "```", "",
+        "The .model line above takes the defaults of model/lna.va, which are close to the tt fit. "
+        "The model bench writes the card it fitted at each corner as lna_fitted.model in its run "
+        f"folder ({shown(run.folder)}/spec/model/CORNER/lna_fitted.model). Include that card and "
+        "name lna_fitted on the instance to simulate that corner. The HG pin selects high gain "
+        "above 0.5 V.", "",
     ]
 
 

@@ -89,9 +89,12 @@ row. The input 1 dB compression point is -29.6 dBm in HG and -8.9 dBm in LG at t
 -21.4 dBm in HG and -4.3 dBm in LG (3:1 intercepts at the lower drive level), 0.9 dB below and
 1.6 dB above the model. doc/linearity.rst holds the sweeps of every corner and that comparison.
 
-The mode-change bench (`make mode`, outside CI, transistors with the extracted leaves) finds no
-gain change whose output falls more than 3 dB below the LG level. The deepest dip below the LG
-level is 1.5 dB, for a reset taken in LG at tt; doc/mode_change.csv holds every corner.
+The mode-change bench (`make mode`, outside CI, transistors with the extracted leaves, the
+runs of 2026-12-20 23:49 UTC for tt and cold and 2026-12-21 00:23 UTC for slow and fast) drives
+a -40 dBm tone through each gain change with the controller in the loop. The output never falls
+more than 2.8 dB below the LG level (a reset taken in LG at fast), and never for longer than
+1.2 ns more than 1 dB below it. While both paths are on, the output sits near the LG level,
+because the attenuator path loads the L1 tank. doc/mode_change.csv holds every corner.
 
 Records from the same run, at tt unless a corner is named: LG S21 3.7 dB (1.8 dB at slow), LG
 NF 3.24 dB (4.59 dB at slow), ESD capacitance at the pad 283 fF (251 to 320 fF over the
