@@ -787,16 +787,19 @@ def section_gain_control():
     # Add the dips of the mode-change bench
     recorded = read_mode_change(MODE_CHANGE)
     if recorded is None:
-        lines += ["While both paths are on, their outputs add and the gain dips. The mode-change "
+        lines += ["While both paths are on, their outputs add, and the output can dip. The mode-change "
                   "bench that measures the depth and length of the dip has not been recorded yet.", ""]
         return lines
     comments, rows = recorded
-    lines += ["While both paths are on, their outputs add and the gain dips. The mode-change bench "
-              f"measured these dips ({MODE_CHANGE}" + (f", {' '.join(comments)}" if comments else "")
-              + "):", "",
+    lines += ["While both paths are on, their outputs add, and the output can dip. The mode-change "
+              "bench (`make mode`, outside CI) drives a -40 dBm tone at 2.44 GHz through each change "
+              "with the controller in the loop. Depth is how far the output falls below the lower of "
+              f"the two mode levels, and length is the time it spends more than 1 dB below it ({MODE_CHANGE}):", "",
               "| Case | Corner | Dip depth (dB) | Dip length (ns) |", "|---|---|---|---|"]
     lines += [f"| {case} | {corner} | {number(depth)} | {number(length)} |" for case, corner, depth, length in rows]
     lines.append("")
+    if comments:
+        lines += ["The record's own notes:", ""] + [f"- {comment}" for comment in comments] + [""]
     return lines
 
 
