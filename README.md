@@ -12,8 +12,10 @@ extracted, and every row below is signed off on its extracted leaves. The attenu
 driver and the rail clamp are still simulated from their schematics. The gain controller
 lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs in the loop
 of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
-block benches at each corner, carries the linearity records. The datasheet is
-doc/datasheet.md.
+block benches at each corner, carries the linearity records. The datasheet,
+doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
+the CI run named under Results, from that run's build/signoff folders. The circuits, benches
+and configurations have not changed since that run.
 
 ## Block diagram
 
