@@ -14,8 +14,8 @@ lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs
 of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
 block benches at each corner, carries the linearity records. The datasheet,
 doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
-the CI run named under Results, from that run's build/signoff folders. The circuits, benches
-and configurations have not changed since that run.
+the CI run named under Results, from that run's build/signoff folders. Since that run only the
+dip threshold of the mode bench's post script (tb/mode.py) has changed, and no CI bench runs it.
 
 ## Block diagram
 
