@@ -17,7 +17,7 @@ AROUND   := lna_atten lna_gain_drv lna_clamp
 SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
-.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots check test crossings layout extract model datasheet clean
+.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots datasheet check test crossings layout extract clean
 
 all: netlists
 

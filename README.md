@@ -283,4 +283,6 @@ The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 l
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
 0.5 to 0.8 us after a pulse edge.
 
-The whole CI run (.ci/run on a clean clone with an empty HOME) took CI_TIME on 8 cores.
+The whole CI run (.ci/run on a clean clone with an empty HOME) took 17 min 26 s on 8 cores at
+commit 5c5068b, with the same figures as the run of cff1b97 named under Results. The run of
+cff1b97 took 30 min while six mode-bench runs shared the machine.
