@@ -258,6 +258,29 @@ Mode-change runs took an hour a corner and stopped at S2_EN
   run with the tone only around it, at reltol 1e-3, and the 16 MHz clock is a sine, because the
   corners of a pulse clock set two breakpoints an edge and doubled the time points.
 
+Flow crashed when it counted fanout violations
+  The first figures script of the controller's flow stopped with signal 11 in OpenROAD's
+  max_fanout_violation_count. The count works once a fanout check has run, so flow/figures.tcl
+  reports the slew, capacitance and fanout violators before it counts them.
+
+Power grid failed at 50 % utilisation
+  With CORE_UTILIZATION at 50 the controller's core was too narrow for the platform's
+  TopMetal1 straps, and the power grid step failed. The core stays at 30 % (96.9 um square die).
+
+Model
+-----
+
+A tanh alone missed the stage-1 staircase
+  In low gain stage 1 expands by 0.4 to 1.0 dB before it compresses, and a tanh limit alone
+  missed the transistor staircase by 0.58 dB rms. Each stage now has a third-order term, kept at
+  zero or above, inside its tanh.
+
+Low-gain S21 of the model 0.7 to 1.0 dB low
+  The LG block bench holds the attenuator's switch gates at the rails, while in the amplifier
+  the gain driver's output resistance lets them follow the signal. At cold, driving them through
+  3 kohm moved the block's gain to within 0.2 dB of the amplifier. The benches keep the rails,
+  because they must set the enables themselves, and no row reads LG S21 of the model.
+
 Layout
 ------
 

@@ -1,6 +1,7 @@
 """Linearity records of dit_twogain_lna from its model"""
 
 import argparse
+import datetime
 import re
 import shutil
 import subprocess
@@ -148,6 +149,21 @@ def anchor_slopes(config):
 
 # document
 
+def work_tree():
+    """Commit of the work tree, marked where the model, design or benches differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "outside a git work tree"
+    dirty = subprocess.run(["git", "status", "--porcelain", "model", "design", "tb", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True)
+    return f"commit {head.stdout.strip()}" + (" + local changes" if dirty.stdout.strip() else "")
+
+
+def stamp(path):
+    moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return f"{moment:%Y-%m-%d %H:%M} UTC"
+
+
 def table(header, rows):
     """reStructuredText grid table."""
     cells = [header] + rows
@@ -206,6 +222,8 @@ def write_document(config, records, anchor):
         "Results",
         "-------",
         "",
+        f"These figures come from the ``make linearity`` run of {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC,",
+        f"with the work tree at {work_tree()}.",
         "The table holds the model bench's own figures at each corner. The IIP3 is the",
         "slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB",
         "compression point, and S21 error is the difference between the model and the",
@@ -328,7 +346,8 @@ def write_document(config, records, anchor):
             ]
         lines += [
             f"The transistor figures are from ``signoff sim {config} twotone --corner tt``",
-            f"(run folder {folder.relative_to(ROOT)}, post script model/twotone.py), and the",
+            f"(run folder {folder.relative_to(ROOT)} of {stamp(folder / 'post.log')}, post script",
+            "model/twotone.py), and the",
             "model figures from the tt model card of the same ``make linearity`` run.",
             "",
         ]

@@ -225,7 +225,7 @@ their currents.
 | clamp_ramp | clamp current on a 10 us ramp | 2 s |
 | leak | pad leakage | 8 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
-| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 75 to 116 s |
+| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 93 to 105 s |
 | logic (command, rtl/run_logic.sh) | failures of the controller's self-checking testbench, unknown outputs in its reset cases | 2 s |
 | flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 119 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
