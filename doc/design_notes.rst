@@ -278,7 +278,7 @@ A tanh alone missed the stage-1 staircase
 Low-gain S21 of the model 0.7 to 1.0 dB low
   The LG block bench holds the attenuator's switch gates at the rails, while in the amplifier
   the gain driver's output resistance lets them follow the signal. At cold, driving them through
-  3 kohm moved the block's gain to within 0.2 dB of the amplifier. The benches keep the rails,
+  3 kohm moved the block's gain to within 0.25 dB of the amplifier. The benches keep the rails,
   because they must set the enables themselves, and no row reads LG S21 of the model.
 
 Layout

@@ -29,6 +29,8 @@ more finely and rewrites this page. It takes about eleven minutes.
 Results
 -------
 
+These figures come from the ``make linearity`` run of 2026-12-21 02:01 UTC,
+with the work tree at commit 3fd4ec3.
 The table holds the model bench's own figures at each corner. The IIP3 is the
 slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB
 compression point, and S21 error is the difference between the model and the
@@ -37,13 +39,13 @@ whole amplifier on transistors in HG at 2.44 GHz.
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 | Corner | IIP3 HG (dBm) | IIP3 LG (dBm) | P1dB HG (dBm) | P1dB LG (dBm) | S21 error (dB) | Run time (s) |
 +========+===============+===============+===============+===============+================+==============+
-| tt     | -20.6         | -4.0          | -29.6         | -8.9          | 0.04           | 98           |
+| tt     | -20.6         | -4.0          | -29.6         | -8.9          | 0.04           | 93           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| slow   | -19.1         | 3.8           | -27.7         | -10.1         | 0.04           | 85           |
+| slow   | -19.1         | 3.8           | -27.7         | -10.1         | 0.04           | 82           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| fast   | -20.3         | -6.8          | -29.4         | -8.5          | 0.03           | 102          |
+| fast   | -20.3         | -6.8          | -29.4         | -8.5          | 0.03           | 87           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| cold   | -21.9         | -4.0          | -30.7         | -9.7          | 0.03           | 196          |
+| cold   | -21.9         | -4.0          | -30.7         | -9.7          | 0.03           | 97           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 
 The HG stretch row (IIP3 at least -20 dBm) is met at slow and missed at tt, fast and cold.
@@ -114,5 +116,6 @@ far from the 3:1 figures, so compare the 3:1 figures there. The transistors'
 IM3 slopes were 3.12 in HG and 2.45 in LG.
 
 The transistor figures are from ``signoff sim signoff/lna.toml twotone --corner tt``
-(run folder build/signoff/lna.sim.twotone/spec/twotone/tt, post script model/twotone.py), and the
+(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 00:18 UTC, post script
+model/twotone.py), and the
 model figures from the tt model card of the same ``make linearity`` run.

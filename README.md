@@ -87,9 +87,11 @@ Stretch rows and records from the model in the same run: HG IIP3 -20.6 dBm at tt
 worst (cold), which misses the -20 dBm stretch row at tt, fast and cold and meets it at slow
 (-19.1 dBm). LG IIP3 is -4.0 dBm at tt and -6.8 dBm worst (fast), which meets the -8 dBm stretch
 row. The input 1 dB compression point is -29.6 dBm in HG and -8.9 dBm in LG at tt (-30.7 and
--10.1 dBm worst). The two-tone run of the whole amplifier on transistors at tt reads an IIP3 of
+-10.1 dBm worst). The two-tone run of the whole amplifier on transistors at tt (`make twotone`,
+extracted leaves, run of 2026-12-21 00:18 UTC) reads an IIP3 of
 -21.4 dBm in HG and -4.3 dBm in LG (3:1 intercepts at the lower drive level), 0.9 dB below and
-1.6 dB above the model. doc/linearity.rst holds the sweeps of every corner and that comparison.
+1.6 dB above the tt model driven at the same levels by `make linearity`.
+doc/linearity.rst holds the sweeps of every corner and that comparison.
 
 The mode-change bench (`make mode`, outside CI, transistors with the extracted leaves, the
 runs of 2026-12-20 23:49 UTC for tt and cold and 2026-12-21 00:23 UTC for slow and fast) drives
