@@ -11,7 +11,25 @@ POLARITY ?= ps
 TEMP     ?=
 
 PYTHON  := .venv/bin/python
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+
+# Stop before anything runs when the kit is missing, for every target but clean
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2, for example export PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(XSCHEMRC)),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $(XSCHEMRC) is missing)
+endif
+endif
+
+# Refuse a temperature outside the models' range of -40 to 125 C
+ifneq ($(strip $(TEMP)),)
+ifneq ($(shell echo '$(TEMP)' | awk '/^-?[0-9]+(\.[0-9]+)?$$/ && $$1 >= -40 && $$1 <= 125 {print "ok"}'),ok)
+$(error TEMP must be a number of degrees C from -40 to 125, the range of the kit's models (got '$(TEMP)'))
+endif
+endif
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 AROUND   := lna_atten lna_gain_drv lna_clamp
 SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
@@ -19,16 +37,20 @@ RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
 .PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots datasheet check test crossings layout extract clean
 
-all: netlists
+# Everything the sign-off configurations read, so that a bare signoff run finds it
+all: netlists venv layout rtl
 
 # Leaf netlists from the schematics, one xschem run at a time
 netlists: $(NETLISTS) $(SUBCKTS)
 
+# Netlist into a scratch folder and move it over the old one only when xschem wrote it
 build/netlist/%.spice: design/%.sch
-	@mkdir -p build/netlist $(HOME)/.xschem
+	@mkdir -p build/netlist/new $(HOME)/.xschem
 	@echo "netlist $*"
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $< >/dev/null
-	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@rm -f build/netlist/new/$*.spice
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist/new --tcl 'set undo_type memory' $< >/dev/null; \
+	  test -s build/netlist/new/$*.spice || { echo "xschem wrote no netlist for $*; the old one is kept" >&2; exit 1; }
+	@mv -f build/netlist/new/$*.spice $@
 
 # Subcircuit copies of the blocks around the core, which the core's own testbench includes
 build/netlist/sub/%.spice: build/netlist/%.spice
@@ -57,19 +79,20 @@ venv: .venv/.done
 tb:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make tb: MODE must be one of: $(MODES) (got '$(MODE)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make tb: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@if [ -n "$(TEMP)" ] && ! echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$'; then echo "make tb: TEMP must be a number in degrees C (got '$(TEMP)')" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory netlists venv layout
 	signoff sim signoff/lna.toml rf --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 	@run=$$(ls -d $(RFDIR)/*/ | head -n 1); out=build/tb/$(MODE)_$(CORNER)$(if $(TEMP),_$(TEMP)C); \
-	  mkdir -p $$out && grep -E '^($(MODE)_|step_db)' $$run/post.log > $$out/figures.txt && cp $$run/lna_$(MODE).s2p $$out/ && \
-	  echo "$(MODE) at $(CORNER)$(if $(TEMP), $(TEMP) C), schematic:" && cat $$out/figures.txt && echo "written to $$out"
+	  rm -rf $$out.new && mkdir -p $$out.new && \
+	  grep -E '^($(MODE)_|step_db)' $$run/post.log > $$out.new/figures.txt && cp $$run/lna_$(MODE).s2p $$out.new/ && \
+	  rm -rf $$out && mv $$out.new $$out && \
+	  echo "$(MODE) at $(CORNER)$(if $(TEMP), $(TEMP) C), from $$run:" && cat $$out/figures.txt && echo "written to $$out"
 
 # ESD pulse into the RF pad
 pulse:
 	@case " $(POLARITIES) " in *" $(POLARITY) "*) ;; *) echo "make pulse: POLARITY must be one of: $(POLARITIES) (got '$(POLARITY)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make pulse: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory netlists layout
-	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0
+	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 
 # Output dip of each gain change with the controller in the loop, outside CI: every corner,
 # or the one given as CORNER, then doc/mode_change.csv
@@ -95,7 +118,7 @@ flow:
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-check: test layout rtl
+check: test all
 	signoff run signoff/lna.toml
 	signoff run signoff/lna_core.toml
 
@@ -103,25 +126,45 @@ check: test layout rtl
 crossings: netlists venv
 	$(PYTHON) tb/crossings/run.py
 
-# Drawn core: kit devices from KLayout's PCells, then one Magic script per cell
-MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := lna_stage2 lna_bias lna_stage1 lna_esd lna_core
+# Drawn core: kit devices from KLayout's PCells, then one Magic script per cell. Each cell is
+# redrawn only when its script, the drawing helpers or the devices change, and a failed run puts
+# the cell's last good files back.
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES   := lna_stage2 lna_bias lna_stage1 lna_esd
+LAYOUTS  := $(LEAVES) lna_core
+LVS_OUT  := build/signoff/lna_core.extract.lna_core/cells/lna_core/netgen.out
 
-layout:
+.PRECIOUS: build/layout/%.gds
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/devices.gds: layout/devices.py
 	@mkdir -p build/layout
 	@echo "layout devices"
-	@rm -f build/layout/devices.gds
-	@KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py > build/layout/devices.log 2>&1 \
-	  || { cat build/layout/devices.log >&2; exit 1; }
-	@for cell in $(LAYOUTS); do \
-	  echo "layout $$cell"; rm -f build/layout/$$cell.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
-	  if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
-	    grep "^Error" build/layout/$$cell.log >&2; echo "make layout: Magic did not write $$cell; see build/layout/$$cell.log" >&2; exit 1; fi; \
-	done
+	@rm -f $@.new
+	@DEVICES_GDS=$@.new KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/devices.py > build/layout/devices.log 2>&1 \
+	  && test -s $@.new || { rm -f $@.new; cat build/layout/devices.log >&2; \
+	  echo "make layout: KLayout did not write the devices; the old ones are kept" >&2; exit 1; }
+	@mv -f $@.new $@
 
+build/layout/lna_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/paint.tcl build/layout/devices.gds
+	@echo "layout $*"
+	@mkdir -p build/layout/kept && rm -f build/layout/kept/$*.* && touch build/layout/kept/$*.start
+	@for file in $*.gds $*.mag; do [ ! -f build/layout/$$file ] || cp -p build/layout/$$file build/layout/kept/; done
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; \
+	  if grep -q "^Error" build/layout/$*.log || [ ! $@ -nt build/layout/kept/$*.start ]; then \
+	    grep "^Error" build/layout/$*.log >&2; \
+	    for file in $*.gds $*.mag; do rm -f build/layout/$$file; [ ! -f build/layout/kept/$$file ] || cp -p build/layout/kept/$$file build/layout/; done; \
+	    echo "make layout: Magic did not write $*; see build/layout/$*.log (the last good $* is kept)" >&2; exit 1; fi
+
+# Extraction and LVS of the whole core, with the verdict of the match
 extract: netlists layout
 	signoff extract signoff/lna_core.toml lna_core
+	@verdict=$$(grep -h "^Final result" $(LVS_OUT) 2>/dev/null | tail -n 1); \
+	  echo "LVS of lna_core: $${verdict:-no verdict in $(LVS_OUT)}"; \
+	  [ "$$verdict" = "Final result: Circuits match uniquely." ]
 
 # Model fitted from the block benches at one corner
 model:

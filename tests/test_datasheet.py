@@ -23,18 +23,21 @@ def datasheet():
     return module
 
 
-def make_run(folder, values="datasheet_values.csv"):
+def make_run(folder, values="datasheet_values.csv", report="datasheet_report_pass.json"):
     (folder / "spec").mkdir(parents=True)
     shutil.copy(CASES / values, folder / "spec" / "values.csv")
-    shutil.copy(CASES / "datasheet_report.json", folder / "report.json")
+    shutil.copy(CASES / report, folder / "report.json")
     return folder
 
 
-def generate(run, output, tmp_path):
-    print(f"datasheet.py on {run}")
+def generate(run, output, tmp_path, core=None):
+    if core is None:
+        core = tmp_path / "core"
+        if not core.exists():
+            make_run(core, "datasheet_core_values.csv", "datasheet_core_report.json")
+    print(f"datasheet.py on {run} and {core}")
     return subprocess.run(
-        [sys.executable, str(SCRIPT), "--run", str(run), "--core-run", str(tmp_path / "no_core"),
-         "--output", str(output)],
+        [sys.executable, str(SCRIPT), "--run", str(run), "--core-run", str(core), "--output", str(output)],
         cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
 
 
@@ -98,7 +101,7 @@ def test_datasheet_from_tiny_run(tmp_path):
     assert gain[-1] == "met"
     noise = table_row(text, "High-gain NF with the ESD network, from .noise, 290 K source")
     assert noise[1:4] == ["1.5 (fast)", "2.5", "3.5 (slow)"]
-    assert noise[-1] == "missed"
+    assert noise[-1] == "met"
     mismatch = table_row(text, "High-gain S21 over mismatch")
     assert mismatch[1:5] == ["3", "19.5", "20.33", "21"]
 
@@ -121,6 +124,40 @@ def test_absent_row_not_in_this_run(tmp_path):
 
 
 # Inputs that must stop the generator
+
+def test_run_that_did_not_pass(tmp_path):
+    output = tmp_path / "datasheet.md"
+    output.write_text("old datasheet\n")
+    run = make_run(tmp_path / "run", report="datasheet_report.json")
+    result = generate(run, output, tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "ended SIGNOFF OPEN" in result.stderr
+    assert output.read_text() == "old datasheet\n"
+
+
+def test_core_run_that_did_not_pass(tmp_path):
+    output = tmp_path / "datasheet.md"
+    output.write_text("old datasheet\n")
+    core = make_run(tmp_path / "core", "datasheet_core_values.csv", "datasheet_core_report.json")
+    report = core / "report.json"
+    report.write_text(report.read_text().replace('"verdict": "PASS"', '"verdict": "FAIL"'))
+    result = generate(make_run(tmp_path / "run"), output, tmp_path, core)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "lna_core.toml" in result.stderr and "ended SIGNOFF FAIL" in result.stderr
+    assert output.read_text() == "old datasheet\n"
+
+
+def test_missing_core_run(tmp_path):
+    output = tmp_path / "datasheet.md"
+    output.write_text("old datasheet\n")
+    result = generate(make_run(tmp_path / "run"), output, tmp_path, tmp_path / "no_core")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "no signoff run in" in result.stderr
+    assert output.read_text() == "old datasheet\n"
+
 
 def test_missing_run_folder(tmp_path):
     output = tmp_path / "datasheet.md"

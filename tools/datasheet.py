@@ -677,9 +677,6 @@ def section_characteristics(specs, core_specs, run, core_run, corners, leaves):
 
     # Rows of the flat extracted core
     lines += ["### Flat extracted core", ""]
-    if core_run is None:
-        lines += ["The lna_core run is not in this build, so its rows are not in this run.", ""]
-        return lines
     lines += [
         f"The whole core extracted flat, from the {describe(core_run)}, probed at its ports "
         "with the attenuator, gain driver and clamp from their schematics.", "",
@@ -848,8 +845,6 @@ def section_model(run, corners, specs):
 
 
 def read_area(core_run):
-    if core_run is None:
-        return None
     for value in core_run.values:
         if value.row == AREA_FIGURE:
             return value.value
@@ -881,15 +876,12 @@ def section_layout(core_run):
 def section_status(run, core_run):
     verdict = f"SIGNOFF {run.report.get('verdict')}"
     lines = ["## Status", "",
-             f"The {describe(run)} ended {verdict}."]
-    if core_run is not None:
-        lines[-1] += f" The {describe(core_run)} ended SIGNOFF {core_run.report.get('verdict')}."
-    lines.append("")
+             f"The {describe(run)} ended {verdict}. The {describe(core_run)} ended "
+             f"SIGNOFF {core_run.report.get('verdict')}.", ""]
 
     # List rows left open and the project's own open items
     items = open_items(run.report)
-    if core_run is not None:
-        items += [(f"lna_core {key}", reason) for key, reason in open_items(core_run.report)]
+    items += [(f"lna_core {key}", reason) for key, reason in open_items(core_run.report)]
     own = [(key, reason) for key, reason in read_pending(PENDING) if ":" not in key]
     if items or own:
         lines += ["| Open item | Reason |", "|---|---|"]
@@ -907,13 +899,16 @@ def build(run_folder, core_folder, output):
     log(f"reading {shown(run_folder)}")
     run = read_run(run_folder)
     log(f"{len(run.values)} values, verdict {run.report.get('verdict')}")
+    log(f"reading {shown(core_folder)}")
+    core_run = read_run(core_folder)
+    log(f"{len(core_run.values)} values, verdict {core_run.report.get('verdict')}")
 
-    core_run = None
-    if (Path(core_folder) / "report.json").is_file():
-        log(f"reading {shown(core_folder)}")
-        core_run = read_run(core_folder)
-    else:
-        log(f"no lna_core run in {shown(core_folder)}; its rows will show as not in this run")
+    # Write only from a signed-off run of both configurations
+    for checked in (run, core_run):
+        verdict = checked.report.get("verdict")
+        if verdict != "PASS":
+            raise DatasheetError(f"the {describe(checked)} ended SIGNOFF {verdict}, and the datasheet is "
+                                 "built only from runs that ended in SIGNOFF PASS on both configurations")
 
     # Read the rows and corners of the specification
     limits = load_toml(LIMITS)

@@ -203,11 +203,17 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make plots` | the S-parameter, NF and pulse plots of doc/ from the last signoff run |
 | `make datasheet` | doc/datasheet.md from the last signoff run and the committed plots |
 | `make test` | pytest: measurement code, NF known answers, resistor noise, device probes, model fit, datasheet |
-| `make check` | `make test`, `make layout` and `make rtl`, then `signoff run` on both configurations |
+| `make all` | everything the two configurations read: the leaf netlists, the Python environment, the layout and the controller for Icarus |
+| `make check` | `make test` and `make all`, then `signoff run` on both configurations |
 
-An unknown MODE, CORNER, POLARITY or a TEMP that is no number stops the command with a message
-before anything runs. `make datasheet` stops with a message when there is no signoff run to
-read.
+Run `make all` before a bare `signoff run`, because the configurations read the netlists,
+the layout and the compiled controller but build none of them. A target rebuilds only what is
+out of date, and a failed step keeps the last good netlist, GDS or figures in place.
+
+An unknown MODE, CORNER or POLARITY, a TEMP outside the models' range of -40 to 125 C, or a
+PDK_ROOT that is unset or holds no ihp-sg13g2 kit stops the command with a message before
+anything runs. `make datasheet` writes only from runs of both configurations that ended in
+SIGNOFF PASS, and otherwise stops with a message and leaves doc/datasheet.md as it was.
 
 ## Benches
 
