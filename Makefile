@@ -123,8 +123,9 @@ check: test all
 	signoff run signoff/lna_core.toml
 
 # Every bench at the crossing corners, run outside CI
-crossings: netlists venv
-	$(PYTHON) tb/crossings/run.py
+JOBS ?= 2
+crossings: all
+	$(PYTHON) tb/crossings/run.py --jobs $(JOBS)
 
 # Drawn core: kit devices from KLayout's PCells, then one Magic script per cell. Each cell is
 # redrawn only when its script, the drawing helpers or the devices change, and a failed run puts

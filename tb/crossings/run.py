@@ -21,7 +21,7 @@ PI_SHORT = OUT / "pi_short"
 BENCHES = ("rf", "esd_cap", "pulse_ps", "pulse_nd", "clamp_ramp", "leak",
            "bias", "gain_drv", "power", "powerup")
 
-# Two ngspice runs at a time, each on one core
+# ngspice runs at a time, each on one core, unless --jobs says otherwise
 WORKERS = 2
 
 CROSSINGS = (
@@ -66,6 +66,8 @@ def check_config(config):
         fail(f"the [spice] entry of {CONFIG} differs from that of {PRODUCT}")
     if config["bench"] != product["bench"]:
         fail(f"the benches of {CONFIG} differ from those of {PRODUCT}")
+    if config.get("cell") != product.get("cell"):
+        fail(f"the [[cell]] entries (layouts and extractions) of {CONFIG} differ from those of {PRODUCT}")
 
 
 # Collect the rows that a crossing can judge
@@ -159,7 +161,7 @@ def run(job):
 # Record the state of the tree
 
 def fingerprint():
-    paths = [path for folder in ("design", "tb", "build/netlist") for path in Path(folder).glob("*")
+    paths = [path for folder in ("design", "tb", "layout", "build/netlist") for path in Path(folder).glob("*")
              if path.is_file()]
     digest = hashlib.sha256()
     for path in sorted(paths):
@@ -170,14 +172,19 @@ def fingerprint():
 def describe_tree():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "design", "tb", "signoff", "Makefile"],
+    changed = subprocess.run(["git", "status", "--porcelain", "design", "tb", "layout", "signoff", "Makefile"],
                              capture_output=True, text=True).stdout.split("\n")
     changed = sorted(line[3:] for line in changed
                      if line.strip() and not line[3:].startswith("tb/crossings"))
     return commit, changed
 
 
-def main():
+def main(argv):
+    workers = WORKERS
+    if len(argv) == 3 and argv[1] == "--jobs" and argv[2].isdigit() and int(argv[2]) > 0:
+        workers = int(argv[2])
+    elif len(argv) != 1:
+        fail("usage: run.py [--jobs N]")
     config = load(CONFIG)
     check_config(config)
     rows = binding_rows()
@@ -197,9 +204,9 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc)
     commit, changed = describe_tree()
     before = fingerprint()
-    log(f"{len(queue)} runs of {CONFIG} on the schematic netlists, {WORKERS} at a time")
+    log(f"{len(queue)} runs of {CONFIG} on the drawn leaves' extractions, {workers} at a time")
     done = 0
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for job in pool.map(run, queue):
             done += 1
             state = "done" if job["ok"] else "FAILED"
@@ -209,7 +216,7 @@ def main():
     # Other work can edit the design or the benches during the run, which mixes two versions
     moved = fingerprint() != before
     if moved:
-        log("WARNING: design/, tb/ or build/netlist/ changed during the run, so rerun make crossings")
+        log("WARNING: design/, tb/, layout/ or build/netlist/ changed during the run, so rerun make crossings")
 
     # Judge every run against the binding rows
     results = []
@@ -240,7 +247,8 @@ def main():
         writer.writerows(figures_rows)
 
     lines = ["# Crossing runs", "",
-             f"make crossings, started {started:%Y-%m-%d %H:%M} UTC, at commit {commit}, schematic netlists.",
+             f"make crossings, started {started:%Y-%m-%d %H:%M} UTC, at commit {commit}, on the extractions "
+             "of the drawn leaves with their wiring, and the other blocks from their schematics.",
              ""]
     if changed:
         lines += ["Uncommitted changes at the time of the run: " + ", ".join(changed) + ".", ""]
@@ -266,4 +274,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
