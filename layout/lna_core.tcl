@@ -2,6 +2,11 @@
 source [file join [file dirname [info script]] paint.tcl]
 begin lna_core
 
+# Read the pin places that lna_stage1 left, which move with its device counts
+source lna_stage1.pins.tcl
+set vcas1_y [expr {$stage1_cap_y - 5}]
+set tank1_y [expr {$stage1_cap_y + 5}]
+
 # Place the leaves so that QREF1 and RREP1 of lna_bias face the Q1 array and RB of lna_stage1
 place lna_stage1 0 0
 place lna_bias 44 20
@@ -21,9 +26,9 @@ stack 3 5 29.8 8 31.8 10
 stack 3 4 40 113.2 40.6 113.8
 rect metal4 36 113.2 40.6 113.8
 stack 4 5 36 113.2 36.6 113.8
-rect metal5 36 95 36.6 113.8
-stack 5 6 35.5 95 37.5 97
-rect metal6 -1 95 37.5 97
+rect metal5 36 [expr {min($vcas1_y, 113.2)}] 36.6 [expr {max($vcas1_y + 2, 113.8)}]
+stack 5 6 35.5 $vcas1_y 37.5 [expr {$vcas1_y + 2}]
+rect metal6 -1 $vcas1_y 37.5 [expr {$vcas1_y + 2}]
 
 # Run VB2 and VCAS2 from the right end of their tracks to lna_stage2
 rect metal3 300 111.9 451 112.5
@@ -38,8 +43,8 @@ rect metal5 453 30 525 31
 rect metal5 522 30 525 57
 
 # Run TANK1 on narrow TopMetal2 from the CTANK plate to the CIN plate, to keep its load low
-stack 6 7 -152 105 -142 115
-rect metal7 -148.5 105 -145.5 219
+stack 6 7 -152 $tank1_y -142 [expr {$tank1_y + 10}]
+rect metal7 -148.5 $tank1_y -145.5 219
 rect metal7 -148.5 216 476.5 219
 rect metal7 473.5 72 476.5 219
 stack 6 7 470 72 480 82
@@ -79,9 +84,9 @@ rect metal6 552 -75 555 16
 stack 6 7 552 -75 555 -55
 
 # Label the ports on the leaves' own pads
-pin LBIN metal3 -64 91 -61 94
-pin E1 metal3 -16 91 -13 94
-pin FEED1 metal3 -140 91 -137 94
+pin LBIN metal3 {*}$stage1_in
+pin E1 metal3 {*}$stage1_e
+pin FEED1 metal3 -140 [expr {$stage1_cap_y - 9}] -137 [expr {$stage1_cap_y - 6}]
 pin RFOUT metal3 595 54 598 57
 pin IREF metal3 40 108 42 108.6
 pin S2_ON metal3 40 109.3 42 109.9
