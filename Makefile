@@ -58,7 +58,7 @@ tb:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make tb: MODE must be one of: $(MODES) (got '$(MODE)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make tb: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 	@if [ -n "$(TEMP)" ] && ! echo "$(TEMP)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$'; then echo "make tb: TEMP must be a number in degrees C (got '$(TEMP)')" >&2; exit 2; fi
-	@$(MAKE) --no-print-directory netlists venv layout
+	@$(MAKE) --no-print-directory netlists venv layout extract
 	signoff sim signoff/lna.toml rf --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 	@run=$$(ls -d $(RFDIR)/*/ | head -n 1); out=build/tb/$(MODE)_$(CORNER)$(if $(TEMP),_$(TEMP)C); \
 	  mkdir -p $$out && grep -E '^($(MODE)_|step_db)' $$run/post.log > $$out/figures.txt && cp $$run/lna_$(MODE).s2p $$out/ && \
@@ -68,7 +68,7 @@ tb:
 pulse:
 	@case " $(POLARITIES) " in *" $(POLARITY) "*) ;; *) echo "make pulse: POLARITY must be one of: $(POLARITIES) (got '$(POLARITY)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make pulse: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists layout
+	@$(MAKE) --no-print-directory netlists layout extract
 	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0
 
 # Output dip of each gain change with the controller in the loop, outside CI: every corner,
@@ -79,7 +79,7 @@ MODE_RUN_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(sub
 
 mode:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make mode: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists venv layout rtl
+	@$(MAKE) --no-print-directory netlists venv layout extract rtl
 	signoff sim signoff/lna.toml mode --corner $(MODE_RUN_CORNERS) --at scenario=1,2,3 --samples 0 -j 6 --out build/signoff/lna.mode
 	$(PYTHON) tools/record_mode.py
 
@@ -95,7 +95,7 @@ flow:
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-check: test layout rtl
+check: test layout extract rtl
 	signoff run signoff/lna.toml
 	signoff run signoff/lna_core.toml
 
@@ -120,21 +120,28 @@ layout:
 	    grep "^Error" build/layout/$$cell.log >&2; echo "make layout: Magic did not write $$cell; see build/layout/$$cell.log" >&2; exit 1; fi; \
 	done
 
+# Magic's netlist of each drawn leaf, then its RF nets split at their drawn wiring, which the
+# leaves' extracted keys in signoff/lna.toml point at
+WIRED := lna_esd lna_stage1 lna_stage2
+
 extract: netlists layout
+	signoff extract signoff/lna.toml $(WIRED) -D esd_wiring= -D stage1_wiring= -D stage2_wiring= --to build/magic
+	@for cell in $(WIRED); do python3 layout/wiring.py $$cell build/magic/$$cell.spice build/wiring/$$cell.spice || exit 1; done
+	signoff extract signoff/lna.toml $(WIRED)
 	signoff extract signoff/lna_core.toml lna_core
 
 # Model fitted from the block benches at one corner
 model:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists venv layout
+	@$(MAKE) --no-print-directory netlists venv layout extract
 	signoff sim signoff/lna.toml model --corner $(CORNER)
 
 # Two-tone and compression sweeps of the model at every corner, into doc/linearity.rst
-linearity: netlists venv layout
+linearity: netlists venv layout extract
 	$(PYTHON) model/linearity.py --config signoff/lna.toml
 
 # Two-tone run of the whole amplifier on transistors at tt, outside CI
-twotone: netlists venv layout
+twotone: netlists venv layout extract
 	signoff sim signoff/lna.toml twotone --corner tt --samples 0
 
 # Plots of the last signoff run: S-parameters, NF against frequency and pulse waveforms

@@ -17,7 +17,7 @@ xbus_vss VSS vss_core Rparasitic r=0.18
 
 * Coils, off the drawn core
 xlb rfin_core lbin lna_coil L=9.5n
-xle e1 VSS lna_coil L=0.47n
+xle e1_pin VSS lna_coil L=0.43n
 xl1 feed1 tank1 lna_coil L=4n
 
 * Schematic blocks
@@ -30,6 +30,9 @@ xclamp VDD VSS lna_clamp
 * decoupling capacitors, and are left out because they are not ports of the core.
 xwire_rfin rfin_core vss_core cparasitic c=6f
 xwire_tank tank1 vss_core cparasitic c=63f
+* Emitter wiring of lna_stage1 from the Q1 array to its E pin (layout/wiring.py), kept here
+* because the leaf's netlist must keep the schematic's port E on the Q1 side
+xwire_e1 e1 e1_pin Rparasitic r=0.109 TC1=1.77e-3
 
 * Estimated wiring to the attenuator, which is not drawn yet
 xwire_atten_in tank1 VSS cparasitic c=30f

@@ -1,0 +1,399 @@
+"""Drawn wiring of the RF nets on npn13G2"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Sheet resistance (ohm per square) and its first-order temperature coefficient (1/K), typical,
+# from the SG13G2 Process Specification Rev. 1.2, section 2.13 (Resistances, Line Width Deltas,
+# Temperature Coefficients), measured at 27 C
+SHEET = {
+    1: (0.110, 3400e-6),
+    2: (0.088, 3500e-6),
+    3: (0.088, 3500e-6),
+    4: (0.088, 3500e-6),
+    5: (0.088, 3500e-6),
+    6: (0.018, 3700e-6),
+    7: (0.011, 3800e-6),
+}
+
+# Ohms per cut from each metal level to the next, from section 2.14 (Contact & Via Resistances).
+# The kit gives no temperature coefficient for vias, so their share is held at its 27 C value.
+VIA = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+# Magic's cut arrays (border, size, spacing in um), from the kit's cifoutput rules
+CUTS = {level: (0.005, 0.19, 0.22) for level in (1, 2, 3, 4)}
+LARGE_CUTS = {level: (0.005, 0.19, 0.29) for level in (1, 2, 3, 4)}
+CUTS[5] = LARGE_CUTS[5] = (0.1, 0.42, 0.42)
+CUTS[6] = LARGE_CUTS[6] = (0.1, 0.9, 1.06)
+
+PITCH = 8.0
+
+
+def log(message):
+    print(f"wiring: {message}", file=sys.stderr, flush=True)
+
+
+def sheet(levels):
+    """Sheet resistance and temperature coefficient of metal levels stacked in parallel."""
+    conductance = sum(1 / SHEET[level][0] for level in levels)
+    coefficient = sum(SHEET[level][1] / SHEET[level][0] for level in levels) / conductance
+    return 1 / conductance, coefficient
+
+
+def cuts(level, width, length):
+    """Cuts that Magic draws in a via area of width by length um."""
+    large = min(width, length) > 1.42 and level <= 4
+    border, size, spacing = (LARGE_CUTS if large else CUTS)[level]
+    across = math.floor((width - 2 * border + spacing) / (size + spacing))
+    along = math.floor((length - 2 * border + spacing) / (size + spacing))
+    return max(across, 0) * max(along, 0)
+
+
+# Pieces of a path, each giving (ohms at 27 C, ohms times coefficient) for a device count
+
+@dataclass
+class Bar:
+    """A straight run of stacked metal, whole current through it; per device when each is set."""
+    what: str
+    levels: tuple
+    width: float
+    length: float
+    each: bool = False
+
+    def squares(self):
+        return self.length / self.width
+
+    def ohms(self, count):
+        rsh, tc = sheet(self.levels)
+        r = rsh * self.squares() / (count if self.each else 1)
+        return r, r * tc
+
+
+@dataclass
+class Tapped:
+    """A row of metal inside each device that collects current evenly along tapped_length and
+    then runs plain_length to its end; the even part counts one third, per device."""
+    what: str
+    levels: tuple
+    width: float
+    tapped_length: float
+    plain_length: float = 0.0
+    each: bool = True
+
+    def squares(self):
+        return (self.tapped_length / 3 + self.plain_length) / self.width
+
+    def ohms(self, count):
+        rsh, tc = sheet(self.levels)
+        r = rsh * self.squares() / count
+        return r, r * tc
+
+
+@dataclass
+class Spine:
+    """A bar that feeds one row per device at PITCH, fed at the middle of the rows, feed_gap past
+    the top row, or at a height above the bottom row. Each segment counts by the square of the
+    share of current it carries, so the figure is the single resistor that dissipates the same
+    power as the bar."""
+    what: str
+    levels: tuple
+    width: float
+    feed: str = "middle"
+    feed_gap: float = 0.0
+
+    def squares_for(self, count):
+        rows = [row * PITCH for row in range(count)]
+        if self.feed == "middle":
+            feed = rows[-1] / 2
+        elif self.feed == "top":
+            feed = rows[-1] + self.feed_gap
+        else:
+            feed = self.feed_gap
+        points = sorted(set(rows + [feed]))
+        total = 0.0
+        for low, high in zip(points, points[1:]):
+            if high <= feed:
+                carried = sum(1 for row in rows if row <= low)
+            else:
+                carried = sum(1 for row in rows if row >= high)
+            total += (high - low) / self.width * (carried / count) ** 2
+        return total
+
+    def squares(self):
+        return float("nan")
+
+    def ohms(self, count):
+        rsh, tc = sheet(self.levels)
+        r = rsh * self.squares_for(count)
+        return r, r * tc
+
+
+@dataclass
+class Spread:
+    """Current gathered from a sheet wide_um across into a tap narrow_um across."""
+    what: str
+    levels: tuple
+    wide: float
+    narrow: float
+
+    def squares(self):
+        return math.log(self.wide / self.narrow) / math.pi
+
+    def ohms(self, count):
+        rsh, tc = sheet(self.levels)
+        r = rsh * self.squares()
+        return r, r * tc
+
+
+@dataclass
+class Vias:
+    """Via arrays from level low up to level high over width by length um, once or per device."""
+    what: str
+    low: int
+    high: int
+    width: float
+    length: float
+    each: bool = False
+    per_cut: int = 0
+
+    def ohms(self, count):
+        r = 0.0
+        for level in range(self.low, self.high):
+            number = self.per_cut or cuts(level, self.width, self.length)
+            r += VIA[level] / number
+        return r / (count if self.each else 1), 0.0
+
+
+@dataclass
+class Branch:
+    """Devices of one kind on a split net, found by their nets (None matches any), and the path from
+    their terminal to the far side of the split."""
+    collector: str
+    base: str
+    emitter: str
+    path: list
+    node: str = ""
+
+
+@dataclass
+class Split:
+    """One RF net cut between its devices and the rest. An inner net keeps its name on the device
+    side. A port keeps its name on the far side, because signoff wants the schematic's ports, so
+    its devices move to each branch's node. With level set, the path is not inserted here but
+    printed for the SPICE level named."""
+    net: str
+    far: str
+    branches: list
+    about: str = ""
+    level: str = ""
+
+
+# Drawn paths, one per RF net on an npn13G2. Geometry in um, from the layout scripts beside this file.
+SPLITS = {
+    "lna_stage1": [
+        Split("base", "base_feed", about="CDC, CEX, RB and QD to the Q1 bases", branches=[Branch("mid", "base", "E", [
+            Vias("feed, Metal5 down to Metal2", 2, 5, 4.0, 21.9),
+            Bar("feed, Metal2 to Metal5, CDC to the plate edge", (2, 3, 4, 5), 4.0, 21.9),
+            Bar("feed, Metal1 and Metal2 under the plate", (1, 2), 4.0, 8.6),
+            Vias("feed, Metal2 down to Metal1", 1, 2, 4.0, 8.6),
+            Spine("spine, Metal1 and Metal2, fed at the middle", (1, 2), 2.5),
+            Tapped("base row, Metal1 widened over each device", (1,), 1.88, 17.6, 1.5),
+        ])]),
+        Split("E", "", level="design/lna.spice", about="Q1 emitters to the E pin", branches=[Branch("mid", "base", "E", [
+            Vias("emitter fingers, 8 cuts each, 10 per device", 1, 2, 0, 0, each=True, per_cut=80),
+            Vias("emitter strap, Metal2 up to Metal4", 2, 4, 18.4, 1.555, each=True),
+            Bar("plate, Metal3 and Metal4, array centroid to the pin", (3, 4), None, 19.3),
+            Spread("plate into the 4 um pin", (3, 4), None, 4.0),
+        ])]),
+        Split("OUT", "", about="Q2 collectors to CTANK and RPAR", branches=[Branch("OUT", "VCAS", "mid", node="q2_collector", path=[
+            Tapped("collector row, Metal1 widened, out to the OUT bar", (1,), 1.58, 17.5, 8.5),
+            Spine("OUT bar, Metal1 to Metal5, fed from its top", (1, 2, 3, 4, 5), 3.0, "top", 2.7),
+            Vias("OUT bar, Metal1 up to Metal5", 1, 5, 3.0, 20.6),
+            Bar("OUT run, Metal5 and TopMetal1, to CTANK", (5, 6), 3.0, 180.5),
+        ])]),
+    ],
+    "lna_stage2": [
+        Split("base", "base_feed", about="CIN and RB to the Q3 bases", branches=[Branch("mid", "base", "emitter", [
+            Bar("CIN tab and run, Metal3", (3,), 2.0, 62.0),
+            Vias("run, Metal3 down to Metal1", 1, 3, 2.0, 2.0),
+            Spine("bar, Metal1, fed from its top", (1,), 1.0, "top", 26.1),
+            Bar("strap, Metal1", (1,), 0.24, 4.6, each=True),
+            Tapped("base row, Metal1 in each device", (1,), 0.24, 17.6),
+        ])]),
+        Split("emitter", "emitter_re", about="Q3 emitters to RE", branches=[Branch("mid", "base", "emitter", [
+            Tapped("emitter, Metal2 in each device, out to the bar", (2,), 1.555, 17.5, 8.6),
+            Spine("bar, Metal2, fed near its bottom", (2,), 2.0, "at", 5.6),
+            Vias("bar, Metal2 down to Metal1", 1, 2, 2.0, 1.16),
+            Bar("link to RE, Metal1", (1,), 1.16, 8.5),
+        ])]),
+        Split("collector", "collector_load", about="Q4 collectors to RL and COUT", branches=[Branch("collector", "VCAS", "mid", [
+            Tapped("collector row, Metal1 in each device, out to the bar", (1,), 0.44, 17.5, 9.5),
+            Spine("bar, Metal1, fed from its top", (1,), 2.0, "top", 5.8),
+            Vias("bar, Metal1 up to Metal3", 1, 3, 2.0, 2.0),
+            Bar("run to COUT, Metal3", (3,), 2.0, 14.0),
+        ])]),
+    ],
+    "lna_esd": [
+        Split("PAD", "", about="ESD diodes to the pad bar", branches=[
+            Branch("PAD", "PAD", "up_mid", node="pad_up", path=[
+                Tapped("collector row, Metal1 in each device, out to the bar", (1,), 0.44, 17.5, 2.1),
+            ]),
+            Branch("down_mid", "down_mid", "PAD", node="pad_down", path=[
+                Tapped("emitter, Metal2 in each device, out to the bar", (2,), 1.555, 17.5, 1.1),
+            ]),
+        ]),
+    ],
+}
+
+
+# Read and rewrite the extracted netlist
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def npn_nets(words):
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) >= 5 and positional[-1].lower() == "npn13g2":
+        return positional[:4]
+    return None
+
+
+def matches(nets, branch):
+    wanted = (branch.collector, branch.base, branch.emitter)
+    return all(want is None or want.lower() == net.lower() for want, net in zip(wanted, nets))
+
+
+def figure(path, count):
+    ohms, weighted = 0.0, 0.0
+    for piece in path:
+        r, rt = piece.ohms(count)
+        ohms += r
+        weighted += rt
+    return ohms, (weighted / ohms if ohms else 0.0)
+
+
+def fill_sizes(split, count):
+    """Size the pieces that follow the device count: the emitter plate spans the array's rows."""
+    for branch in split.branches:
+        for piece in branch.path:
+            if isinstance(piece, Bar) and piece.width is None:
+                piece.width = (count - 1) * PITCH + 1.555
+            if isinstance(piece, Spread) and piece.wide is None:
+                piece.wide = (count - 1) * PITCH + 1.555
+
+
+def rewrite(text, cell):
+    lines = logical_lines(text)
+    header = next((i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")), None)
+    if header is None:
+        raise SystemExit(f"wiring: no subcircuit {cell}")
+    end = next(i for i in range(header, len(lines)) if lines[i].lower().startswith(".ends"))
+    body = [line.split() for line in lines[header + 1:end]]
+    ports = lines[header].split()[2:]
+    rows = []
+
+
+    for split in SPLITS[cell]:
+        net = split.net.lower()
+        port = net in (name.lower() for name in ports)
+        far = split.net if port else split.far
+        owner = {}
+        for index, words in enumerate(body):
+            nets = npn_nets(words) if words and words[0][0].lower() == "x" else None
+            if nets is None:
+                continue
+            for number, branch in enumerate(split.branches):
+                if matches(nets, branch):
+                    owner[index] = number
+                    break
+        counts = [sum(1 for number in owner.values() if number == k) for k in range(len(split.branches))]
+        for number, count in enumerate(counts):
+            if count == 0:
+                raise SystemExit(f"wiring: {cell}: no npn13G2 on {split.net} for branch {number}")
+        fill_sizes(split, max(counts))
+
+        # print a path that belongs to the level above
+        if split.level:
+            for branch, count in zip(split.branches, counts):
+                ohms, tc = figure(branch.path, count)
+                rows.append((split, branch, count, ohms, tc))
+                log(f"{cell} {split.net}: {ohms:.3f} ohm, tc1 {tc * 1e6:.0f} ppm/K, {count} devices,"
+                    f" not inserted: it belongs in {split.level}")
+            continue
+
+        # move the devices of a port, or everything else of an inner net
+        for index, words in enumerate(body):
+            if not words or words[0].lower().startswith(("cw", "rfloat")):
+                continue
+            number = owner.get(index)
+            for position in range(1, len(words)):
+                if "=" in words[position] or words[position].lower() != net:
+                    continue
+                if number is None and not port:
+                    words[position] = far
+                elif number is not None and (port or split.branches[number].node):
+                    words[position] = split.branches[number].node
+
+        # add one resistor per branch
+        for branch, count in zip(split.branches, counts):
+            node = branch.node or split.net
+            ohms, tc = figure(branch.path, count)
+            body.append([f"Rwire_{node}", node, far, f"{ohms:.4g}", f"tc1={tc:.4g}"])
+            rows.append((split, branch, count, ohms, tc))
+            log(f"{cell} {node} to {far}: {ohms:.3f} ohm, tc1 {tc * 1e6:.0f} ppm/K, {count} devices")
+
+    out = lines[:header] + [f".subckt {cell} " + " ".join(ports)]
+    out += [" ".join(words) for words in body] + lines[end:]
+    return "\n".join(out) + "\n", rows
+
+
+def table(rows):
+    """Each piece of every path, for the design notes."""
+    lines = []
+    for split, branch, count, ohms, tc in rows:
+        node = branch.node or split.net
+        far = split.level or split.far or split.net
+        lines.append(f"{node} -> {far} ({count} devices): {ohms:.3f} ohm, tc1 {tc * 1e6:.0f} ppm/K")
+        for piece in branch.path:
+            r, _ = piece.ohms(count)
+            if isinstance(piece, Vias):
+                detail = f"vias {piece.low}-{piece.high}"
+            elif isinstance(piece, Spine):
+                detail = f"levels {piece.levels} w {piece.width} sq {piece.squares_for(count):.3f}"
+            else:
+                detail = f"levels {piece.levels} w {getattr(piece, 'width', '')} sq {piece.squares():.3f}"
+            lines.append(f"    {piece.what}: {detail}: {r * 1000:.1f} mohm")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="split the RF nets of an extracted leaf at their drawn wiring")
+    parser.add_argument("cell", choices=sorted(SPLITS))
+    parser.add_argument("extracted", help="Magic's netlist of the cell, as signoff extract writes it")
+    parser.add_argument("out")
+    parser.add_argument("--table", action="store_true", help="print every piece of each path")
+    args = parser.parse_args(argv[1:])
+
+    log(f"reading {args.extracted}")
+    text, rows = rewrite(Path(args.extracted).read_text(), args.cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    log(f"wrote {args.out}")
+    if args.table:
+        print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
