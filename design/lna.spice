@@ -32,7 +32,7 @@ xwire_rfin rfin_core vss_core cparasitic c=6f
 xwire_tank tank1 vss_core cparasitic c=63f
 * Emitter wiring of lna_stage1 from the Q1 array to its E pin (layout/wiring.py), kept here
 * because the leaf's netlist must keep the schematic's port E on the Q1 side
-xwire_e1 e1 e1_pin Rparasitic r=0.109 TC1=1.77e-3
+xwire_e1 e1 e1_pin Rparasitic r=0.093 TC1=2.07e-3
 
 * Estimated wiring to the attenuator, which is not drawn yet
 xwire_atten_in tank1 VSS cparasitic c=30f

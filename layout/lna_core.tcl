@@ -6,6 +6,9 @@ begin lna_core
 source lna_stage1.pins.tcl
 set vcas1_y [expr {$stage1_cap_y - 5}]
 set tank1_y [expr {$stage1_cap_y + 5}]
+source lna_stage2.pins.tcl
+set vcas2_top [expr {$stage2_cap_y - 3}]
+set cin_y [expr {$stage2_cap_y + 12}]
 
 # Place the leaves so that QREF1 and RREP1 of lna_bias face the Q1 array and RB of lna_stage1
 place lna_stage1 0 0
@@ -40,14 +43,14 @@ rect metal3 300 114.5 453.6 115.1
 stack 3 5 453 114.5 453.6 115.1
 rect metal5 453 30 453.6 115.1
 rect metal5 453 30 525 31
-rect metal5 522 30 525 57
+rect metal5 522 30 525 $vcas2_top
 
 # Run TANK1 on narrow TopMetal2 from the CTANK plate to the CIN plate, to keep its load low
 stack 6 7 -152 $tank1_y -142 [expr {$tank1_y + 10}]
 rect metal7 -148.5 $tank1_y -145.5 219
 rect metal7 -148.5 216 476.5 219
-rect metal7 473.5 72 476.5 219
-stack 6 7 470 72 480 82
+rect metal7 473.5 $cin_y 476.5 219
+stack 6 7 470 $cin_y 480 [expr {$cin_y + 10}]
 pin TANK1 metal7 -148.5 216 -145.5 219
 
 # Draw the ESD pad, VDD and VSS buses in TopMetal2, 20 um wide for the 0.5 A pulse
@@ -79,15 +82,15 @@ rect metal6 444 -75 447 107
 stack 6 7 444 -75 447 -55
 stack 4 7 531 -14 534 -11
 rect metal7 531 -25 534 -11
-stack 3 6 553 14 555 16
-rect metal6 552 -75 555 16
+stack 3 6 553 $stage2_vdd_y 555 [expr {$stage2_vdd_y + 2}]
+rect metal6 552 -75 555 [expr {$stage2_vdd_y + 2}]
 stack 6 7 552 -75 555 -55
 
 # Label the ports on the leaves' own pads
 pin LBIN metal3 {*}$stage1_in
 pin E1 metal3 {*}$stage1_e
 pin FEED1 metal3 -140 [expr {$stage1_cap_y - 9}] -137 [expr {$stage1_cap_y - 6}]
-pin RFOUT metal3 595 54 598 57
+pin RFOUT metal3 595 [expr {$stage2_cap_y - 6}] 598 [expr {$stage2_cap_y - 3}]
 pin IREF metal3 40 108 42 108.6
 pin S2_ON metal3 40 109.3 42 109.9
 

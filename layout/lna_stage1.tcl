@@ -48,20 +48,20 @@ rect metal1 -3 -11 -0.9 0
 dummy $dummy_high
 stack 2 5 6 [expr {$dummy_high - 0.785}] 9 [expr {$dummy_high + 0.77}]
 
-# Widen each Q1 base and collector row over the device, and strap the emitter up to Metal4
+# Widen each Q1 base and collector row over the device, and strap the emitter up to the plate
 foreach y $q1_rows {
     place npn_nx10 0 $y
     rect metal1 -1.5 [expr {$y - 2.9}] 17.625 [expr {$y - 1.02}]
     rect metal1 -0.925 [expr {$y + 1.02}] 20.5 [expr {$y + 2.6}]
     stack 1 2 20.5 [expr {$y + 1.02}] 22.5 [expr {$y + 2.6}]
-    stack 2 4 -0.9 [expr {$y - 0.785}] 17.5 [expr {$y + 0.77}]
+    stack 2 3 -0.9 [expr {$y - 0.785}] 17.5 [expr {$y + 0.77}]
 }
 
 # Run the base spine on Metal1 and Metal2 along the left of the array
 stack 1 2 -4 [expr {$q1_low - 2.9}] -1.5 [expr {$q1_high - 1.02}]
 
 # Cover the array with the emitter plate on Metal3 and Metal4, with the E pin at its left middle
-stack 3 4 -12 [expr {$q1_low - 0.785}] 17.5 [expr {$q1_high + 0.77}]
+plate -12 [expr {$q1_low - 0.785}] 17.5 [expr {$q1_high + 0.77}]
 pin E metal3 -12 [expr {$middle - 2}] -9 [expr {$middle + 2}]
 
 # Place cascode Q2 with its collector rows widened
@@ -76,9 +76,9 @@ foreach y $q2_rows {
 rect metal2 20.5 [expr {$q1_low + 1.02}] 22.5 [expr {$q2_high + 0.77}]
 rect metal1 -3 [expr {$q2_low - 1.5}] -2 [expr {$q2_high + 4.5}]
 stack 1 2 -3 [expr {$q2_high + 2.5}] -1.2 [expr {$q2_high + 4.5}]
-stack 1 5 24.5 [expr {$q2_low + 1.02}] 27.5 [expr {$out_y + 3}]
-stack 5 6 24.5 $out_y 27.5 [expr {$out_y + 3}]
-pin OUT metal3 24.5 [expr {$q2_low + 1.02}] 27.5 [expr {$q2_low + 3}]
+rect metal1 24.5 [expr {$q2_low + 1.02}] 27.5 [expr {$out_y + 3}]
+stack 1 5 24.5 $out_y 27.5 [expr {$out_y + 3}]
+pin OUT metal3 24.5 $out_y 27.5 [expr {$out_y + 3}]
 
 # Feed the base from the spine middle to CDC on the left, Metal1 and Metal2 under the plate
 set feed_low [expr {$middle - 2}]
@@ -153,9 +153,10 @@ rect metal4 -30 $rdrop_top -28 [expr {$cap_y - 3}]
 rect metal1 -25 [expr {$rpar_y - 2}] -23 [expr {$rpar_y - 0.07}]
 stack 1 6 -25 [expr {$rpar_y - 2}] -23 [expr {$rpar_y}]
 rect metal6 -25 [expr {$rpar_y - 2}] -23 [expr {$out_y + 3}]
+stack 5 6 -25 $out_y -23 [expr {$out_y + 3}]
 
-# Run OUT to CTANK on Metal5 and TopMetal1
-stack 5 6 -156 $out_y 27.5 [expr {$out_y + 3}]
+# Run OUT to CTANK on Metal5 alone, since the tank feels its capacitance more than its resistance
+rect metal5 -156 $out_y 27.5 [expr {$out_y + 3}]
 
 # Place the remaining capacitors in one row
 lassign $ctank ctank_cell ctank_side
@@ -166,6 +167,7 @@ place $cfeed_cell -130 $cap_y
 place $ccas_cell -6 $cap_y
 
 # Wire CTANK, OUT on top and FEED below
+stack 5 6 -156 $out_y -153 [expr {$out_y + 3}]
 rect metal6 -156 $out_y -153 [expr {$cap_y + 2}]
 rect metal5 -140 [expr {$cap_y - 9}] -137 [expr {$cap_y - 0.4}]
 stack 3 5 -140 [expr {$cap_y - 9}] -137 [expr {$cap_y - 6}]

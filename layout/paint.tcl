@@ -22,6 +22,13 @@ proc stack {low high x0 y0 x1 y1} {
     }
 }
 
+# Paint a Metal3 and Metal4 plate, keeping Via3 back from its corners for the endcap rules
+proc plate {x0 y0 x1 y1} {
+    rect metal3 $x0 $y0 $x1 $y1
+    rect metal4 $x0 $y0 $x1 $y1
+    rect via3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+}
+
 # Place a device cell with its origin at x y
 proc place {cell x y {orient 0}} {
     box ${x}um ${y}um ${x}um ${y}um

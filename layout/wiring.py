@@ -170,13 +170,12 @@ class Vias:
 
 @dataclass
 class Branch:
-    """Devices of one kind on a split net, found by their nets (None matches any), and the path from
-    their terminal to the far side of the split."""
-    collector: str
-    base: str
-    emitter: str
+    """Devices of one kind on a split net, found by their model and their first nets (None matches
+    any), and the path from their terminal to the far side of the split."""
+    nets: tuple
     path: list
     node: str = ""
+    model: str = "npn13g2"
 
 
 @dataclass
@@ -195,7 +194,7 @@ class Split:
 # Drawn paths, one per RF net on an npn13G2. Geometry in um, from the layout scripts beside this file.
 SPLITS = {
     "lna_stage1": [
-        Split("base", "base_feed", about="CDC, CEX, RB and QD to the Q1 bases", branches=[Branch("mid", "base", "E", [
+        Split("base", "base_feed", about="CDC, CEX, RB and QD to the Q1 bases", branches=[Branch(("mid", "base", "E"), [
             Vias("feed, Metal5 down to Metal2", 2, 5, 4.0, 21.9),
             Bar("feed, Metal2 to Metal5, CDC to the plate edge", (2, 3, 4, 5), 4.0, 21.9),
             Bar("feed, Metal1 and Metal2 under the plate", (1, 2), 4.0, 8.6),
@@ -203,46 +202,54 @@ SPLITS = {
             Spine("spine, Metal1 and Metal2, fed at the middle", (1, 2), 2.5),
             Tapped("base row, Metal1 widened over each device", (1,), 1.88, 17.6, 1.5),
         ])]),
-        Split("E", "", level="design/lna.spice", about="Q1 emitters to the E pin", branches=[Branch("mid", "base", "E", [
+        Split("E", "", level="design/lna.spice", about="Q1 emitters to the E pin", branches=[Branch(("mid", "base", "E"), [
             Vias("emitter fingers, 8 cuts each, 10 per device", 1, 2, 0, 0, each=True, per_cut=80),
-            Vias("emitter strap, Metal2 up to Metal4", 2, 4, 18.4, 1.555, each=True),
+            Vias("emitter strap, Metal2 up to Metal3", 2, 3, 18.4, 1.555, each=True),
             Bar("plate, Metal3 and Metal4, array centroid to the pin", (3, 4), None, 19.3),
             Spread("plate into the 4 um pin", (3, 4), None, 4.0),
         ])]),
-        Split("OUT", "", about="Q2 collectors to CTANK and RPAR", branches=[Branch("OUT", "VCAS", "mid", node="q2_collector", path=[
+        Split("OUT", "", about="Q2 collectors to CTANK and RPAR", branches=[Branch(("OUT", "VCAS", "mid"), node="q2_collector", path=[
             Tapped("collector row, Metal1 widened, out to the OUT bar", (1,), 1.58, 17.5, 8.5),
-            Spine("OUT bar, Metal1 to Metal5, fed from its top", (1, 2, 3, 4, 5), 3.0, "top", 2.7),
-            Vias("OUT bar, Metal1 up to Metal5", 1, 5, 3.0, 20.6),
-            Bar("OUT run, Metal5 and TopMetal1, to CTANK", (5, 6), 3.0, 180.5),
+            Spine("OUT bar, Metal1, fed from its top", (1,), 3.0, "top", 2.7),
+            Vias("OUT bar, Metal1 up to Metal5 at its top", 1, 5, 3.0, 3.0),
+            Bar("OUT run, Metal5, to CTANK", (5,), 3.0, 180.5),
         ])]),
     ],
     "lna_stage2": [
-        Split("base", "base_feed", about="CIN and RB to the Q3 bases", branches=[Branch("mid", "base", "emitter", [
-            Bar("CIN tab and run, Metal3", (3,), 2.0, 62.0),
-            Vias("run, Metal3 down to Metal1", 1, 3, 2.0, 2.0),
-            Spine("bar, Metal1, fed from its top", (1,), 1.0, "top", 26.1),
-            Bar("strap, Metal1", (1,), 0.24, 4.6, each=True),
+        Split("base", "base_feed", about="CIN and RB to the Q3 bases", branches=[Branch(("mid", "base", "emitter"), [
+            Bar("feed, Metal4 and Metal5, down from the CIN plate", (4, 5), 3.0, 27.6),
+            Vias("feed, Metal5 down to Metal4", 4, 5, 3.0, 27.6),
+            Bar("feed, Metal3 and Metal4, under the VCAS2 route and across above the array", (3, 4), 3.0, 35.0),
+            Vias("feed, Metal4 down to Metal1 at the spine", 1, 4, 3.0, 4.5),
+            Spine("spine, Metal1 and Metal2, fed from its top", (1, 2), 2.5, "top", 7.46),
+            Bar("strap, Metal1, spine to the base row", (1,), 1.88, 1.5, each=True),
             Tapped("base row, Metal1 in each device", (1,), 0.24, 17.6),
         ])]),
-        Split("emitter", "emitter_re", about="Q3 emitters to RE", branches=[Branch("mid", "base", "emitter", [
-            Tapped("emitter, Metal2 in each device, out to the bar", (2,), 1.555, 17.5, 8.6),
-            Spine("bar, Metal2, fed near its bottom", (2,), 2.0, "at", 5.6),
-            Vias("bar, Metal2 down to Metal1", 1, 2, 2.0, 1.16),
-            Bar("link to RE, Metal1", (1,), 1.16, 8.5),
+        Split("emitter", "emitter_re", about="Q3 emitters to RE", branches=[Branch(("mid", "base", "emitter"), [
+            Vias("emitter fingers, 8 cuts each, 10 per device", 1, 2, 0, 0, each=True, per_cut=80),
+            Vias("emitter strap, Metal2 up to Metal3", 2, 3, 18.4, 1.555, each=True),
+            Bar("plate, Metal3 and Metal4, array centroid to the RE pad", (3, 4), None, 18.9),
+            Spread("plate into the 6 um RE pad", (3, 4), None, 6.0),
+            Vias("RE pad, Metal4 down to Metal1", 1, 4, 6.0, 10.0),
         ])]),
-        Split("collector", "collector_load", about="Q4 collectors to RL and COUT", branches=[Branch("collector", "VCAS", "mid", [
-            Tapped("collector row, Metal1 in each device, out to the bar", (1,), 0.44, 17.5, 9.5),
-            Spine("bar, Metal1, fed from its top", (1,), 2.0, "top", 5.8),
-            Vias("bar, Metal1 up to Metal3", 1, 3, 2.0, 2.0),
-            Bar("run to COUT, Metal3", (3,), 2.0, 14.0),
+        Split("collector", "collector_load", about="Q4 collectors to RL and COUT", branches=[Branch(("collector", "VCAS", "mid"), [
+            Tapped("collector row, Metal1 widened, out to the collector bar", (1,), 1.58, 17.5, 8.5),
+            Spine("collector bar, Metal1 to Metal3, fed from its top", (1, 2, 3), 2.0, "top", 5.2),
+            Vias("collector bar, Metal1 up to Metal3", 1, 3, 2.0, 15.0),
+            Bar("run to COUT, Metal3", (3,), 3.0, 9.5),
+            Vias("COUT tab, Metal3 up to TopMetal1", 3, 6, 9.0, 6.0),
+        ])]),
+        Split("OUT", "", about="COUT to the OUT pin", branches=[Branch((None, "OUT"), model="cap_cmim", node="cout_bottom", path=[
+            Bar("tab, Metal5 from the COUT plate", (5,), 9.0, 3.0),
+            Vias("OUT pin, Metal5 down to Metal3", 3, 5, 9.0, 3.0),
         ])]),
     ],
     "lna_esd": [
         Split("PAD", "", about="ESD diodes to the pad bar", branches=[
-            Branch("PAD", "PAD", "up_mid", node="pad_up", path=[
+            Branch(("PAD", "PAD", "up_mid"), node="pad_up", path=[
                 Tapped("collector row, Metal1 in each device, out to the bar", (1,), 0.44, 17.5, 2.1),
             ]),
-            Branch("down_mid", "down_mid", "PAD", node="pad_down", path=[
+            Branch(("down_mid", "down_mid", "PAD"), node="pad_down", path=[
                 Tapped("emitter, Metal2 in each device, out to the bar", (2,), 1.555, 17.5, 1.1),
             ]),
         ]),
@@ -262,16 +269,19 @@ def logical_lines(text):
     return lines
 
 
-def npn_nets(words):
+def device_nets(words):
+    """Model and nets of an X line, or None."""
     positional = [word for word in words[1:] if "=" not in word]
-    if len(positional) >= 5 and positional[-1].lower() == "npn13g2":
-        return positional[:4]
-    return None
+    if len(positional) < 2:
+        return None
+    return positional[-1].lower(), positional[:-1]
 
 
-def matches(nets, branch):
-    wanted = (branch.collector, branch.base, branch.emitter)
-    return all(want is None or want.lower() == net.lower() for want, net in zip(wanted, nets))
+def matches(device, branch):
+    model, nets = device
+    if model != branch.model or len(nets) < len(branch.nets):
+        return False
+    return all(want is None or want.lower() == net.lower() for want, net in zip(branch.nets, nets))
 
 
 def figure(path, count):
@@ -310,17 +320,17 @@ def rewrite(text, cell):
         far = split.net if port else split.far
         owner = {}
         for index, words in enumerate(body):
-            nets = npn_nets(words) if words and words[0][0].lower() == "x" else None
-            if nets is None:
+            device = device_nets(words) if words and words[0][0].lower() == "x" else None
+            if device is None:
                 continue
             for number, branch in enumerate(split.branches):
-                if matches(nets, branch):
+                if matches(device, branch):
                     owner[index] = number
                     break
         counts = [sum(1 for number in owner.values() if number == k) for k in range(len(split.branches))]
         for number, count in enumerate(counts):
             if count == 0:
-                raise SystemExit(f"wiring: {cell}: no npn13G2 on {split.net} for branch {number}")
+                raise SystemExit(f"wiring: {cell}: no {split.branches[number].model} on {split.net} for branch {number}")
         fill_sizes(split, max(counts))
 
         # print a path that belongs to the level above

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "tb" / "find_devices.py"
 
@@ -83,3 +83,61 @@ def test_bad_input_fails(tmp_path, case, text, count, message):
     assert result.returncode != 0
     assert "FAILED" in result.stderr and message in result.stderr, result.stderr
     assert not out.exists()
+
+
+# Netlists split at their drawn wiring
+
+WIRING = ROOT / "layout" / "wiring.py"
+
+
+def split_netlist(tmp_path, name):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / name).read_text())
+    return netlist
+
+
+def test_split_net_keeps_devices(tmp_path):
+    print("finding Q1 on a netlist whose base is split at its wiring")
+    split_netlist(tmp_path, "stage1_wired.spice")
+    result, out = run(tmp_path, "lna_stage1", "xlna.xcore.xs1", "mid", "base", "E", "ib", "ib1_sum",
+                      "--count", "5", text=None)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    for name in ("x12", "x13", "x14", "x15", "x16"):
+        assert f"@q.xlna.xcore.xs1.{name}.qnpn13g2[ib]" in text
+    assert "rwire" not in text and "xqd" not in text
+
+
+def test_split_net_far_side_has_no_devices(tmp_path):
+    print("looking for Q1 on the far side of the base split")
+    split_netlist(tmp_path, "stage1_wired.spice")
+    result, out = run(tmp_path, "lna_stage1", "xs1", "mid", "base_feed", "E", "ib", "ib1_sum",
+                      "--count", "5", text=None)
+    assert result.returncode != 0
+    assert "0 npn13G2 on mid base_feed E, expected 5" in result.stderr
+    assert not out.exists()
+
+
+def test_cut_split_netlist_fails(tmp_path):
+    print("finding Q1 on a split netlist that was cut off")
+    split_netlist(tmp_path, "stage1_wired_cut.spice")
+    result, out = run(tmp_path, "lna_stage1", "xs1", "mid", "base", "E", "ib", "ib1_sum",
+                      "--count", "5", text=None)
+    assert result.returncode != 0
+    assert "FAILED" in result.stderr and "has no .ends" in result.stderr, result.stderr
+    assert not out.exists()
+
+
+def test_wiring_split_is_found(tmp_path):
+    print("splitting a Magic netlist with layout/wiring.py, then finding Q1 and Q2")
+    wired = tmp_path / "cells.spice"
+    split = subprocess.run([sys.executable, str(WIRING), "lna_stage1", str(CASES / "stage1_magic.spice"), str(wired)],
+                           capture_output=True, text=True, timeout=30)
+    assert split.returncode == 0, split.stderr
+    assert ".subckt lna_stage1 IN OUT E FEED VB VCAS VDD VSS" in wired.read_text()
+    result, out = run(tmp_path, "lna_stage1", "xs1", "mid", "base", "E", "ic", "ic1_sum",
+                      "--count", "5", text=None)
+    assert result.returncode == 0, result.stderr
+    result, out = run(tmp_path, "lna_stage1", "xs1", "q2_collector", "VCAS", "mid", "ic", "ic2_sum",
+                      "--count", "3", text=None)
+    assert result.returncode == 0, result.stderr
