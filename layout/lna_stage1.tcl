@@ -77,7 +77,7 @@ rect metal2 20.5 [expr {$q1_low + 1.02}] 22.5 [expr {$q2_high + 0.77}]
 rect metal1 -3 [expr {$q2_low - 1.5}] -2 [expr {$q2_high + 4.5}]
 stack 1 2 -3 [expr {$q2_high + 2.5}] -1.2 [expr {$q2_high + 4.5}]
 rect metal1 24.5 [expr {$q2_low + 1.02}] 27.5 [expr {$out_y + 3}]
-stack 1 5 24.5 $out_y 27.5 [expr {$out_y + 3}]
+stack 1 5 24.5 $q2_high 27.5 [expr {$out_y + 3}]
 pin OUT metal3 24.5 $out_y 27.5 [expr {$out_y + 3}]
 
 # Feed the base from the spine middle to CDC on the left, Metal1 and Metal2 under the plate

@@ -72,8 +72,8 @@ stack 1 3 25 [expr {$q4_low + 1.02}] 27 [expr {$cap_y - 10}]
 # Feed the base from CIN down the left and across above the array
 lassign $cin cin_cell cin_side
 place $cin_cell -62 $cap_y
-stack 1 4 -6 $feed_low -1.5 $feed_high
-stack 3 4 -40 $feed_low -6 $feed_high
+stack 1 4 -12 $feed_low -1.5 $feed_high
+stack 3 4 -40 $feed_low -12 $feed_high
 set upper [expr {max($feed_low, 32)}]
 stack 3 4 -40 $feed_low -37 [expr {$upper + 2}]
 stack 4 5 -40 $upper -37 [expr {$cap_y - 0.4}]

@@ -211,7 +211,7 @@ SPLITS = {
         Split("OUT", "", about="Q2 collectors to CTANK and RPAR", branches=[Branch(("OUT", "VCAS", "mid"), node="q2_collector", path=[
             Tapped("collector row, Metal1 widened, out to the OUT bar", (1,), 1.58, 17.5, 8.5),
             Spine("OUT bar, Metal1, fed from its top", (1,), 3.0, "top", 2.7),
-            Vias("OUT bar, Metal1 up to Metal5 at its top", 1, 5, 3.0, 3.0),
+            Vias("OUT bar, Metal1 up to Metal5 at its top", 1, 5, 3.0, 6.0),
             Bar("OUT run, Metal5, to CTANK", (5,), 3.0, 180.5),
         ])]),
     ],
@@ -220,7 +220,7 @@ SPLITS = {
             Bar("feed, Metal4 and Metal5, down from the CIN plate", (4, 5), 3.0, 27.6),
             Vias("feed, Metal5 down to Metal4", 4, 5, 3.0, 27.6),
             Bar("feed, Metal3 and Metal4, under the VCAS2 route and across above the array", (3, 4), 3.0, 35.0),
-            Vias("feed, Metal4 down to Metal1 at the spine", 1, 4, 3.0, 4.5),
+            Vias("feed, Metal4 down to Metal1 at the spine", 1, 4, 3.0, 10.5),
             Spine("spine, Metal1 and Metal2, fed from its top", (1, 2), 2.5, "top", 7.46),
             Bar("strap, Metal1, spine to the base row", (1,), 1.88, 1.5, each=True),
             Tapped("base row, Metal1 in each device", (1,), 0.24, 17.6),
@@ -368,22 +368,50 @@ def rewrite(text, cell):
     return "\n".join(out) + "\n", rows
 
 
-def table(rows):
-    """Each piece of every path, for the design notes."""
+LEVEL_NAMES = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1", 7: "TopMetal2"}
+
+
+def levels_name(levels):
+    names = [LEVEL_NAMES[level] for level in levels]
+    if len(names) == 1:
+        return names[0]
+    return f"{names[0]} and {names[1]}" if len(names) == 2 else f"{names[0]} to {names[-1]}"
+
+
+def table(cell, rows):
+    """Every piece of each path as rows of an RST list-table, for the design notes."""
     lines = []
     for split, branch, count, ohms, tc in rows:
         node = branch.node or split.net
         far = split.level or split.far or split.net
-        lines.append(f"{node} -> {far} ({count} devices): {ohms:.3f} ohm, tc1 {tc * 1e6:.0f} ppm/K")
+        lines.append(f"   * - **{node} to {far}** ({count} devices)")
+        lines += ["     -"] * 6
+        lines.append(f"     - **{ohms:.3f}**")
         for piece in branch.path:
             r, _ = piece.ohms(count)
+            lines.append(f"   * - {piece.what}")
             if isinstance(piece, Vias):
-                detail = f"vias {piece.low}-{piece.high}"
-            elif isinstance(piece, Spine):
-                detail = f"levels {piece.levels} w {piece.width} sq {piece.squares_for(count):.3f}"
+                number = piece.per_cut or sum(cuts(level, piece.width, piece.length) for level in range(piece.low, piece.high)) // (piece.high - piece.low)
+                lines.append(f"     - Via{piece.low} to Via{piece.high - 1}" if piece.high - piece.low > 1 else f"     - Via{piece.low}")
+                lines.append(f"     - {piece.width:g}" if piece.width else "     -")
+                lines.append(f"     - {piece.length:g}" if piece.length else "     -")
+                lines.append(f"     - {number} cuts" + (" each device" if piece.each else ""))
+                lines.append(f"     - {VIA[piece.low]:g} ohm/cut")
             else:
-                detail = f"levels {piece.levels} w {getattr(piece, 'width', '')} sq {piece.squares():.3f}"
-            lines.append(f"    {piece.what}: {detail}: {r * 1000:.1f} mohm")
+                rsh, _ = sheet(piece.levels)
+                squares = piece.squares_for(count) if isinstance(piece, Spine) else piece.squares()
+                length = getattr(piece, "length", None)
+                if isinstance(piece, Tapped):
+                    length = piece.tapped_length + piece.plain_length
+                if isinstance(piece, Spine):
+                    length = (count - 1) * PITCH + piece.feed_gap
+                width = piece.wide if isinstance(piece, Spread) else piece.width
+                lines.append(f"     - {levels_name(piece.levels)}")
+                lines.append(f"     - {width:.3g}")
+                lines.append(f"     - {length:.3g}" if length else "     -")
+                lines.append(f"     - {squares:.3g}" + (" each device" if getattr(piece, "each", False) else ""))
+                lines.append(f"     - {rsh * 1000:.3g} mohm/sq")
+            lines.append(f"     - {r:.3f}")
     return "\n".join(lines)
 
 
@@ -392,7 +420,7 @@ def main(argv):
     parser.add_argument("cell", choices=sorted(SPLITS))
     parser.add_argument("extracted", help="Magic's netlist of the cell, as signoff extract writes it")
     parser.add_argument("out")
-    parser.add_argument("--table", action="store_true", help="print every piece of each path")
+    parser.add_argument("--table", action="store_true", help="print every piece of each path as RST rows")
     args = parser.parse_args(argv[1:])
 
     log(f"reading {args.extracted}")
@@ -401,7 +429,7 @@ def main(argv):
     Path(args.out).write_text(text)
     log(f"wrote {args.out}")
     if args.table:
-        print(table(rows))
+        print(table(args.cell, rows))
     return 0
 
 
