@@ -116,16 +116,18 @@ rect metal1 -7.1 [expr {$qd_y - 1.26}] -6.4 [expr {$qd_y + 1.5}]
 stack 1 4 -6.4 [expr {$qd_y - 1.26}] -5 [expr {$qd_y + 1.5}]
 stack 3 4 -6.4 [expr {$q1_high + 0.5}] -5 [expr {$qd_y - 1}]
 
-# Put base resistor RB below the spine, fed from VB under the array
+# Put base resistor RB at the right edge, facing the replica in lna_bias, and tie it to the
+# bottom of the spine under the array
 lassign $rb rb_cell rb_length
-set rb_y [expr {$q1_low - 2.7 - $rb_length}]
-place $rb_cell -10 $rb_y
-rect metal1 -10 [expr {$q1_low - 2.9}] -4 [expr {$q1_low - 2.1}]
-stack 1 3 -10 [expr {$rb_y - 1.5}] -9.5 [expr {$rb_y - 0.13}]
-rect metal3 -10 [expr {$rb_y - 1.5}] 31.8 [expr {$rb_y - 0.5}]
-rect metal3 29.8 [expr {$rb_y - 1.5}] 31.8 10
+set rb_y [expr {6.8 - $rb_length}]
+place $rb_cell 30 $rb_y
+rect metal1 30 [expr {$rb_y + $rb_length + 0.1}] 30.5 8
 stack 1 3 29.8 8 31.8 10
 pin VB metal3 29.8 8 31.8 10
+stack 1 2 30 [expr {$rb_y - 1.2}] 30.5 [expr {$rb_y - 0.13}]
+rect metal2 -4.5 [expr {$rb_y - 1.2}] 30.5 [expr {$rb_y - 0.2}]
+rect metal2 -4.5 [expr {$rb_y - 1.2}] -4 [expr {$q1_low - 2.9}]
+rect metal2 -4.5 [expr {$q1_low - 2.9}] -1.5 [expr {$q1_low - 2}]
 
 # Put bleed resistor RBLEED right of the mid bar, from mid to the rail
 lassign $rbleed rbleed_cell rbleed_length

@@ -385,7 +385,7 @@ def table(cell, rows):
         node = branch.node or split.net
         far = split.level or split.far or split.net
         lines.append(f"   * - **{node} to {far}** ({count} devices)")
-        lines += ["     -"] * 6
+        lines += ["     -"] * 5
         lines.append(f"     - **{ohms:.3f}**")
         for piece in branch.path:
             r, _ = piece.ohms(count)
@@ -395,7 +395,8 @@ def table(cell, rows):
                 lines.append(f"     - Via{piece.low} to Via{piece.high - 1}" if piece.high - piece.low > 1 else f"     - Via{piece.low}")
                 lines.append(f"     - {piece.width:g}" if piece.width else "     -")
                 lines.append(f"     - {piece.length:g}" if piece.length else "     -")
-                lines.append(f"     - {number} cuts" + (" each device" if piece.each else ""))
+                levels = " a level" if piece.high - piece.low > 1 else ""
+                lines.append(f"     - {number} cuts{levels}" + (" each device" if piece.each else ""))
                 lines.append(f"     - {VIA[piece.low]:g} ohm/cut")
             else:
                 rsh, _ = sheet(piece.levels)
