@@ -321,3 +321,539 @@ Tank wiring cost 1 dB of gain at slow
   The drawn TANK1 route to lna_stage2 adds 63 fF, and the leaves' own wiring adds more. On the
   extracted leaves HG S21 at slow is 18.4 dB against 19.6 dB on the schematic, still 4.4 dB above
   the limit. The route runs on 3 um TopMetal2 to keep its load low.
+
+RF wiring of the drawn leaves
+-----------------------------
+
+The extraction gives no resistance to a wire on an npn13G2 net, so the RF nets of lna_stage1,
+lna_stage2 and lna_esd are split at their drawn wiring after Magic has extracted them. ``make
+extract`` runs Magic's extraction of the three leaves into build/magic, then layout/wiring.py,
+which cuts every RF net that touches an npn13G2 between its devices and the rest of the net and
+puts the drawn resistance in as an ideal resistor with the metal temperature coefficient. The
+``extracted`` keys of the three leaves in signoff/lna.toml point at its output in build/wiring,
+which signoff checks against the schematic with the resistors shorted. Every bench of
+signoff/lna.toml then simulates the drawn wiring. The whole-core configuration,
+signoff/lna_core.toml, still simulates Magic's flat extraction, with no wiring resistance.
+
+Drawing for RF
+  Both stages now feed their input devices from the array. In lna_stage1 the Q1 base rows are
+  widened to 1.88 um of Metal1 over each device and joined by a 2.5 um Metal1 and Metal2 spine
+  at the left of the array, fed at its middle by a 4 um stack from CDC, which sits beside the
+  array with CEX above it. RB stays at the right edge beside its replica in lna_bias and reaches
+  the spine under the array. A Metal3 and Metal4 plate covers the Q1 emitters, each strapped up to
+  it over its whole length, and the E pin is on the plate's left edge at the middle of the array.
+  QREF1 of lna_bias still faces the array's middle, and the array keeps a dummy at each end.
+  lna_stage2 has the same plate over Q3, with RE under its left edge through a 6 um by 10 um via
+  pad. The device counts and the resistor and capacitor cells of each stage are set at the top of
+  its script, and lna_core reads the pin places that each leaf leaves in build/layout, so a new
+  count is a one-line change. The scripts pass DRC with Q1 at 8 and Q3 at 6 devices.
+
+Where the devices keep their net names
+  On an inner net (the bases, the Q3 emitter, the Q4 collector) the devices keep the schematic's
+  name, so the probes and tb/find_devices.py find them as before, and the far side is renamed
+  (base_feed, emitter_re, collector_load). signoff wants the schematic's ports by name on the
+  subcircuit line, so on a port the far side keeps the name and the devices move to a node of
+  their own: q2_collector for OUT of lna_stage1, cout_bottom for OUT of lna_stage2, and pad_up
+  and pad_down for the pad. The Q1 emitter is on the port E and is probed by the rf and pulse
+  benches, so its wiring stays out of the leaf and sits in design/lna.spice as xwire_e1.
+
+Sheet resistances
+  Typical sheet resistance from the SG13G2 Process Specification Rev. 1.2, section 2.13
+  (Resistances, Line Width Deltas, Temperature Coefficients): 110 mohm/sq for Metal1, 88 mohm/sq
+  for Metal2 to Metal5 and 18 mohm/sq for TopMetal1, with first-order temperature coefficients
+  of 3400, 3500 and 3700 ppm/K at 27 C. Vias count 9 ohm per cut for Via1 to Via4 and 2.2 ohm for
+  TopVia1 from section 2.14 (Contact & Via Resistances), with the cut counts that Magic's rules
+  for the kit draw. The section gives no coefficient for vias, so the via part is held at its
+  27 C value, which lowers each resistor's tc1 below that of its metal.
+
+How a path is counted
+  A bar that feeds one row per device counts each segment by the square of the share of current
+  it carries, which gives the single resistor that dissipates the same power. A row inside a
+  device that gathers current evenly counts one third of its length. Per-device pieces are
+  divided by the device count that wiring.py finds in the netlist. Pieces marked "each device"
+  give the squares of one device and the ohms of the whole array.
+
+Wiring table
+~~~~~~~~~~~~
+
+Each table lists the pieces of every RF path, from layout/wiring.py (``--table``) on the drawing
+of commit a447234. The Ohms of a net's first row is the resistor that wiring.py inserts.
+
+.. list-table:: lna_stage1
+   :header-rows: 1
+   :widths: 34 14 8 8 12 12 8
+
+   * - Net and piece
+     - Layers
+     - Width (um)
+     - Length (um)
+     - Squares or cuts
+     - Sheet
+     - Ohms
+   * - **base to base_feed** (5 devices)
+     -
+     -
+     -
+     -
+     -
+     - **0.510**
+   * - feed, Metal5 down to Metal2
+     - Via2 to Via4
+     - 4
+     - 21.9
+     - 368 cuts a level
+     - 9 ohm/cut
+     - 0.073
+   * - feed, Metal2 to Metal5, CDC to the plate edge
+     - Metal2 to Metal5
+     - 4
+     - 21.9
+     - 5.47
+     - 22 mohm/sq
+     - 0.120
+   * - feed, Metal1 and Metal2 under the plate
+     - Metal1 and Metal2
+     - 4
+     - 8.6
+     - 2.15
+     - 48.9 mohm/sq
+     - 0.105
+   * - feed, Metal2 down to Metal1
+     - Via1
+     - 4
+     - 8.6
+     - 144 cuts
+     - 9 ohm/cut
+     - 0.062
+   * - spine, Metal1 and Metal2, fed at the middle
+     - Metal1 and Metal2
+     - 2.5
+     - 32
+     - 1.28
+     - 48.9 mohm/sq
+     - 0.063
+   * - base row, Metal1 widened over each device
+     - Metal1
+     - 1.88
+     - 19.1
+     - 3.92 each device
+     - 110 mohm/sq
+     - 0.086
+   * - **E to the E pin, in design/lna.spice** (5 devices)
+     -
+     -
+     -
+     -
+     -
+     - **0.093**
+   * - emitter fingers, 8 cuts each, 10 per device
+     - Via1
+     -
+     -
+     - 80 cuts each device
+     - 9 ohm/cut
+     - 0.022
+   * - emitter strap, Metal2 up to Metal3
+     - Via2
+     - 18.4
+     - 1.555
+     - 114 cuts each device
+     - 9 ohm/cut
+     - 0.016
+   * - plate, Metal3 and Metal4, array centroid to the pin
+     - Metal3 and Metal4
+     - 33.6
+     - 19.3
+     - 0.575
+     - 44 mohm/sq
+     - 0.025
+   * - plate into the 4 um pin
+     - Metal3 and Metal4
+     - 33.6
+     -
+     - 0.677
+     - 44 mohm/sq
+     - 0.030
+   * - **q2_collector to OUT** (3 devices)
+     -
+     -
+     -
+     -
+     -
+     - **6.351**
+   * - collector row, Metal1 widened, out to the OUT bar
+     - Metal1
+     - 1.58
+     - 26
+     - 9.07 each device
+     - 110 mohm/sq
+     - 0.333
+   * - OUT bar, Metal1, fed from its top
+     - Metal1
+     - 3
+     - 18.7
+     - 2.38
+     - 110 mohm/sq
+     - 0.262
+   * - OUT bar, Metal1 up to Metal5 at its top
+     - Via1 to Via4
+     - 3
+     - 6
+     - 78 cuts a level
+     - 9 ohm/cut
+     - 0.462
+   * - OUT run, Metal5, to CTANK
+     - Metal5
+     - 3
+     - 180
+     - 60.2
+     - 88 mohm/sq
+     - 5.295
+
+.. list-table:: lna_stage2
+   :header-rows: 1
+   :widths: 34 14 8 8 12 12 8
+
+   * - Net and piece
+     - Layers
+     - Width (um)
+     - Length (um)
+     - Squares or cuts
+     - Sheet
+     - Ohms
+   * - **base to base_feed** (4 devices)
+     -
+     -
+     -
+     -
+     -
+     - **2.125**
+   * - feed, Metal4 and Metal5, down from the CIN plate
+     - Metal4 and Metal5
+     - 3
+     - 27.6
+     - 9.2
+     - 44 mohm/sq
+     - 0.405
+   * - feed, Metal5 down to Metal4
+     - Via4
+     - 3
+     - 27.6
+     - 348 cuts
+     - 9 ohm/cut
+     - 0.026
+   * - feed, Metal3 and Metal4, under the VCAS2 route and across above the array
+     - Metal3 and Metal4
+     - 3
+     - 35
+     - 11.7
+     - 44 mohm/sq
+     - 0.513
+   * - feed, Metal4 down to Metal1 at the spine
+     - Via1 to Via3
+     - 3
+     - 10.5
+     - 132 cuts a level
+     - 9 ohm/cut
+     - 0.205
+   * - spine, Metal1 and Metal2, fed from its top
+     - Metal1 and Metal2
+     - 2.5
+     - 31.5
+     - 5.78
+     - 48.9 mohm/sq
+     - 0.283
+   * - strap, Metal1, spine to the base row
+     - Metal1
+     - 1.88
+     - 1.5
+     - 0.798 each device
+     - 110 mohm/sq
+     - 0.022
+   * - base row, Metal1 in each device
+     - Metal1
+     - 0.24
+     - 17.6
+     - 24.4 each device
+     - 110 mohm/sq
+     - 0.672
+   * - **emitter to emitter_re** (4 devices)
+     -
+     -
+     -
+     -
+     -
+     - **0.200**
+   * - emitter fingers, 8 cuts each, 10 per device
+     - Via1
+     -
+     -
+     - 80 cuts each device
+     - 9 ohm/cut
+     - 0.028
+   * - emitter strap, Metal2 up to Metal3
+     - Via2
+     - 18.4
+     - 1.555
+     - 114 cuts each device
+     - 9 ohm/cut
+     - 0.020
+   * - plate, Metal3 and Metal4, array centroid to the RE pad
+     - Metal3 and Metal4
+     - 25.6
+     - 18.9
+     - 0.74
+     - 44 mohm/sq
+     - 0.033
+   * - plate into the 6 um RE pad
+     - Metal3 and Metal4
+     - 25.6
+     -
+     - 0.461
+     - 44 mohm/sq
+     - 0.020
+   * - RE pad, Metal4 down to Metal1
+     - Via1 to Via3
+     - 6
+     - 10
+     - 273 cuts a level
+     - 9 ohm/cut
+     - 0.099
+   * - **collector to collector_load** (2 devices)
+     -
+     -
+     -
+     -
+     -
+     - **1.140**
+   * - collector row, Metal1 widened, out to the collector bar
+     - Metal1
+     - 1.58
+     - 26
+     - 9.07 each device
+     - 110 mohm/sq
+     - 0.499
+   * - collector bar, Metal1 to Metal3, fed from its top
+     - Metal1 to Metal3
+     - 2
+     - 13.2
+     - 3.6
+     - 31.4 mohm/sq
+     - 0.113
+   * - collector bar, Metal1 up to Metal3
+     - Via1 to Via2
+     - 2
+     - 15
+     - 124 cuts a level
+     - 9 ohm/cut
+     - 0.145
+   * - run to COUT, Metal3
+     - Metal3
+     - 3
+     - 9.5
+     - 3.17
+     - 88 mohm/sq
+     - 0.279
+   * - COUT tab, Metal3 up to TopMetal1
+     - Via3 to Via5
+     - 9
+     - 6
+     - 188 cuts a level
+     - 9 ohm/cut
+     - 0.104
+   * - **cout_bottom to OUT** (COUT)
+     -
+     -
+     -
+     -
+     -
+     - **0.187**
+   * - tab, Metal5 from the COUT plate
+     - Metal5
+     - 9
+     - 3
+     - 0.333
+     - 88 mohm/sq
+     - 0.029
+   * - OUT pin, Metal5 down to Metal3
+     - Via3 to Via4
+     - 9
+     - 3
+     - 114 cuts a level
+     - 9 ohm/cut
+     - 0.158
+
+.. list-table:: lna_esd
+   :header-rows: 1
+   :widths: 34 14 8 8 12 12 8
+
+   * - Net and piece
+     - Layers
+     - Width (um)
+     - Length (um)
+     - Squares or cuts
+     - Sheet
+     - Ohms
+   * - **pad_up to PAD** (6 devices)
+     -
+     -
+     -
+     -
+     -
+     - **0.331**
+   * - collector row, Metal1 in each device, out to the bar
+     - Metal1
+     - 0.44
+     - 19.6
+     - 18 each device
+     - 110 mohm/sq
+     - 0.331
+   * - **pad_down to PAD** (6 devices)
+     -
+     -
+     -
+     -
+     -
+     - **0.065**
+   * - emitter, Metal2 in each device, out to the bar
+     - Metal2
+     - 1.55
+     - 18.6
+     - 4.46 each device
+     - 88 mohm/sq
+     - 0.065
+
+The pad diodes' own rows are in the leaf. The ESD array's Metal1 to Metal4 bar from the diodes to
+the pad pin (6.5 um by 44 um at 23 mohm/sq, 0.16 ohm end to end) and the TopMetal2 route to the
+core pin (18 mohm) stay in xbus_pad of design/lna.spice, as its notes say, so nothing is counted
+twice.
+
+Emitter loop
+~~~~~~~~~~~~
+
+The drawn emitter loop runs from the Q1 emitters up their via straps into the plate and 19.3 um
+across the plate from the array's centroid to the E pin, about 22 um out, with an equal return
+in VSS taken as running beside it: about 44 um of loop. At 1 nH per mm of loop this is 0.04 nH. The
+first drawing ran the emitter about 70 um up a 2 um Metal2 bar to an E pin above the array,
+about 0.16 nH by the same rule. Magic extracts no inductance, so design/lna.spice keeps the
+0.47 nH that the input match needs as two parts: xle, the coil alone, now 0.43 nH, and
+xwire_e1_loop, the drawn loop of 0.04 nH, in series with xwire_e1, the drawn 0.093 ohm. The loop
+uses the coil model, so it carries that model's Q of 10 (0.06 ohm at 2.44 GHz) as well.
+
+Results with the wiring counted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures are ``signoff sim`` runs of 2026-12-21 on the extracted leaves (lna_atten,
+lna_gain_drv and lna_clamp from their schematics), before the change at commit ccc0d4e (04:31)
+and with the wiring counted at commit a447234 (05:25). The core_rf figures are from the flat
+extraction of lna_core in signoff/lna_core.toml, which carries the new Le but no wiring
+resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - ccc0d4e
+     - a447234
+   * - rf hg_nf_db
+     - tt
+     - 2.510
+     - 2.567
+   * - rf hg_nf_db
+     - slow
+     - 3.576
+     - 3.658
+   * - rf hg_s21_db
+     - tt
+     - 20.73
+     - 20.47
+   * - rf hg_s21_db
+     - slow
+     - 17.92
+     - 17.58
+   * - rf hg_s11_db
+     - tt
+     - -19.44
+     - -19.15
+   * - rf hg_s11_db
+     - slow
+     - -13.52
+     - -13.57
+   * - rf lg_s11_db
+     - tt
+     - -19.14
+     - -18.98
+   * - rf lg_s11_db
+     - slow
+     - -13.80
+     - -13.83
+   * - pulse_ps pad_peak_v
+     - tt
+     - 3.681
+     - 3.844
+   * - pulse_ps ib1_peak_ma
+     - tt
+     - 1.183
+     - 1.174
+   * - pulse_nd pad_peak_v
+     - tt
+     - 3.670
+     - 3.702
+   * - pulse_nd ib1_peak_ma
+     - tt
+     - 0.193
+     - 0.192
+   * - core_rf hg_s21_db
+     - tt
+     - 20.45
+     - 20.21
+   * - core_rf hg_s11_db
+     - tt
+     - -23.41
+     - -22.95
+
+Every row of these benches is met at the corners run. The pad peak of the positive pulse rises
+0.16 V because the pulse now crosses the up diodes' 0.33 ohm of collector rows. The fast and cold
+corners and the crossings were not rerun with the wiring counted.
+
+Trades and failures
+~~~~~~~~~~~~~~~~~~~
+
+Stage 2 as first drawn cost 0.6 dB of gain
+  Its drawn wiring, 8.7 ohm to the Q3 bases on a 1 um Metal1 bar and 0.24 um straps, 1.8 ohm
+  from the Q3 emitters to RE on 0.24 um-fed Metal2 straps and a Metal1 link, and 4.1 ohm to the
+  Q4 collectors, took HG S21 from 20.85 dB to 20.22 dB at tt and from 17.84 dB to 17.29 dB at
+  slow (rf runs of 04:46 and 04:48, the stage-2 resistors shorted in the second). The emitter
+  part drove most of it, since it adds to RE and lowers the Q3 current from 2.01 to 1.93 mA.
+  The redrawn stage 2 costs 0.095 dB at tt and 0.083 dB at slow (rf runs of 05:18 and 05:21 at
+  commit e1f0d3a, the same comparison), and under 0.01 dB of NF.
+
+Wide base wiring in stage 2 and a stacked OUT run in stage 1 cost gain
+  A drawing with the Q3 base rows widened, a Metal1 to Metal5 base feed (1.0 ohm, 65 fF on the
+  base against 37 fF before) and the stage-1 OUT run on Metal5 and TopMetal1 (1.4 ohm, 67 fF on
+  the tank against 44 fF) gave HG S21 of 20.55 dB at tt and 17.45 dB at slow (rf run of 05:03).
+  With narrow Q3 base rows, a Metal3 and Metal4 feed (50 fF) and the OUT run on Metal5 alone
+  (6.9 ohm, 49 fF) it gave 20.72 dB and 17.78 dB (rf run of 05:10), with HG NF equal within
+  0.003 dB. The lighter drawing was kept: the OUT run's resistance sits in series with the Q2
+  collector current, where it costs little, while its capacitance detunes the tank.
+
+signoff wants the ports by name
+  The first split renamed the port side of E, OUT and PAD. signoff refused it with
+  "build/wiring/lna_stage1.spice needs a .subckt lna_stage1 with the ports IN OUT E FEED VB VCAS
+  VDD VSS" (and the same for lna_esd with PAD VDD VSS). Ports now keep their names on the far
+  side, as described above, and the Q1 emitter wiring moved to design/lna.spice.
+
+OUT pin left on a floating Metal3 pad
+  When the stage-1 OUT bar went from a Metal1 to Metal5 stack to Metal1 alone, its pin label
+  stayed on a Metal3 rectangle that no longer touched the bar, and the leaf's match failed with
+  "port OUT lacks 1 cap_cmim top plate, 1 npn13g2 collector, 1 rsil end". The pin now sits on the
+  via stack at the top of the bar.
+
+DRC with the new drawing
+  A 1.5 um TopMetal1 strap to the CEX plate failed TM1.a (1.64 um) and is now 2.2 um. With Q3 at
+  six devices the Via3 arrays of the emitter straps reached the plate's corners and failed M4.c1
+  and V3.c1, so the straps stop at Metal3 and the plate draws its own Via3 0.3 um inside its
+  edge. RBLEED's tie to the stage-2 mid bar crossed the VDD pad when the pad moved up with the
+  Q3 count (M3.b, then M5.b on Metal5); RBLEED now sits between the mid bar and the collector bar
+  and ties to the mid bar directly.

@@ -135,6 +135,11 @@ rppd chain starts beside the stage-1 base rppd, and the Q1 array has a dummy at 
 picture is drawn by tools/plot_layout.py. In the CI run, lna_core, which holds every leaf, has
 zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in LVS.
 
+Both stages feed their input devices from the middle of the array on wide stacked metal, with the
+emitters under a Metal3 and Metal4 plate. The drawn resistance of every RF net on an npn13G2 is
+counted in what signoff/lna.toml simulates. The wiring table, the emitter loop and the runs that
+measured them are in the section "RF wiring of the drawn leaves" of the design notes.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -191,7 +196,7 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make pulse POLARITY=ps\|nd [CORNER=...]` | 0.5 A, 100 ns pulse into RFIN; PS grounds VSS and floats VDD, ND grounds VDD and floats VSS |
 | `make netlists` | leaf netlists from design/*.sch with xschem |
 | `make layout` | the core's cells from the Magic Tcl scripts in layout/, with the kit's devices from its KLayout PCells, in build/layout |
-| `make extract` | extraction and LVS of lna_core (`signoff extract`), into build/extracted/lna_core.spice |
+| `make extract` | Magic's netlists of lna_esd, lna_stage1 and lna_stage2 split at their drawn RF wiring by layout/wiring.py (build/wiring), which signoff/lna.toml simulates, then extraction and LVS of lna_core into build/extracted/lna_core.spice |
 | `make crossings` | every bench at the crossing corners, outside CI (doc/crossings.rst) |
 | `make model CORNER=...` | the model bench at one corner: block benches, fit, the model against the transistors' HG S21, IIP3 and P1dB |
 | `make linearity` | two-tone and compression sweeps of the fitted model in both modes at every corner, into doc/linearity.rst |
