@@ -100,7 +100,7 @@ check: test layout extract rtl
 	signoff run signoff/lna_core.toml
 
 # Every bench at the crossing corners, run outside CI
-crossings: netlists venv
+crossings: netlists venv layout extract
 	$(PYTHON) tb/crossings/run.py
 
 # Drawn core: kit devices from KLayout's PCells, then one Magic script per cell

@@ -439,7 +439,7 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
      - 3.92 each device
      - 110 mohm/sq
      - 0.086
-   * - **E to the E pin, in design/lna.spice** (5 devices)
+   * - **E to its pin, in design/lna.spice** (5 devices)
      -
      -
      -
@@ -661,7 +661,7 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
      - 188 cuts a level
      - 9 ohm/cut
      - 0.104
-   * - **cout_bottom to OUT** (COUT)
+   * - **cout_bottom to OUT** (1 cap_cmim)
      -
      -
      -

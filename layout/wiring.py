@@ -2,9 +2,8 @@
 
 import argparse
 import math
-import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 # Sheet resistance (ohm per square) and its first-order temperature coefficient (1/K), typical,
@@ -28,7 +27,6 @@ VIA = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
 CUTS = {level: (0.005, 0.19, 0.22) for level in (1, 2, 3, 4)}
 LARGE_CUTS = {level: (0.005, 0.19, 0.29) for level in (1, 2, 3, 4)}
 CUTS[5] = LARGE_CUTS[5] = (0.1, 0.42, 0.42)
-CUTS[6] = LARGE_CUTS[6] = (0.1, 0.9, 1.06)
 
 PITCH = 8.0
 
@@ -122,9 +120,6 @@ class Spine:
                 carried = sum(1 for row in rows if row >= high)
             total += (high - low) / self.width * (carried / count) ** 2
         return total
-
-    def squares(self):
-        return float("nan")
 
     def ohms(self, count):
         rsh, tc = sheet(self.levels)
@@ -383,8 +378,9 @@ def table(cell, rows):
     lines = []
     for split, branch, count, ohms, tc in rows:
         node = branch.node or split.net
-        far = split.level or split.far or split.net
-        lines.append(f"   * - **{node} to {far}** ({count} devices)")
+        far = f"its pin, in {split.level}" if split.level else split.far or split.net
+        what = "devices" if branch.model == "npn13g2" else branch.model
+        lines.append(f"   * - **{node} to {far}** ({count} {what})")
         lines += ["     -"] * 5
         lines.append(f"     - **{ohms:.3f}**")
         for piece in branch.path:

@@ -268,7 +268,7 @@ run named above.
 | Folder | Contents |
 |---|---|
 | design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice (the four leaves, also the LVS netlist of the core), lna.spice (the IP, with the drawn bus resistances and wiring) |
-| layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, and the KLayout script that makes the kit's devices |
+| layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, the KLayout script that makes the kit's devices, and wiring.py, which splits the leaves' RF nets at their drawn wiring |
 | tb/ | benches, the rf post script, the device finder and the crossing runs |
 | rtl/ | lna_gain_ctrl.sv, its self-checking testbench and the script that runs it |
 | flow/ | the controller's OpenROAD-flow-scripts configuration, constraints and run script |
