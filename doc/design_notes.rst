@@ -813,7 +813,8 @@ resistance.
      - -23.41
      - -22.95
 
-Every row of these benches is met at the corners run. The pad peak of the positive pulse rises
+Every row of these benches is met at the corners run. Of the 0.06 dB of HG NF added at tt, the
+stage-1 base wiring (0.51 ohm in series with the 50 ohm source) accounts for about 0.04 dB. The pad peak of the positive pulse rises
 0.16 V because the pulse now crosses the up diodes' 0.33 ohm of collector rows. The fast and cold
 corners and the crossings were not rerun with the wiring counted.
 
@@ -837,6 +838,13 @@ Wide base wiring in stage 2 and a stacked OUT run in stage 1 cost gain
   (6.9 ohm, 49 fF) it gave 20.72 dB and 17.78 dB (rf run of 05:10), with HG NF equal within
   0.003 dB. The lighter drawing was kept: the OUT run's resistance sits in series with the Q2
   collector current, where it costs little, while its capacitance detunes the tank.
+
+Stage-1 base rppd moved away from its replica
+  The first redraw put RB below the spine at the left of the array, about 40 um further from
+  the replica chain in lna_bias that it is matched to. RB is back at the right edge facing the
+  replica, and its base tie runs on Metal2 under the array to the foot of the spine. The extra
+  base capacitance moved HG NF by 0.004 dB at tt (rf runs of 05:18 at e1f0d3a and 05:25 at
+  a447234).
 
 signoff wants the ports by name
   The first split renamed the port side of E, OUT and PAD. signoff refused it with
