@@ -813,8 +813,7 @@ resistance.
      - -23.41
      - -22.95
 
-Every row of these benches is met at the corners run. Of the 0.06 dB of HG NF added at tt, the
-stage-1 base wiring (0.51 ohm in series with the 50 ohm source) accounts for about 0.04 dB. The pad peak of the positive pulse rises
+Every row of these benches is met at the corners run. The pad peak of the positive pulse rises
 0.16 V because the pulse now crosses the up diodes' 0.33 ohm of collector rows. The fast and cold
 corners and the crossings were not rerun with the wiring counted.
 
