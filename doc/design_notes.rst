@@ -813,7 +813,9 @@ resistance.
      - -23.41
      - -22.95
 
-Every row of these benches is met at the corners run. The pad peak of the positive pulse rises
+Every row of these benches is met at the corners run. The stage-1 base wiring, 0.51 ohm against
+about 9 ohm in the first drawing, costs 0.028 dB of HG NF at tt and 0.038 dB at slow (the rf run
+of 05:25 against one of 05:34 with that resistor shorted, both at a447234). The pad peak of the positive pulse rises
 0.16 V because the pulse now crosses the up diodes' 0.33 ohm of collector rows. The fast and cold
 corners and the crossings were not rerun with the wiring counted.
 
