@@ -35,10 +35,10 @@ AROUND   := lna_atten lna_gain_drv lna_clamp
 SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
-.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots datasheet check test crossings layout extract clean
+.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots datasheet check test crossings layout wiring extract clean
 
 # Everything the sign-off configurations read, so that a bare signoff run finds it
-all: netlists venv layout rtl
+all: netlists venv layout wiring rtl
 
 # Leaf netlists from the schematics, one xschem run at a time
 netlists: $(NETLISTS) $(SUBCKTS)
@@ -79,7 +79,7 @@ venv: .venv/.done
 tb:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make tb: MODE must be one of: $(MODES) (got '$(MODE)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make tb: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists venv layout
+	@$(MAKE) --no-print-directory netlists venv layout wiring
 	signoff sim signoff/lna.toml rf --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 	@run=$$(ls -d $(RFDIR)/*/ | head -n 1); out=build/tb/$(MODE)_$(CORNER)$(if $(TEMP),_$(TEMP)C); \
 	  rm -rf $$out.new && mkdir -p $$out.new && \
@@ -91,7 +91,7 @@ tb:
 pulse:
 	@case " $(POLARITIES) " in *" $(POLARITY) "*) ;; *) echo "make pulse: POLARITY must be one of: $(POLARITIES) (got '$(POLARITY)')" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make pulse: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists layout
+	@$(MAKE) --no-print-directory netlists layout wiring
 	signoff sim signoff/lna.toml pulse_$(POLARITY) --corner $(CORNER) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 
 # Output dip of each gain change with the controller in the loop, outside CI: every corner,
@@ -102,7 +102,7 @@ MODE_RUN_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(sub
 
 mode:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make mode: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists venv layout rtl
+	@$(MAKE) --no-print-directory netlists venv layout wiring rtl
 	signoff sim signoff/lna.toml mode --corner $(MODE_RUN_CORNERS) --at scenario=1,2,3 --samples 0 -j 6 --out build/signoff/lna.mode
 	$(PYTHON) tools/record_mode.py
 
@@ -160,8 +160,24 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl build/layout/devices.gds
 	    for file in $*.gds $*.mag; do rm -f build/layout/$$file; [ ! -f build/layout/kept/$$file ] || cp -p build/layout/kept/$$file build/layout/; done; \
 	    echo "make layout: Magic did not write $*; see build/layout/$*.log (the last good $* is kept)" >&2; exit 1; fi
 
+# Magic's netlist of each drawn leaf with RF nets on npn13G2, then those nets split at their
+# drawn wiring (layout/wiring.py). The leaves' extracted keys in signoff/lna.toml read the result,
+# and signoff extract checks that it still matches the schematic.
+WIRED := lna_esd lna_stage1 lna_stage2
+
+wiring: $(WIRED:%=build/wiring/%.spice)
+
+build/wiring/%.spice: build/layout/%.gds build/netlist/%.spice layout/wiring.py
+	@mkdir -p build/wiring build/magic
+	signoff extract signoff/lna.toml $* -D esd_wiring= -D stage1_wiring= -D stage2_wiring= --to build/magic
+	@rm -f $@.new $@.kept; [ ! -f $@ ] || cp -p $@ $@.kept
+	@python3 layout/wiring.py $* build/magic/$*.spice $@.new && mv -f $@.new $@ \
+	  && signoff extract signoff/lna.toml $* --to build/extracted \
+	  || { rm -f $@.new $@; [ ! -f $@.kept ] || mv -f $@.kept $@; echo "make wiring: $* failed; the last good netlist is kept" >&2; exit 1; }
+	@rm -f $@.kept
+
 # Extraction and LVS of the whole core, with the verdict of the match
-extract: netlists layout
+extract: netlists layout wiring
 	signoff extract signoff/lna_core.toml lna_core
 	@verdict=$$(grep -h "^Final result" $(LVS_OUT) 2>/dev/null | tail -n 1); \
 	  echo "LVS of lna_core: $${verdict:-no verdict in $(LVS_OUT)}"; \
@@ -170,15 +186,15 @@ extract: netlists layout
 # Model fitted from the block benches at one corner
 model:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@$(MAKE) --no-print-directory netlists venv layout
+	@$(MAKE) --no-print-directory netlists venv layout wiring
 	signoff sim signoff/lna.toml model --corner $(CORNER)
 
 # Two-tone and compression sweeps of the model at every corner, into doc/linearity.rst
-linearity: netlists venv layout
+linearity: netlists venv layout wiring
 	$(PYTHON) model/linearity.py --config signoff/lna.toml
 
 # Two-tone run of the whole amplifier on transistors at tt, outside CI
-twotone: netlists venv layout
+twotone: netlists venv layout wiring
 	signoff sim signoff/lna.toml twotone --corner tt --samples 0
 
 # Plots of the last signoff run: S-parameters, NF against frequency and pulse waveforms
