@@ -17,7 +17,7 @@ xbus_vss VSS vss_core Rparasitic r=0.18
 
 * Coils, off the drawn core
 xlb rfin_core lbin lna_coil L=9.5n
-xle e1 VSS lna_coil L=0.47n
+xle e1 VSS lna_coil L=0.38n
 xl1 feed1 tank1 lna_coil L=4n
 
 * Schematic blocks

@@ -120,8 +120,8 @@ C {lab_pin.sym} 1720 410 0 0 {name=l11 lab=COLL1}
 C {sg13g2_pr/npn13G2.sym} 1700 480 0 0 {name=QREF1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 N 1720 480 1720 510 {lab=VSS}
 N 1720 510 1720 1200 {lab=VSS}
-T {Nx = 1 against 5 x Nx = 10
-in Q1, ratio 50} 1800 455 0 0 0.2 0.2 {}
+T {Nx = 1 against 8 x Nx = 10
+in Q1, ratio 80} 1800 455 0 0 0.2 0.2 {}
 N 1340 480 1680 480 {lab=BASE1}
 C {lab_wire.sym} 1540 480 0 0 {name=l12 lab=BASE1}
 C {sg13g2_pr/cap_cmim.sym} 1340 400 0 0 {name=CMIL1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -130,10 +130,10 @@ N 1340 430 1340 480 {lab=BASE1}
 T {0.15 pF Miller cap, sets
 the dominant pole of the
 helper loop} 1460 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1340 600 2 1 {name=RREP1 w=0.5e-6 l=729.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 600 2 1 {name=RREP1 w=0.5e-6 l=1165.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1340 480 1340 570 {lab=BASE1}
 N 1340 630 1340 820 {lab=VB1}
-T {375 kohm, 50 x R_B1 in the
+T {592 kohm, 80 x R_B1 in the
 same rppd width, so its
 drop tracks R_B1} 1500 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CFEED1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -295,24 +295,24 @@ C {lab_pin.sym} 4420 530 0 0 {name=l34 lab=COLL2}
 C {sg13g2_pr/npn13G2.sym} 4400 600 0 0 {name=QREF2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 N 4420 600 4460 600 {lab=VSS}
 C {lab_pin.sym} 4460 600 0 1 {name=l35 lab=VSS}
-T {Nx = 1 against 4 x Nx = 10
-in Q3, ratio 40} 4520 575 0 0 0.2 0.2 {}
+T {Nx = 1 against 6 x Nx = 10
+in Q3, ratio 60} 4520 575 0 0 0.2 0.2 {}
 N 4080 600 4380 600 {lab=BASE2}
 C {lab_wire.sym} 4260 600 0 0 {name=l36 lab=BASE2}
 N 4420 630 4420 690 {lab=EMIT2}
 C {lab_pin.sym} 4420 660 0 0 {name=l37 lab=EMIT2}
-C {sg13g2_pr/rsil.sym} 4420 720 0 0 {name=REMIT2 w=1e-6 l=114.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 4420 720 0 0 {name=REMIT2 w=1e-6 l=173.55e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 4420 750 4420 1200 {lab=VSS}
-T {800 ohm, 40 x Re3 in rsil} 4580 695 0 0 0.2 0.2 {}
+T {1.2 kohm, 60 x Re3 in rsil} 4580 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4080 500 0 0 {name=CMIL2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 4080 380 4080 470 {lab=FEED2}
 N 4080 530 4080 600 {lab=BASE2}
 T {0.15 pF Miller cap,
 as CMIL1} 4200 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4080 720 2 1 {name=RREP2 w=0.5e-6 l=583.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4080 720 2 1 {name=RREP2 w=0.5e-6 l=874.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 4080 600 4080 690 {lab=BASE2}
 N 4080 750 4080 820 {lab=VB2}
-T {300 kohm, 40 x R_B2 in
+T {444 kohm, 60 x R_B2 in
 the same rppd width} 4240 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 720 0 0 {name=CFEED2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 N 4420 380 4800 380 {lab=FEED2}

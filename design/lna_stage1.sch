@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lna_stage1: npn13G2 cascode, inductive emitter degeneration} -200 -540 0 0 0.4 0.4 {}
-T {Q1 runs at 50 uA per Nx, well inside the model's 3 mA per Nx, so rb is low (about 2.5 ohm) and C_pi large enough to tune with Lb.} -200 -490 0 0 0.2 0.2 {}
-T {Le (0.47 nH) sits outside, between E and VSS. L1 sits outside, between FEED and OUT.} -200 -465 0 0 0.2 0.2 {}
+T {Q1 runs at about 50 uA per Nx, well inside the model's 3 mA per Nx, so rb is low (about 1.6 ohm) and C_pi large enough to tune with Lb.} -200 -490 0 0 0.2 0.2 {}
+T {Le (0.38 nH in all, drawn emitter loop included) sits outside, between E and VSS. L1 sits outside, between FEED and OUT.} -200 -465 0 0 0.2 0.2 {}
 C {iopin.sym} -200 300 0 1 {name=p1 lab=IN}
 C {iopin.sym} 1500 -20 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 1500 240 0 0 {name=p3 lab=E}
@@ -20,8 +20,8 @@ N -200 -360 700 -360 {lab=VDD}
 N -200 440 1380 440 {lab=VSS}
 
 N 700 -360 700 -320 {lab=VDD}
-C {sg13g2_pr/rsil.sym} 700 -290 0 0 {name=RDROP w=2e-6 l=55.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-T {200 ohm drop: 0.5 V at 2.5 mA leaves Q2
+C {sg13g2_pr/rsil.sym} 700 -290 0 0 {name=RDROP w=2e-6 l=34.77e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {125 ohm drop: 0.5 V at 3.8 mA leaves Q2
 room for the largest low-gain input} 440 -310 0 0 0.15 0.15 {}
 N 700 -260 700 -220 {lab=FEED}
 N 700 -220 1500 -220 {lab=FEED}
@@ -34,11 +34,12 @@ T {5 pF: decouples the
 tank's supply end} 835 -105 0 0 0.15 0.15 {}
 
 N 1000 -220 1000 -180 {lab=FEED}
-C {sg13g2_pr/rsil.sym} 1000 -150 2 1 {name=RPAR w=0.5e-6 l=20.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -150 2 1 {name=RPAR w=0.5e-6 l=9.07e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 1000 -120 1000 -20 {lab=OUT}
-T {300 ohm across L1: loaded Q
-near 3, so the corners detune
-the gain little} 1015 -95 0 0 0.15 0.15 {}
+T {140 ohm across L1: loaded Q
+near 1.5, so the corners detune
+the gain little. It takes stage-1
+gain back to hold HG IIP3} 1015 -95 0 0 0.15 0.15 {}
 
 N 1200 -220 1200 -180 {lab=FEED}
 C {sg13g2_pr/cap_cmim.sym} 1200 -150 2 1 {name=CTANK model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
@@ -85,11 +86,17 @@ N 460 120 460 150 {lab=mid}
 N 600 120 600 150 {lab=mid}
 N 740 120 740 150 {lab=mid}
 N 880 120 880 150 {lab=mid}
+N 1020 120 1020 150 {lab=mid}
+N 1160 120 1160 150 {lab=mid}
+N 1300 120 1300 150 {lab=mid}
 C {sg13g2_pr/npn13G2.sym} 300 180 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 440 180 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 580 180 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 720 180 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 860 180 0 0 {name=Q1E model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1000 180 0 0 {name=Q1F model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1140 180 0 0 {name=Q1G model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1280 180 0 0 {name=Q1H model=npn13G2 spiceprefix=X Nx=10}
 N 320 180 370 180 {lab=VSS}
 C {lab_pin.sym} 370 180 0 1 {name=l7 lab=VSS}
 N 460 180 510 180 {lab=VSS}
@@ -100,35 +107,51 @@ N 740 180 790 180 {lab=VSS}
 C {lab_pin.sym} 790 180 0 1 {name=l10 lab=VSS}
 N 880 180 930 180 {lab=VSS}
 C {lab_pin.sym} 930 180 0 1 {name=l11 lab=VSS}
+N 1020 180 1070 180 {lab=VSS}
+C {lab_pin.sym} 1070 180 0 1 {name=l14 lab=VSS}
+N 1160 180 1210 180 {lab=VSS}
+C {lab_pin.sym} 1210 180 0 1 {name=l15 lab=VSS}
+N 1300 180 1350 180 {lab=VSS}
+C {lab_pin.sym} 1350 180 0 1 {name=l16 lab=VSS}
 N 320 210 320 240 {lab=E}
 N 460 210 460 240 {lab=E}
 N 600 210 600 240 {lab=E}
 N 740 210 740 240 {lab=E}
 N 880 210 880 240 {lab=E}
+N 1020 210 1020 240 {lab=E}
+N 1160 210 1160 240 {lab=E}
+N 1300 210 1300 240 {lab=E}
 N 280 180 280 300 {lab=base}
 N 420 180 420 300 {lab=base}
 N 560 180 560 300 {lab=base}
 N 700 180 700 300 {lab=base}
 N 840 180 840 300 {lab=base}
-T {Q1: 5 x Nx = 10 at 2.5 mA, emitter area
-50 times the reference device in lna_bias} 300 320 0 0 0.15 0.15 {}
+N 980 180 980 300 {lab=base}
+N 1120 180 1120 300 {lab=base}
+N 1260 180 1260 300 {lab=base}
+T {Q1: 8 x Nx = 10 at 3.8 mA, emitter area
+80 times the reference device in lna_bias.
+Eight devices instead of five cut Q1's
+collector shot noise at the same current
+density, for about 3 mW more in HG} 300 320 0 0 0.15 0.15 {}
 
 N 320 240 1500 240 {lab=E}
 
-N 940 240 940 270 {lab=E}
-C {sg13g2_pr/npn13G2.sym} 960 270 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-N 980 270 1030 270 {lab=VSS}
-C {lab_pin.sym} 1030 270 0 1 {name=l12 lab=VSS}
+N 1420 240 1420 270 {lab=E}
+C {sg13g2_pr/npn13G2.sym} 1440 270 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+N 1460 270 1510 270 {lab=VSS}
+C {lab_pin.sym} 1510 270 0 1 {name=l12 lab=VSS}
 T {Clamp diode, anode at E: holds Q1's
 reverse Vbe near one diode drop under
 the ND pulse. Nx = 1 keeps its
-capacitance small.} 900 320 0 0 0.15 0.15 {}
+capacitance small.} 1540 300 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1180 270 2 1 {name=CEX model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1.0 pF across Vbe: adds to C_pi
-so that Lb near 10 nH tunes the
-input, and takes most of the
-pulse current} 1130 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1180 270 2 1 {name=CEX model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
+T {0.75 pF across Vbe: with the eight
+devices' C_pi it lets Lb near 9.5 nH
+tune the input. More CEX lowers the
+stage's fT and costs NF (1.3 pF:
++0.6 dB at tt)} 1130 320 0 0 0.15 0.15 {}
 
 N 1380 120 1380 150 {lab=mid}
 C {sg13g2_pr/rhigh.sym} 1380 180 0 0 {name=RBLEED w=0.5e-6 l=30.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -138,10 +161,12 @@ keeps Q2 conducting and both
 Vce defined with no bias current} 1395 300 0 0 0.15 0.15 {}
 
 N -200 300 30 300 {lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 60 300 3 0 {name=CDC model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
-T {0.70 pF DC block: the pulse's base
-current C x dV/dt stays near 1.5 mA} -180 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 60 300 3 0 {name=CDC model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
+T {0.78 pF DC block, sized from the PS
+pulse's base current C x dV/dt: 1.57 mA
+at slow against 1.6 mA} -180 320 0 0 0.15 0.15 {}
 N 90 300 1180 300 {lab=base}
+N 1180 300 1460 300 {lab=base}
 C {lab_wire.sym} 240 300 0 0 {name=l13 lab=base}
 
 N -200 190 180 190 {lab=VB}

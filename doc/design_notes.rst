@@ -321,3 +321,150 @@ Tank wiring cost 1 dB of gain at slow
   The drawn TANK1 route to lna_stage2 adds 63 fF, and the leaves' own wiring adds more. On the
   extracted leaves HG S21 at slow is 18.4 dB against 19.6 dB on the schematic, still 4.4 dB above
   the limit. The route runs on 3 um TopMetal2 to keep its load low.
+
+Stage-1 wiring and the noise figure
+-----------------------------------
+
+The extraction gives the stage-1 wiring no resistance. The redrawn stage 1 feeds base and
+emitter from the middle of the Q1 array, and its design allows 2 ohm of base wiring (between the
+DC block and RB node and the devices) and 0.5 ohm of emitter wiring (between Q1's emitters and
+the E pin). Every figure below comes from ``signoff sim`` on the schematics (``--schematic``,
+``--samples 0``) of 2026-12-21 between 04:30 and 05:20 UTC, with those two resistors inserted
+as ideal resistors in a scratch copy of the stage-1 netlist that is never committed. CEX and QD
+sit on the DC block's side of the base resistor and on the E pin's side of the emitter
+resistor. The aims with the wiring counted are HG NF at most 2.4 dB at tt and 3.5 dB at the
+worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and a stage-1 base
+current of at most 1.6 mA under both pulses.
+
+With the wiring allowance the landed design read 2.58 dB at tt and 3.62 dB at slow, so it
+missed both NF aims. Without the wiring it read -12.0 dB HG and -11.9 dB LG S11 at fast, which
+missed the S11 aim.
+
+Q1 from five to eight devices
+  Q1 went from 5 to 8 devices of Nx = 10 at the same current density, with the bias ratio in
+  lna_bias at 80 and RREP1 at 80 x R_B1 (592 kohm). RDROP went from 200 to 125 ohm to keep
+  0.5 V across it. Ic1 rose from 2.41 to 3.78 mA at tt, and HG NF read 2.36 dB at tt and 3.31 dB
+  at slow, with S11 at slow -14.2 dB. This met the NF aims on the schematic with 0.04 dB to spare
+  at tt, which the extraction takes (2.42 dB on the schematic against 2.51 dB extracted for the
+  landed design).
+
+DC block at the base-current aim
+  A 0.80 pF DC block (23.2 um) let Lb fall to 8.4 nH and read 2.22 dB at tt, but the PS pulse
+  then drove 1.62 mA into the stage-1 base at slow, over the 1.6 mA aim. The block is 0.78 pF
+  (22.8 um), which read 1.55 mA at slow with Lb at 8.6 nH. With Lb below 9 nH the input is
+  capacitive at fast (-12.2 dB HG and -11.9 dB LG), so the S11 aim set Lb near 9.5 nH again.
+
+CEX against Q1's own capacitance
+  A larger CEX (1.3 pF, Lb 8.7 nH, Le 0.55 nH) read 2.65 dB at tt, 0.36 dB worse than 1.0 pF,
+  because it lowers the stage's fT. A smaller CEX did the opposite: 0.75 pF with Lb 9.4 nH and
+  Le 0.40 nH read 2.07 dB at tt and 2.89 dB at slow, with 1.57 mA of PS base current at slow.
+  0.6 pF read 1.99 dB at tt but 1.64 mA at slow, over the base-current aim, because CEX also
+  takes part of the pulse edge before Q1's base-emitter conducts. CEX is 0.75 pF. Lb 9.6 nH with
+  Le 0.38 nH gave -12.8 dB at slow and -13.3 dB at fast, and Lb 9.5 nH with Le 0.38 nH centres
+  the two.
+
+HG IIP3 after the stage-1 gain rose
+  The steps above raised HG S21 by about 3 dB, so the model's HG IIP3 at tt fell from -21.0 dBm
+  (landed, no wiring) to -24.1 dBm. Each attempt below is the model bench at tt with the wiring
+  allowance unless a corner is named.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stage 2 (devices, Ic3, RE) and RPAR
+       - HG S21 (dB)
+       - HG IIP3 (dBm)
+       - Gain step, tt / slow (dB)
+     * - 4, 2.0 mA, 20 ohm, 300 ohm
+       - 24.4
+       - -24.1
+       -
+     * - 6, 3.0 mA, 20 ohm, 300 ohm
+       - 25.3
+       - -22.9
+       -
+     * - 6, 3.0 mA, 20 ohm, 200 ohm
+       - 23.1
+       - -20.7
+       -
+     * - 6, 3.0 mA, 23 ohm, 200 ohm
+       - 22.4
+       - -19.9
+       -
+     * - 6, 3.0 mA, 20 ohm, 150 ohm
+       - 21.3
+       - -18.9 (-20.1 at cold)
+       - 16.1 / 15.5
+     * - 6, 3.0 mA, 23 ohm, 150 ohm
+       - 20.6
+       - -19.5 at cold
+       - 15.3 / 14.8
+
+  A stage-2 load of 120 ohm instead of 100 ohm moved the step by only 0.13 dB, because RL also
+  loads RFOUT in LG. Stage 2 has six devices at 3.0 mA over 20 ohm (REMIT2 1.2 kohm and RREP2
+  444 kohm in lna_bias for the ratio of 60), and RPAR is 140 ohm.
+
+Model bench stalled with 24.5 ohm under stage 2
+  With six stage-2 devices over 24.5 ohm the fit gave stage 2 a third-order term of 61 mA/V3
+  (about zero for every other size), and the model's one-tone run (model_onetone.sp) ran for
+  24 minutes without finishing, against about 16 s otherwise. A second run of those sizes was
+  stopped after 2 minutes. The same term
+  (60.8 mA/V3) came out of the final sizes at slow, and that run was stopped after 3 minutes in
+  the one-tone run. The model bench was not changed, so the final sizes have no HG IIP3 at slow.
+
+Final sizes
+  The final sizes with the wiring allowance (tt, slow, fast and cold, schematic) read the figures
+  below. Power is from the power bench at tt and IIP3 from the model bench.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - slow
+       - fast
+       - cold
+     * - HG NF (dB)
+       - 2.18
+       - 3.03
+       - 1.61
+       - 1.83
+     * - HG S21 (dB)
+       - 20.88
+       - 19.02
+       - 21.58
+       - 21.67
+     * - HG / LG S11, worst in band (dB)
+       - -25.6 / -25.5
+       - -13.6 / -14.0
+       - -13.1 / -12.8
+       - -16.2 / -16.6
+     * - Gain step (dB)
+       - 15.90
+       - 15.35
+       - 16.59
+       - 16.44
+     * - Least K / mu, HG
+       - 105 / 1.039
+       - 146 / 1.061
+       - 98 / 1.025
+       - 100 / 1.042
+     * - Least K / mu, LG
+       - 353 / 1.053
+       - 445 / 1.076
+       - 336 / 1.038
+       - 342 / 1.058
+     * - Stage-1 base current, PS / ND (mA)
+       - 1.33 / 0.42
+       - 1.57 / 0.40
+       - 1.27 / 0.33
+       - 1.52 / 0.40
+     * - HG IIP3, model (dBm)
+       - -18.42
+       - not run to the end
+       - -18.85
+       - -19.60
+
+  HG supply power is 17.78 mW at tt (10.04 mW in LG). Ic1 is 3.82 mA and Ic3 3.01 mA at tt.
+  The total emitter inductance is 0.38 nH, which the coil in design/lna.spice carries until the
+  drawn emitter loop is subtracted from it.

@@ -4,34 +4,39 @@ lna_bias check with stand-in cascodes
 .subckt bias_load VDD VSS VDDB IREF S2_ON
 xbias IREF S2_ON vb1 vb2 vcas1 vcas2 VDDB VSS lna_bias
 
-* Stage 1, Q1 of 5 x Nx = 10 and Q2 of 3 x Nx = 10
+* Stage 1, Q1 of 8 x Nx = 10 and Q2 of 3 x Nx = 10
 xq1a mid1 base1 e1 VSS npn13G2 Nx=10
 xq1b mid1 base1 e1 VSS npn13G2 Nx=10
 xq1c mid1 base1 e1 VSS npn13G2 Nx=10
 xq1d mid1 base1 e1 VSS npn13G2 Nx=10
 xq1e mid1 base1 e1 VSS npn13G2 Nx=10
+xq1f mid1 base1 e1 VSS npn13G2 Nx=10
+xq1g mid1 base1 e1 VSS npn13G2 Nx=10
+xq1h mid1 base1 e1 VSS npn13G2 Nx=10
 xrb1 vb1 base1 VSS rppd w=0.5e-6 l=14.3e-6 m=1 b=0
 xq2a c2 vcas1 mid1 VSS npn13G2 Nx=10
 xq2b c2 vcas1 mid1 VSS npn13G2 Nx=10
 xq2c c2 vcas1 mid1 VSS npn13G2 Nx=10
 xrbleed1 mid1 VSS VSS rhigh w=0.5e-6 l=30.3e-6 m=1 b=0
-xrdrop1 VDD feed1 VSS rsil w=2e-6 l=55.4e-6 m=1 b=0
+xrdrop1 VDD feed1 VSS rsil w=2e-6 l=34.77e-6 m=1 b=0
 xcfeed1 feed1 VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xccas1 vcas1 VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * Base caps charged through R_B1
-xcdc1 base1 VSS cap_cmim w=21.5e-6 l=21.5e-6 m=1
-xcex1 base1 e1 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcdc1 base1 VSS cap_cmim w=22.8e-6 l=22.8e-6 m=1
+xcex1 base1 e1 cap_cmim w=22.3e-6 l=22.3e-6 m=1
 
 * DC resistance of Le (0.57 ohm) and L1 (6.1 ohm)
 xrle e1 VSS VSS rsil w=30e-6 l=1.16e-6 m=1 b=0
 xrl1 feed1 c2 VSS rsil w=5e-6 l=3.08e-6 m=1 b=0
 
-* Stage 2, Q3 of 4 x Nx = 10 over 20 ohm and Q4 of 2 x Nx = 10
+* Stage 2, Q3 of 6 x Nx = 10 over 20 ohm and Q4 of 2 x Nx = 10
 xq3a mid2 base2 e3 VSS npn13G2 Nx=10
 xq3b mid2 base2 e3 VSS npn13G2 Nx=10
 xq3c mid2 base2 e3 VSS npn13G2 Nx=10
 xq3d mid2 base2 e3 VSS npn13G2 Nx=10
+xq3e mid2 base2 e3 VSS npn13G2 Nx=10
+xq3f mid2 base2 e3 VSS npn13G2 Nx=10
 xrb2 vb2 base2 VSS rppd w=0.5e-6 l=14.3e-6 m=1 b=0
 xre3 e3 VSS VSS rsil w=4e-6 l=10.17e-6 m=1 b=0
 xq4a c4 vcas2 mid2 VSS npn13G2 Nx=10
@@ -86,11 +91,12 @@ vs2_lg s2_drive 0 pwl(0 0 20u 0 20.002u {vdd})
 rs2_lg s2_lg s2_drive 1k
 
 .save @q.xhg.xq1a.qnpn13g2[ic] @q.xhg.xq1b.qnpn13g2[ic] @q.xhg.xq1c.qnpn13g2[ic]
-.save @q.xhg.xq1d.qnpn13g2[ic] @q.xhg.xq1e.qnpn13g2[ic]
+.save @q.xhg.xq1d.qnpn13g2[ic] @q.xhg.xq1e.qnpn13g2[ic] @q.xhg.xq1f.qnpn13g2[ic]
+.save @q.xhg.xq1g.qnpn13g2[ic] @q.xhg.xq1h.qnpn13g2[ic]
 .save @q.xhg.xq3a.qnpn13g2[ic] @q.xhg.xq3b.qnpn13g2[ic] @q.xhg.xq3c.qnpn13g2[ic]
-.save @q.xhg.xq3d.qnpn13g2[ic]
+.save @q.xhg.xq3d.qnpn13g2[ic] @q.xhg.xq3e.qnpn13g2[ic] @q.xhg.xq3f.qnpn13g2[ic]
 .save @q.xlg.xq3a.qnpn13g2[ic] @q.xlg.xq3b.qnpn13g2[ic] @q.xlg.xq3c.qnpn13g2[ic]
-.save @q.xlg.xq3d.qnpn13g2[ic]
+.save @q.xlg.xq3d.qnpn13g2[ic] @q.xlg.xq3e.qnpn13g2[ic] @q.xlg.xq3f.qnpn13g2[ic]
 .save i(vbias_hg) v(xhg.vb1) v(xhg.vb2) v(s2_lg)
 .save v(xhg.vce_q1) v(xhg.vce_q2) v(xhg.vce_q3) v(xhg.vce_q4)
 .save v(xhg.vce_qref1) v(xhg.vce_qhelp1) v(xhg.vce_qshift1) v(xhg.vce_qdrop1)
@@ -125,8 +131,8 @@ let settled_first = 2800
 let settled_last = 3600
 
 * Collector currents and supply current, settled
-let ic1 = 1e3*(@q.xhg.xq1a.qnpn13g2[ic] + @q.xhg.xq1b.qnpn13g2[ic] + @q.xhg.xq1c.qnpn13g2[ic] + @q.xhg.xq1d.qnpn13g2[ic] + @q.xhg.xq1e.qnpn13g2[ic])
-let ic3 = 1e3*(@q.xhg.xq3a.qnpn13g2[ic] + @q.xhg.xq3b.qnpn13g2[ic] + @q.xhg.xq3c.qnpn13g2[ic] + @q.xhg.xq3d.qnpn13g2[ic])
+let ic1 = 1e3*(@q.xhg.xq1a.qnpn13g2[ic] + @q.xhg.xq1b.qnpn13g2[ic] + @q.xhg.xq1c.qnpn13g2[ic] + @q.xhg.xq1d.qnpn13g2[ic] + @q.xhg.xq1e.qnpn13g2[ic] + @q.xhg.xq1f.qnpn13g2[ic] + @q.xhg.xq1g.qnpn13g2[ic] + @q.xhg.xq1h.qnpn13g2[ic])
+let ic3 = 1e3*(@q.xhg.xq3a.qnpn13g2[ic] + @q.xhg.xq3b.qnpn13g2[ic] + @q.xhg.xq3c.qnpn13g2[ic] + @q.xhg.xq3d.qnpn13g2[ic] + @q.xhg.xq3e.qnpn13g2[ic] + @q.xhg.xq3f.qnpn13g2[ic])
 let ibias = -1e6*i(vbias_hg)
 let ic1_ma = mean(ic1[settled_first,settled_last])
 let ic3_ma = mean(ic3[settled_first,settled_last])
@@ -144,7 +150,7 @@ let vb2_overshoot_pct = 100*(vecmax(vb2[4000,4800]) - vb2_after)/(vb2_after - vb
 
 * Stage-2 start time, from S2_ON at half supply to Ic3 at 90 % of its final value
 * Both times are counted in 5 ns samples from 20 us.
-let ic3_start = @q.xlg.xq3a.qnpn13g2[ic] + @q.xlg.xq3b.qnpn13g2[ic] + @q.xlg.xq3c.qnpn13g2[ic] + @q.xlg.xq3d.qnpn13g2[ic]
+let ic3_start = @q.xlg.xq3a.qnpn13g2[ic] + @q.xlg.xq3b.qnpn13g2[ic] + @q.xlg.xq3c.qnpn13g2[ic] + @q.xlg.xq3d.qnpn13g2[ic] + @q.xlg.xq3e.qnpn13g2[ic] + @q.xlg.xq3f.qnpn13g2[ic]
 let ic3_start_mark = 0.9*mean(ic3_start[4600,4800])
 let s2_start_mark = 0.5*vecmax(v(s2_lg))
 let s2_low_samples = 601*mean(v(s2_lg)[4000,4600] lt s2_start_mark)

@@ -30,7 +30,7 @@ riref iref vss 1g
 
 .control
 * Find Q1's five devices by their nets, since an extracted leaf renumbers them
-shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xlna.xcore.xs1 mid base E ib ib1_sum --count 5 --out q1.ngs
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xlna.xcore.xs1 mid base E ib ib1_sum --count 8 --out q1.ngs
 source q1.ngs
 save v(rfin) v(xlna.e1) v(xlna.xcore.xs1.base) $ib1_sum_list
 tran 50p 325n 0 50p

@@ -66,8 +66,8 @@ set wr_vecnames
 * Record the stage currents
 * Parallel npn13G2 are renumbered in an extracted leaf, so Q1 and Q3 are found by their nets
 * in the run's netlist. A missing file or variable is an ngspice error and voids the run.
-shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xhg.xcore.xs1 mid base E ic ic1_sum --count 5 --out q1.ngs
-shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage2 xhg.xcore.xs2 mid base emitter ic ic3_sum --count 4 --out q3.ngs
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage1 xhg.xcore.xs1 mid base E ic ic1_sum --count 8 --out q1.ngs
+shell python3 $ROOT/tb/find_devices.py cells.spice lna_stage2 xhg.xcore.xs2 mid base emitter ic ic3_sum --count 6 --out q3.ngs
 source q1.ngs
 source q3.ngs
 op

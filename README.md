@@ -14,8 +14,12 @@ lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs
 of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
 block benches at each corner, carries the linearity records. The datasheet,
 doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
-the CI run named under Results, from that run's build/signoff folders. Since that run only the
-dip threshold of the mode bench's post script (tb/mode.py) has changed, and no CI bench runs it.
+the CI run named under Results, from that run's build/signoff folders. Since that run the dip
+threshold of the mode bench's post script (tb/mode.py) has changed, and stages 1 and 2 were
+resized for noise figure with an allowance for the stage-1 wiring (Q1 of eight devices at
+3.8 mA, a 0.78 pF DC block, Le 0.38 nH, Q3 of six devices at 3.0 mA). The drawn leaves do not
+follow those sizes yet, so the Results below are of the earlier design, and the schematic
+figures of the new sizes are in doc/design_notes.rst.
 
 ## Block diagram
 
@@ -27,10 +31,10 @@ dip threshold of the mode bench's post script (tb/mode.py) has changed, and no C
 RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
  pad   |                 Q1/Q2        |   Q3/Q4      |               |
        |                 cascode      |   cascode    |              VSS
-    lna_esd              0.70 pF DC   +--lna_atten---+
+    lna_esd              0.78 pF DC   +--lna_atten---+
   2 + 2 stacked           block          (switched rsil pi)
   diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
-                        [Le 0.47 nH]           |
+                        [Le 0.38 nH]           |
                           |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                          VSS                   | S2_ON
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
