@@ -409,8 +409,15 @@ Model bench stalled with 24.5 ohm under stage 2
   (about zero for every other size), and the model's one-tone run (model_onetone.sp) ran for
   24 minutes without finishing, against about 16 s otherwise. A second run of those sizes was
   stopped after 2 minutes. The same term
-  (60.8 mA/V3) came out of the final sizes at slow, and that run was stopped after 3 minutes in
-  the one-tone run. The model bench was not changed, so the final sizes have no HG IIP3 at slow.
+  (60.8 mA/V3) came out of the final sizes at slow, with and without the wiring allowance, and
+  both runs were stopped in the one-tone run, the first after 3 minutes. Five devices over 20 ohm
+  (37 mA/V3) and six over 17 ohm (56 mA/V3) had not finished that run at slow after 90 s either,
+  and were stopped. With that term set to zero by
+  hand in a copy of the stalled deck, the one-tone run finished in 35 s, so the stall comes from
+  the fitted stage-2 third-order term. At slow the more linear stage 2 compresses only 1.0 dB at
+  the top of its 200 mV sweep, which leaves that term poorly fixed. The model bench was not
+  changed, so the final sizes have no model figures at slow, and the model's S21 agreement row
+  cannot run there until the bench bounds that term or sweeps stage 2 further.
 
 Final sizes
   The final sizes with the wiring allowance (tt, slow, fast and cold, schematic) read the figures
@@ -466,5 +473,59 @@ Final sizes
        - -19.60
 
   HG supply power is 17.78 mW at tt (10.04 mW in LG). Ic1 is 3.82 mA and Ic3 3.01 mA at tt.
+
+  The same benches without the wiring allowance read the figures below. The 0.5 ohm of emitter
+  wiring, which the bias replica does not copy, takes 3 % of Ic1 at tt and 6 % at fast.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure, no wiring
+       - tt
+       - slow
+       - fast
+       - cold
+     * - HG NF (dB)
+       - 2.05
+       - 2.88
+       - 1.49
+       - 1.72
+     * - HG S21 (dB)
+       - 21.29
+       - 19.32
+       - 22.12
+       - 22.11
+     * - HG / LG S11, worst in band (dB)
+       - -23.7 / -24.4
+       - -13.5 / -13.9
+       - -12.8 / -12.5
+       - -15.6 / -15.9
+     * - Gain step (dB)
+       - 15.89
+       - 15.35
+       - 16.58
+       - 16.44
+     * - Least K / mu, HG
+       - 101 / 1.039
+       - 143 / 1.061
+       - 92 / 1.025
+       - 96 / 1.042
+     * - Least K / mu, LG
+       - 340 / 1.053
+       - 431 / 1.076
+       - 315 / 1.038
+       - 329 / 1.058
+     * - Stage-1 base current, PS / ND (mA)
+       - 1.33 / 0.42
+       - 1.57 / 0.40
+       - 1.28 / 0.33
+       - 1.52 / 0.40
+     * - HG IIP3, model (dBm)
+       - -18.84
+       - not run to the end
+       - -19.40
+       - -20.00
+
+  HG supply power without the wiring is 18.07 mW at tt (10.32 mW in LG).
   The total emitter inductance is 0.38 nH, which the coil in design/lna.spice carries until the
   drawn emitter loop is subtracted from it.
