@@ -529,3 +529,13 @@ Final sizes
   HG supply power without the wiring is 18.07 mW at tt (10.32 mW in LG).
   The total emitter inductance is 0.38 nH, which the coil in design/lna.spice carries until the
   drawn emitter loop is subtracted from it.
+
+Power-up stalled at fast after the stage-2 resize
+  With the final sizes the powerup bench (schematic, no wiring allowance) ran at tt, with the
+  largest abs(Vce) 1.39 V (Q4) at 2.625 V, but stopped at fast with "timestep too small" in the
+  stage-2 helper QHELP2 at 48.5 us, as stage 2 turns on for the return to HG. The landed sizes
+  run through the same bench at fast (largest abs(Vce) 1.42 V, Q4). With every final size but
+  Q3 of four devices (ratio 40) or five devices (ratio 50), the bench ran through at fast with
+  1.43 V and 1.42 V (Q4), so the stall comes with the sixth stage-2 device and the ratio of 60.
+  Its mechanism is not found yet, and the powerup rows at fast stay unmeasured for the final
+  sizes. Five devices are the next attempt, to be rerun on rf, model and powerup.
