@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and with the kit's model cards, and reported the faults below, each with
 its failing case. A second reading of the plan added cases S1 to S3, the review of the first
-circuit added C1 to C5, and the review of the steps after it added T1 to T5. The table keeps the fix
+circuit added C1 to C5, the review of the steps after it added T1 to T5, and the review of the
+work beyond the specification added U1 to U5. The table keeps the fix
 that went into the design and the bench or test that covers each finding. Where the covering
 run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
 
@@ -213,3 +214,47 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        before IREF neither stage carries current.
      - powerup at every corner (s2_current_at_bypass_off); the logic testbench's reset cases;
        the mode bench (make mode).
+   * - U1
+     - A larger DC block fails the base-current row. At slow the PS pulse gives 1.37 mA with a
+       0.69 pF block and 6.51 mA with a 3 pF block and Lb of 4.5 nH, because once Q1's
+       base-emitter conducts CEX takes only CEX times the change in Vbe and cannot carry the edge.
+     - high
+     - The DC block is sized from the base-current row first: 0.78 pF, which keeps the PS base
+       current at or below the 1.6 mA aim at every corner. The noise figure is bought from the
+       wiring (stage 1 redrawn with its base and emitter fed from the middle of the Q1 array),
+       from Ic1 (Q1 of eight devices at about 3.9 mA) and from CEX (0.75 pF), each a recorded
+       trade in the design notes.
+     - pulse_ps and pulse_nd at every corner (ib1_peak_ma); rf at every corner (hg_nf_db).
+   * - U2
+     - Holding the base current to 2 mA at 1.33 A (2 kV HBM) needs a DC block of 0.34 pF or less,
+       which costs more NF than the specification allows.
+     - high
+     - The 1.33 A figures are recorded, not designed for. This belongs to the next step
+       (power-down, the SCR clamp and the 2 kV records), which is not built yet.
+     - not run yet: the 1.33 A PS and ND records of the next step.
+   * - U3
+     - No trigger-diode string both blocks 2.625 V at 105 C within the power-down budget and
+       fires below 4.5 V at -40 C.
+     - high
+     - The SCR clamp is to be attempted at most three times with each failing case recorded.
+       This belongs to the next step and is not built yet; the MOS clamp stands and scr_clamp
+       stays in signoff/pending.
+     - not run yet: the SCR attempts of the next step.
+   * - U4
+     - An SCR cannot meet latch-up, the pad rows and the Vce row together: a holding voltage above
+       the supply puts the pad near 5 V, a stiff supply keeps a latch on, an npn13G2 as its npn
+       sees the whole supply, and pnpMPA's collector is the substrate.
+     - high
+     - As U3, in the next step, with a latch-up bench of the project's own. Not built yet.
+     - not run yet: the latch-up bench of the next step.
+   * - U5
+     - The project's own extraction splits the nets by which tb/find_devices.py finds Q1 and Q3,
+       so the finder stops and every rf and pulse row fails as a check that cannot run.
+     - medium
+     - layout/wiring.py keeps the schematic's name on the device side of every split of an inner
+       net (base, emitter). signoff requires a leaf's ports to keep their names, so on a port net
+       the devices take a node of their own, and the Q1 emitter wiring to the E pin sits in
+       design/lna.spice, where Q1 keeps the nets mid, base and E (signoff/pending,
+       wiring_port_nets).
+     - rf, pulse_ps and pulse_nd on the wiring netlists at every corner; tests/test_find_devices.py
+       (a split netlist, a netlist cut off mid-line, and the output of layout/wiring.py).
