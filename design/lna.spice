@@ -33,7 +33,7 @@ xwire_tank tank1 vss_core cparasitic c=63f
 * Emitter wiring of lna_stage1 from the Q1 array to its E pin, which the leaf's netlist cannot
 * hold because its port E must stay on the Q1 side: the drawn resistance (layout/wiring.py) and
 * the drawn part of the emitter loop, which Magic does not extract, so that xle is the coil alone
-xwire_e1 e1 e1_loop Rparasitic r=0.093 TC1=2.07e-3
+xwire_e1 e1 e1_loop Rparasitic r=0.076 TC1=2.40e-3
 xwire_e1_loop e1_loop e1_pin lna_coil L=0.04n
 
 * Estimated wiring to the attenuator, which is not drawn yet

@@ -58,7 +58,7 @@ proc next_chain {cell count l first last} {
 
 # Put the stage-1 reference and its replica resistor at the left edge, beside stage 1
 next_npn COLL1 BASE1 VSS
-next_chain rppd_l72p95 10 72.95 VB1 BASE1
+next_chain rppd_l72p86 16 72.86 VB1 BASE1
 next_resistor rhigh_l50p6 0.5 50.6 VB1 VSS
 next_npn FEED1 FEED1 COLL1
 next_npn HELP1 FEED1 VB1
@@ -108,11 +108,13 @@ next_resistor rhigh_l67p5 0.5 67.5 HPASS2 HGATE2
 # Add the stage-2 reference, replica and emitter resistors
 next_npn COLL2 BASE2 EMIT2
 set x [expr {$at + 0.2}]
-resistor rsil_w1_l57p05 $x 2 1 57.05 EMIT2 ""
-resistor rsil_w1_l57p05 [expr {$x + 3}] 2 1 57.05 VSS ""
+resistor rsil_w1_l57p85 $x 2 1 57.85 EMIT2 ""
+resistor rsil_w1_l57p85 [expr {$x + 3}] 2 1 57.85 "" ""
+resistor rsil_w1_l57p85 [expr {$x + 6}] 2 1 57.85 "" VSS
 rect metal1 $x 1.5 [expr {$x + 4}] 1.95
-set at [expr {$at + 6.5}]
-next_chain rppd_l72p95 8 72.95 VB2 BASE2
+rect metal1 [expr {$x + 3}] 59.9 [expr {$x + 7}] 60.4
+set at [expr {$at + 10.5}]
+next_chain rppd_l72p86 12 72.86 VB2 BASE2
 next_resistor rhigh_l50p6 0.5 50.6 VB2 VSS
 next_npn FEED2 FEED2 COLL2
 next_npn HELP2 FEED2 VB2

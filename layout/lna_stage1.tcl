@@ -3,14 +3,14 @@ source [file join [file dirname [info script]] paint.tcl]
 begin lna_stage1
 
 # Device counts and cells, each with its length or side in um
-set q1_count 5
+set q1_count 8
 set q2_count 3
 set rb     {rppd_l14p3 14.3}
 set rbleed {rhigh_l30p3 30.3}
-set rdrop  {rsil_w2_l55p4 55.4}
-set rpar   {rsil_w0p5_l20p5 20.5}
-set cdc    {cmim_21p5 21.5}
-set cex    {cmim_25p8 25.8}
+set rdrop  {rsil_w2_l34p77 34.77}
+set rpar   {rsil_w0p5_l9p07 9.07}
+set cdc    {cmim_22p8 22.8}
+set cex    {cmim_22p3 22.3}
 set ctank  {cmim_21p5 21.5}
 set cfeed  {cmim_57p7 57.7}
 set ccas   {cmim_36p5 36.5}

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] paint.tcl]
 begin lna_stage2
 
 # Device counts and cells, each with its width, length or side in um
-set q3_count 4
+set q3_count 6
 set q4_count 2
 set re     {rsil_w4_l10p17 4 10.17}
 set rb     {rppd_l14p3 14.3}

@@ -212,9 +212,9 @@ SPLITS = {
     ],
     "lna_stage2": [
         Split("base", "base_feed", about="CIN and RB to the Q3 bases", branches=[Branch(("mid", "base", "emitter"), [
-            Bar("feed, Metal4 and Metal5, down from the CIN plate", (4, 5), 3.0, 27.6),
-            Vias("feed, Metal5 down to Metal4", 4, 5, 3.0, 27.6),
-            Bar("feed, Metal3 and Metal4, under the VCAS2 route and across above the array", (3, 4), 3.0, 35.0),
+            Bar("feed, Metal4 and Metal5, down from the CIN plate", (4, 5), 3.0, 31.6),
+            Vias("feed, Metal5 down to Metal4", 4, 5, 3.0, 31.6),
+            Bar("feed, Metal3 and Metal4, across above the array", (3, 4), 3.0, 29.0),
             Vias("feed, Metal4 down to Metal1 at the spine", 1, 4, 3.0, 10.5),
             Spine("spine, Metal1 and Metal2, fed from its top", (1, 2), 2.5, "top", 7.46),
             Bar("strap, Metal1, spine to the base row", (1,), 1.88, 1.5, each=True),
