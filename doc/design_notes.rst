@@ -342,7 +342,9 @@ Drawing for RF
   array with CEX above it. RB stays at the right edge beside its replica in lna_bias and reaches
   the spine under the array. A Metal3 and Metal4 plate covers the Q1 emitters, each strapped up to
   it over its whole length, and the E pin is on the plate's left edge at the middle of the array.
-  QREF1 of lna_bias still faces the array's middle, and the array keeps a dummy at each end.
+  The array keeps a dummy at each end. QREF1 of lna_bias sits beside the third of the eight
+  Q1 rows, in the same orientation. lna_bias was left where it was, because raising it 12 um
+  to face the middle row would take its replica chain that far from RB.
   lna_stage2 has the same plate over Q3, with RE under its left edge through a 6 um by 10 um via
   pad. The device counts and the resistor and capacitor cells of each stage are set at the top of
   its script, and lna_core reads the pin places that each leaf leaves in build/layout, so a new
@@ -377,7 +379,7 @@ Wiring table
 ~~~~~~~~~~~~
 
 Each table lists the pieces of every RF path, from layout/wiring.py (``--table``) on the drawing
-of commit a447234. The Ohms of a net's first row is the resistor that wiring.py inserts.
+of commit 39a319c (Q1 of eight devices, Q3 of six). The Ohms of a net's first row is the resistor that wiring.py inserts.
 
 .. list-table:: lna_stage1
    :header-rows: 1
@@ -390,13 +392,13 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
      - Squares or cuts
      - Sheet
      - Ohms
-   * - **base to base_feed** (5 devices)
+   * - **base to base_feed** (8 devices)
      -
      -
      -
      -
      -
-     - **0.510**
+     - **0.523**
    * - feed, Metal5 down to Metal2
      - Via2 to Via4
      - 4
@@ -428,52 +430,52 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
    * - spine, Metal1 and Metal2, fed at the middle
      - Metal1 and Metal2
      - 2.5
-     - 32
-     - 1.28
+     - 56
+     - 2.2
      - 48.9 mohm/sq
-     - 0.063
+     - 0.108
    * - base row, Metal1 widened over each device
      - Metal1
      - 1.88
      - 19.1
      - 3.92 each device
      - 110 mohm/sq
-     - 0.086
-   * - **E to its pin, in design/lna.spice** (5 devices)
+     - 0.054
+   * - **E to its pin, in design/lna.spice** (8 devices)
      -
      -
      -
      -
      -
-     - **0.093**
+     - **0.076**
    * - emitter fingers, 8 cuts each, 10 per device
      - Via1
      -
      -
      - 80 cuts each device
      - 9 ohm/cut
-     - 0.022
+     - 0.014
    * - emitter strap, Metal2 up to Metal3
      - Via2
      - 18.4
      - 1.555
      - 114 cuts each device
      - 9 ohm/cut
-     - 0.016
+     - 0.010
    * - plate, Metal3 and Metal4, array centroid to the pin
      - Metal3 and Metal4
-     - 33.6
+     - 57.6
      - 19.3
-     - 0.575
+     - 0.335
      - 44 mohm/sq
-     - 0.025
+     - 0.015
    * - plate into the 4 um pin
      - Metal3 and Metal4
-     - 33.6
+     - 57.6
      -
-     - 0.677
+     - 0.849
      - 44 mohm/sq
-     - 0.030
+     - 0.037
    * - **q2_collector to OUT** (3 devices)
      -
      -
@@ -521,34 +523,34 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
      - Squares or cuts
      - Sheet
      - Ohms
-   * - **base to base_feed** (4 devices)
+   * - **base to base_feed** (6 devices)
      -
      -
      -
      -
      -
-     - **2.125**
+     - **1.964**
    * - feed, Metal4 and Metal5, down from the CIN plate
      - Metal4 and Metal5
      - 3
-     - 27.6
-     - 9.2
+     - 31.6
+     - 10.5
      - 44 mohm/sq
-     - 0.405
+     - 0.463
    * - feed, Metal5 down to Metal4
      - Via4
      - 3
-     - 27.6
-     - 348 cuts
+     - 31.6
+     - 396 cuts
      - 9 ohm/cut
-     - 0.026
-   * - feed, Metal3 and Metal4, under the VCAS2 route and across above the array
+     - 0.023
+   * - feed, Metal3 and Metal4, across above the array
      - Metal3 and Metal4
      - 3
-     - 35
-     - 11.7
+     - 29
+     - 9.67
      - 44 mohm/sq
-     - 0.513
+     - 0.425
    * - feed, Metal4 down to Metal1 at the spine
      - Via1 to Via3
      - 3
@@ -559,59 +561,59 @@ of commit a447234. The Ohms of a net's first row is the resistor that wiring.py 
    * - spine, Metal1 and Metal2, fed from its top
      - Metal1 and Metal2
      - 2.5
-     - 31.5
-     - 5.78
+     - 47.5
+     - 7.87
      - 48.9 mohm/sq
-     - 0.283
+     - 0.385
    * - strap, Metal1, spine to the base row
      - Metal1
      - 1.88
      - 1.5
      - 0.798 each device
      - 110 mohm/sq
-     - 0.022
+     - 0.015
    * - base row, Metal1 in each device
      - Metal1
      - 0.24
      - 17.6
      - 24.4 each device
      - 110 mohm/sq
-     - 0.672
-   * - **emitter to emitter_re** (4 devices)
+     - 0.448
+   * - **emitter to emitter_re** (6 devices)
      -
      -
      -
      -
      -
-     - **0.200**
+     - **0.178**
    * - emitter fingers, 8 cuts each, 10 per device
      - Via1
      -
      -
      - 80 cuts each device
      - 9 ohm/cut
-     - 0.028
+     - 0.019
    * - emitter strap, Metal2 up to Metal3
      - Via2
      - 18.4
      - 1.555
      - 114 cuts each device
      - 9 ohm/cut
-     - 0.020
+     - 0.013
    * - plate, Metal3 and Metal4, array centroid to the RE pad
      - Metal3 and Metal4
-     - 25.6
+     - 41.6
      - 18.9
-     - 0.74
-     - 44 mohm/sq
-     - 0.033
-   * - plate into the 6 um RE pad
-     - Metal3 and Metal4
-     - 25.6
-     -
-     - 0.461
+     - 0.455
      - 44 mohm/sq
      - 0.020
+   * - plate into the 6 um RE pad
+     - Metal3 and Metal4
+     - 41.6
+     -
+     - 0.616
+     - 44 mohm/sq
+     - 0.027
    * - RE pad, Metal4 down to Metal1
      - Via1 to Via3
      - 6
@@ -736,8 +738,9 @@ across the plate from the array's centroid to the E pin, about 22 um out, with a
 in VSS taken as running beside it: about 44 um of loop. At 1 nH per mm of loop this is 0.04 nH. The
 first drawing ran the emitter about 70 um up a 2 um Metal2 bar to an E pin above the array,
 about 0.16 nH by the same rule. Magic extracts no inductance, so design/lna.spice keeps the
-0.47 nH that the input match needs as two parts: xle, the coil alone, now 0.43 nH, and
-xwire_e1_loop, the drawn loop of 0.04 nH, in series with xwire_e1, the drawn 0.093 ohm. The loop
+0.38 nH that the input match needs as two parts: xle, the coil alone, now 0.34 nH, and
+xwire_e1_loop, the drawn loop of 0.04 nH, in series with xwire_e1, the drawn 0.076 ohm. The pin
+stays at the middle of the array with eight devices, so the loop keeps its length. The loop
 uses the coil model, so it carries that model's Q of 10 (0.06 ohm at 2.44 GHz) as well.
 
 Results with the wiring counted
@@ -818,6 +821,60 @@ about 9 ohm in the first drawing, costs 0.028 dB of HG NF at tt and 0.038 dB at 
 of 05:25 against one of 05:34 with that resistor shorted, both at a447234). The pad peak of the positive pulse rises
 0.16 V because the pulse now crosses the up diodes' 0.33 ohm of collector rows. The fast and cold
 corners and the crossings were not rerun with the wiring counted.
+
+Noise-figure sizes drawn
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 39a319c draws the sizes of the section "Stage-1 wiring and the noise figure": Q1 of eight
+devices, Q3 of six, RDROP 34.77 um, RPAR 9.07 um, CDC 22.8 um, CEX 22.3 um, and in lna_bias
+RREP1 as 16 and RREP2 as 12 rppd segments of 72.86 um (1165.76 um and 874.32 um against 1165.8 um
+and 874.3 um) and REMIT2 as three rsil segments of 57.85 um. lna_core passes DRC and LVS (signoff
+run of signoff/lna_core.toml, drc and lvs, 06:00), its planted fault still fails LVS, and its
+area stays 278,450 um2. With the eight-row spine the stage-1 base wiring is 0.523 ohm (0.510
+before), the Q1 emitter wiring 0.076 ohm (0.093), the stage-2 base wiring 1.964 ohm (2.125) and the
+Q3 emitter wiring 0.178 ohm (0.200). The figures below are ``signoff sim`` runs of 2026-12-21 at
+39a319c on the extracted leaves with the wiring counted (lna_atten, lna_gain_drv and lna_clamp from
+their schematics), and core_rf on the flat extraction of lna_core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - slow
+   * - HG NF (dB)
+     - rf, 06:05
+     - 2.187
+     - 3.098
+   * - HG S21 (dB)
+     - rf, 06:05
+     - 20.24
+     - 17.99
+   * - HG / LG S11 (dB)
+     - rf, 06:05
+     - -22.02 / -23.26
+     - -12.61 / -12.98
+   * - Gain step (dB)
+     - rf, 06:05
+     - 15.50
+     - 14.82
+   * - Stage-1 base current, PS / ND (mA)
+     - pulse_ps, pulse_nd, 06:08
+     -
+     - 1.566 / 0.393
+   * - Pad peak, PS / ND (V)
+     - pulse_ps, pulse_nd, 06:08
+     -
+     - 4.100 / 3.923
+   * - HG S21 / S11, whole core (dB)
+     - core_rf, 06:10
+     - 20.11 / -30.82
+     -
+
+Every row of these benches is met at the corners run. HG NF is within 0.07 dB of the schematic
+with the wiring allowance, and the PS base current at slow stays under the 1.6 mA aim. The fast
+and cold corners, the crossings and the pulses at tt were not rerun on this drawing.
 
 Trades and failures
 ~~~~~~~~~~~~~~~~~~~
