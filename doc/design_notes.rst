@@ -281,6 +281,77 @@ Low-gain S21 of the model 0.7 to 1.0 dB low
   3 kohm moved the block's gain to within 0.25 dB of the amplifier. The benches keep the rails,
   because they must set the enables themselves, and no row reads LG S21 of the model.
 
+One-tone run stalled at slow after the resize
+  With Q1 at eight devices and Q3 at six, the stage-2 staircase at slow ended only 1.0 dB into
+  compression at 200 mV. The fit then traded the stage-2 limit against the third-order term
+  (4.45 mA and 60.8 mA/V3, where tt, fast and cold gave 6.1 to 7.0 mA and no third-order term).
+  The cubic grew as v^3 with the tank swing at the top of the one-tone sweep, and
+  model_onetone.sp did not finish (stopped after 1.5 minutes, against 25 s at the other corners).
+  The bench was changed in three ways:
+
+  - The third-order term levels off at gm v, in lna.va and in the fit alike:
+    i = I tanh((gm v + g3 v^3 / sqrt(1 + (g3 v^2 / gm)^2)) / I). The drive into the tanh stays
+    below 2 gm v, so the current is monotonic and bounded for any drive. Within the fitted
+    levels the form follows the cubic, and the stage-1 terms moved by 1 to 4 %. With this form
+    the stalled deck finished in 27 s on the same fitted values.
+  - Stage 2 is swept to 400 mV and fitted over the levels within 2 dB of its small-signal gain.
+    At slow this takes six levels down to -1.88 dB and gives 5.76 mA with no third-order term.
+    At tt, fast and cold the window still ends at 200 mV, so their stage-2 fits are unchanged.
+  - Every transient of the bench stops after 10 times the time points of its maximum step (the
+    runs above took at most 5.3 times), and the bench then fails instead of waiting. In the
+    stalled deck the step had collapsed to about 1e-22 s at 5.84 ns, where it still accepted
+    about 35 points a second, so the bound ends such a run in minutes.
+
+  Two steps on the way failed. Fitting all seven stage-2 levels raised the limit at tt from
+  6.15 to 7.57 mA with 0.26 dB rms, because past about 2 dB the transistor compresses more
+  slowly than a tanh, and HG IIP3 read 1.9 dB higher at tt and 2.2 dB higher at cold than the
+  fit to 200 mV. The first bounded form, g3 v^3 / (1 + g3 v^2 / gm), departs from the cubic
+  inside the fitted levels. At slow it left stage 1 with a third-order term that nearly
+  cancelled its tanh (+0.007 A/V3 net), and the LG two-tone run failed the intercept check with
+  an IM3 slope of 1.93.
+
+  The model bench on the schematics (``signoff sim`` with ``--schematic``, 2026-12-21, 05:58
+  before the change and 06:10 UTC after it) read the figures below. Before the change slow did
+  not finish.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - slow
+       - fast
+       - cold
+     * - S21 error, HG (dB)
+       - 0.41
+       - 0.32
+       - 0.52
+       - 0.41
+     * - HG IIP3, before / after (dBm)
+       - -19.19 / -19.18
+       - none / -17.20
+       - -19.85 / -19.83
+       - -20.40 / -20.39
+     * - LG IIP3, before / after (dBm)
+       - 1.63 / 0.59
+       - none / -1.86
+       - -4.70 / -5.16
+       - 2.66 / 1.46
+     * - HG P1dB, before / after (dBm)
+       - -28.20 / -28.19
+       - none / -26.04
+       - -28.91 / -28.89
+       - -29.28 / -29.28
+     * - LG P1dB, before / after (dBm)
+       - -10.61 / -10.63
+       - none / -12.06
+       - -9.44 / -9.46
+       - -11.19 / -11.21
+
+  The S21 error did not change at tt, fast and cold. LG IIP3 fell by 0.5 to 1.2 dB there,
+  because the new form adds a little to stage 1's net third-order term. HG IIP3 at cold still
+  misses its -20 dBm limit by 0.39 dB.
+
 Layout
 ------
 

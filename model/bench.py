@@ -38,7 +38,7 @@ IP_VALUES = {
 
 # Transistor staircases: stage 1 in available source power, stage 2 in tank amplitude
 STAGE1_LEVELS_DBM = (-30.0, -20.0, -16.0, -12.0, -10.0, -8.0)
-STAGE2_LEVELS_V = (0.01, 0.05, 0.1, 0.15, 0.2)
+STAGE2_LEVELS_V = (0.01, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
 TRANSISTOR_SETTLE = 2e-9
 TRANSISTOR_CYCLES = 6
 TRANSISTOR_STEP = 15e-12
@@ -58,9 +58,14 @@ MODES = ("hg", "lg")
 # Every transient runs this far past its last window, so that the window lies inside the record
 TAIL = 0.2e-9
 
+# A transient stops after this many times the time points of its maximum step. The runs so
+# far took at most 5.3 times, so a run that reaches the bound has stalled.
+POINT_BUDGET = 10
+
 # ngspice reports trouble in its log without always failing
 LOG_FAULTS = re.compile(
-    r"\berror\b|timestep too small|singular matrix|aborted|no convergence|failed", re.IGNORECASE)
+    r"\berror\b|timestep too small|singular matrix|aborted|no convergence|failed"
+    r"|interrupted|condition met", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -120,6 +125,9 @@ def write_spiceinit(folder, pdk_root):
 
 
 def write_deck(folder, template, name, **fields):
+    # bound a transient by its time points
+    if "step" in fields:
+        fields["points"] = math.ceil(POINT_BUDGET * float(fields["stop"]) / float(fields["step"]))
     text = Template((DECKS / template).read_text()).substitute(**fields)
     (folder / name).write_text(text)
     return name

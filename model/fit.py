@@ -21,6 +21,10 @@ NETWORK_TOLERANCE = 0.1
 MIN_COMPRESSION_DB = 0.3
 MAX_COMPRESSION_RMS_DB = 0.5
 
+# Stage 2 is fitted over the levels compressed by at most this much. Deeper in, the transistor
+# compresses more slowly than a tanh, and fitting there would understate its third-order term.
+STAGE2_FIT_COMPRESSION_DB = 2.0
+
 # A stage's current limit must lie within these multiples of its bias current.
 LIMIT_TO_BIAS = (0.2, 20.0)
 
@@ -228,8 +232,13 @@ THETA = np.linspace(0, 2 * math.pi, 512, endpoint=False)
 
 
 def stage_current(control, transconductance, cubic, limit):
-    """Signal current of a stage, i = I tanh((gm v + g3 v^3) / I)."""
-    return limit * np.tanh((transconductance * control + cubic * control ** 3) / limit)
+    """Signal current of a stage, i = I tanh((gm v + g3 v^3 / sqrt(1 + (g3 v^2 / gm)^2)) / I).
+
+    The third-order term levels off at gm v, so the current is monotonic and bounded and its
+    drive stays below 2 gm v, however far a sweep runs past the fitted levels.
+    """
+    expansion = cubic * control ** 3 / np.sqrt(1 + (cubic * control ** 2 / transconductance) ** 2)
+    return limit * np.tanh((transconductance * control + expansion) / limit)
 
 
 def stage_gain_db(amplitude, transconductance, cubic, limit):
@@ -501,11 +510,19 @@ def fit_stage1_nonlinearity(record, windows, parameters):
 
 
 def fit_stage2_nonlinearity(record, windows, parameters):
-    """Stage-2 limit and third-order term from the one-tone staircase of the stage-2 bench."""
+    """Stage-2 limit and third-order term from the one-tone staircase of the stage-2 bench.
+
+    The fit ends at the last level within STAGE2_FIT_COMPRESSION_DB of the small-signal gain.
+    """
     time = record["time"]
     drive = sweep_phasors(time, record["v(in_stage2)"], windows)
     output = sweep_phasors(time, record["v(out_stage2)"], windows)
     gain_db = 20 * np.log10(np.abs(output / drive))
+    change = gain_db - gain_db[0]
+
+    # drop the levels past the fitted compression
+    beyond = np.flatnonzero(change < -STAGE2_FIT_COMPRESSION_DB)
+    count = beyond[0] if len(beyond) else len(change)
     limit, cubic, rms = fit_stage_nonlinearity(
-        np.abs(drive), gain_db, parameters["stage2_transconductance"])
-    return limit, cubic, rms, np.abs(drive), gain_db - gain_db[0]
+        np.abs(drive[:count]), gain_db[:count], parameters["stage2_transconductance"])
+    return limit, cubic, rms, np.abs(drive), change

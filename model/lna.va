@@ -51,6 +51,20 @@ module lna(RFIN, RFOUT, HG);
     // Mode control
     parameter real mode_threshold = 0.5;                             // V(HG) above it selects high gain
 
+    // Signal current of a stage, i = I tanh((gm v + g3 v^3 / sqrt(1 + (g3 v^2 / gm)^2)) / I).
+    // The third-order term levels off at gm v, so the drive into the tanh stays below 2 gm v
+    // and the current is monotonic and bounded at any amplitude.
+    analog function real stage_current;
+        input control, transconductance, cubic, limit;
+        real control, transconductance, cubic, limit;
+        real level, expansion;
+        begin
+            level = cubic*control*control/transconductance;
+            expansion = cubic*control*control*control/sqrt(1 + level*level);
+            stage_current = limit*tanh((transconductance*control + expansion)/limit);
+        end
+    endfunction
+
     real high_gain;
     real tank_resistance, tank_inductance, tank_coil_resistance, tank_capacitance;
     real control_voltage, tank_voltage, stage1_current, stage2_current, bypass_voltage;
@@ -80,9 +94,8 @@ module lna(RFIN, RFOUT, HG);
 
         // stage 1 into the L1 tank
         control_voltage = V(control);
-        stage1_current = stage1_current_limit*tanh((stage1_transconductance*control_voltage
-                         + stage1_cubic_transconductance*control_voltage*control_voltage*control_voltage)
-                         /stage1_current_limit);
+        stage1_current = stage_current(control_voltage, stage1_transconductance,
+                                       stage1_cubic_transconductance, stage1_current_limit);
         I(tank) <+ stage1_current + V(tank)/tank_resistance + tank_capacitance*ddt(V(tank));
         V(tank_coil) <+ tank_coil_resistance*I(tank_coil) + tank_inductance*ddt(I(tank_coil));
 
@@ -90,9 +103,8 @@ module lna(RFIN, RFOUT, HG);
         // The mode weights the two branches, because ddt() may not sit in a branch of a
         // conditional that depends on a voltage.
         tank_voltage = V(tank);
-        stage2_current = stage2_current_limit*tanh((stage2_transconductance*tank_voltage
-                         + stage2_cubic_transconductance*tank_voltage*tank_voltage*tank_voltage)
-                         /stage2_current_limit);
+        stage2_current = stage_current(tank_voltage, stage2_transconductance,
+                                       stage2_cubic_transconductance, stage2_current_limit);
         bypass_voltage = V(RFOUT) - bypass_gain*tank_voltage;
         I(RFOUT) <+ high_gain*(stage2_current + V(RFOUT)/output_resistance_hg
                                + output_capacitance_hg*ddt(V(RFOUT)))

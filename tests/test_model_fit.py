@@ -275,6 +275,14 @@ def test_cubic_term_expands_at_small_drive():
     assert gain == pytest.approx(1 + 0.75 * 2.0 * 0.01 ** 2, rel=1e-9)
 
 
+def test_cubic_term_levels_off_at_large_drive():
+    print("g3 v^3 / sqrt(1 + (g3 v^2 / gm)^2) against gm v at large drive")
+    for drive in (10.0, 100.0, 1e4):
+        gain = 10 ** (fit.stage_gain_db(drive, 1.0, 2.0, 1e9)[0] / 20)
+        assert 1.0 < gain < 2.0
+    assert 10 ** (fit.stage_gain_db(1e4, 1.0, 2.0, 1e9)[0] / 20) == pytest.approx(2.0, rel=1e-6)
+
+
 def test_stage_nonlinearity_recovers_known_values():
     print("limit and third-order term from a synthetic sweep")
     control = np.array([0.005, 0.05, 0.1, 0.15, 0.2, 0.3])
@@ -305,6 +313,27 @@ def test_stage_nonlinearity_rejects_a_sweep_it_cannot_follow():
     gain = np.array([0.0, -3.0, 2.0, -3.0, 2.0, -3.0])
     with pytest.raises(fit.FitError):
         fit.fit_stage_nonlinearity(control, gain, 23.2e-3)
+
+
+def test_fit_on_a_staircase_that_barely_compresses_stays_bounded():
+    print("stage-2 staircase ending 1.0 dB into compression")
+    control = np.array([0.01, 0.05, 0.1, 0.15, 0.2])
+    gain = np.array([0.0, -0.05, -0.23, -0.55, -1.00])
+    transconductance = 23.2e-3
+    limit, cubic, rms = fit.fit_stage_nonlinearity(control, gain, transconductance)
+    assert rms < 0.05
+
+    print("current monotonic and within its limit out to 100 V")
+    drive = np.linspace(-100.0, 100.0, 200001)
+    current = fit.stage_current(drive, transconductance, cubic, limit)
+    assert np.all(np.diff(current) >= 0)
+    assert np.max(np.abs(current)) <= limit
+
+    print("large-signal gain never above twice gm, falling at the top")
+    amplitude = np.geomspace(0.2, 100.0, 60)
+    change = fit.stage_gain_db(amplitude, transconductance, cubic, limit)
+    assert np.all(change < 20 * math.log10(2.0))
+    assert np.all(np.diff(change[amplitude > 1.0]) < 0)
 
 
 def test_limit_must_suit_the_bias():
@@ -451,3 +480,13 @@ def test_staircase_windows_hold_whole_cycles():
     for start, end in windows:
         assert (end - start) * fit.F_CENTER == pytest.approx(6.0, abs=1e-9)
     assert stop > windows[-1][1]
+
+
+def test_every_transient_is_bounded_in_time_points(tmp_path):
+    print("stop after 10 times the points of the maximum step")
+    fields = dict(header="h", netlist="n", coil="c", values="v", blocks="b", envelope="0",
+                  levels="10 mV", step="15e-12", stop="3.0e-09")
+    bench.write_deck(tmp_path, "stage2_tran.sp", "stage2_tran.sp", **fields)
+    lines = (tmp_path / "stage2_tran.sp").read_text().splitlines()
+    bound = lines.index("stop after 2000")
+    assert lines[bound + 1].startswith("tran ")

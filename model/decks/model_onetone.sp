@@ -16,6 +16,7 @@ echo "model bench: model S21 at 2.44 GHz"
 ac lin 1 2.44g 2.44g
 wrdata model_ac.txt v(out_ac_hg) v(out_ac_lg)
 echo "model bench: model one-tone sweeps, $levels"
+stop after $points
 tran $step $stop 0 $step
 wrdata model_onetone.txt $vectors
 .endc

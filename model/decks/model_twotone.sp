@@ -13,6 +13,7 @@ pre_osdi $osdi
 set wr_singlescale
 set wr_vecnames
 echo "model bench: model two-tone runs, $levels"
+stop after $points
 tran $step $stop 0 $step
 wrdata model_twotone.txt $vectors
 .endc

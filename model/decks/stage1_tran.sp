@@ -16,6 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(source) v(tank) i(v.xstage1.vsense_lb)
 echo "model fit: stage-1 one-tone staircase, $levels"
+stop after $points
 tran $step $stop 0 $step
 wrdata stage1_tran.txt v(source) v(tank) i(v.xstage1.vsense_lb)
 .endc

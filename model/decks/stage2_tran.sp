@@ -16,6 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(in_stage2) v(out_stage2)
 echo "model fit: stage-2 one-tone staircase, $levels"
+stop after $points
 tran $step $stop 0 $step
 wrdata stage2_tran.txt v(in_stage2) v(out_stage2)
 .endc
