@@ -299,8 +299,9 @@ One-tone run stalled at slow after the resize
     At tt, fast and cold the window still ends at 200 mV, so their stage-2 fits are unchanged.
   - Every transient of the bench stops after 10 times the time points of its maximum step (the
     runs above took at most 5.3 times), and the bench then fails instead of waiting. In the
-    stalled deck the step had collapsed to about 1e-22 s at 5.84 ns, where it still accepted
-    about 35 points a second, so the bound ends such a run in minutes.
+    stalled deck the step had collapsed to about 5e-23 s at 5.84 ns, where it still accepted
+    about 35 points a second. With the bound that deck stopped after 629 s at 26276 points
+    with "tran simulation interrupted", which the bench reads as a failure.
 
   Two steps on the way failed. Fitting all seven stage-2 levels raised the limit at tt from
   6.15 to 7.57 mA with 0.26 dB rms, because past about 2 dB the transistor compresses more
@@ -311,8 +312,8 @@ One-tone run stalled at slow after the resize
   an IM3 slope of 1.93.
 
   The model bench on the schematics (``signoff sim`` with ``--schematic``, 2026-12-21, 05:58
-  before the change and 06:10 UTC after it) read the figures below. Before the change slow did
-  not finish.
+  UTC before the change and 06:17 UTC after it at commit abcfc99) read the figures below. Before
+  the change slow did not finish.
 
   .. list-table::
      :header-rows: 1
