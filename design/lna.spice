@@ -4,7 +4,7 @@
 .include lna_core.spice
 
 .subckt lna RFIN RFOUT VDD VSS VDDD IREF S2_EN BYP_EN
-xcore rfin_core lbin e1 feed1 tank1 RFOUT IREF s2_on vdd_core vss_core lna_core
+xcore rfin_core lbin e1 feed1 tank1 s2_out IREF s2_on vdd_core vss_core lna_core
 
 * Bus resistances of the drawn core, where the pulse current flows
 * Magic gives npn13G2 wires no resistance, so these come from the drawn widths of lna_core and
@@ -21,7 +21,7 @@ xle e1 VSS lna_coil L=0.47n
 xl1 feed1 tank1 lna_coil L=4n
 
 * Schematic blocks
-xatt tank1 RFOUT byp_on byp_onb VSS lna_atten
+xatt tank1 s2_out RFOUT byp_on byp_onb VSS lna_atten
 xdrv S2_EN BYP_EN s2_on byp_on byp_onb VDDD VDD VSS lna_gain_drv
 xclamp VDD VSS lna_clamp
 
@@ -33,5 +33,6 @@ xwire_tank tank1 vss_core cparasitic c=63f
 
 * Estimated wiring to the attenuator, which is not drawn yet
 xwire_atten_in tank1 VSS cparasitic c=30f
+xwire_atten_s2 s2_out VSS cparasitic c=30f
 xwire_atten_out RFOUT VSS cparasitic c=30f
 .ends lna

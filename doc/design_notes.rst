@@ -54,6 +54,55 @@ Powerup transient stalled at the mode change at 105 C
   bypass switched on at the slow corner. Trapezoidal integration, set in that deck alone, runs
   through. Gear with a shorter maximum step did not.
 
+Low-gain path for strong signals
+  In the first design the off stage-2 cascode held the whole supply in LG and the output swing
+  added to Q4, so the largest LG input was -15 dBm. lna_atten now holds a 240 um hv NMOS (MS2)
+  between stage 2's output and the 8 pF output coupling that both paths share. It closes in HG
+  and opens in LG, so the off cascode sees only DC. Every switch channel sits at HOLD, a third of
+  BYP_ON from an rppd divider with 10 pF to VSS: 0.83 V in LG at 2.5 V, so the LG swing no longer
+  forward-biases a channel, and 0 V in HG, so MS2 gets the full gate drive. The pi shunt arms,
+  about 290 ohm and 220 ohm, return to HOLD, and the series arm is about 15 ohm. The figures
+  below are from `signoff sim` runs of the rf bench on the extracted leaves with lna_atten,
+  lna_gain_drv and lna_clamp from their schematics, at commit ccc0d4e plus this change.
+
+Output switch cost 1.3 dB of HG S21
+  With MS2 driven straight from BYP_ONB, HG S21 at tt fell from 20.73 dB to 19.26 dB. An ideal
+  7 ohm resistor in its place cost only 0.58 dB, so most of the loss was the channel's
+  capacitance to a gate held at RF ground by the driver. Widening MS2 to 480 um gave back only
+  0.1 dB. A 20 kohm rppd now feeds the gate, which then follows the channel at RF, and HG S21 is
+  19.69 dB at tt and 16.76 dB at slow. HG NF moved by 0.004 dB. The trial runs used a copy of
+  the rf deck, run by hand at tt with lna_atten written as a SPICE subcircuit.
+
+LG S21 follows stage 1 over the corners
+  The pi arms are now a few hundred ohms, so switch Ron no longer sets the LG gain alone, but
+  LG S21 still spans 4.6 dB over the corners (-1.23 dB at slow to 3.34 dB at fast, rf bench, four
+  corners, with HOLD at a third of BYP_ON), against 1.8 to 4.5 dB before. Most of the spread is
+  stage 1, which both modes share: HG S21 spans 4.0 dB and the gain step only 1.3 dB (17.4 to
+  18.7 dB). Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
+  a passive pi can't do, so the pi is set for the gain step instead. Raising HOLD from a quarter
+  to a third of BYP_ON, so that no channel is forward-biased at the largest LG input, cost
+  0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest.
+
+Largest LG input set by the ESD stack
+  A stepped LG input at 2.625 V (levels of 50 ns at -15, -10, -5 and 0 dBm, fast corner,
+  hand-run copy of the deck) put the pad-side up diode QUP1 at 1.450 V at -5 dBm and 1.502 V at
+  0 dBm, while Q2 reached 1.38 V, Q3 1.41 V and Q4 1.36 V. The pad swing adds to the half
+  supply that each ESD diode holds in reverse, and the ESD stack is fixed by the specification,
+  so QUP1 sets the LG level.
+
+Stage 1 starved after a burst that stopped at full level
+  With the LG burst of the powerup bench stepped up to -2 dBm and stopped at once, Q2 reached
+  2.03 V at tt and 2.05 V at cold (2.625 V) 6 ns after the burst ended, and QUP1 1.51 V during
+  it. The strong input rectifies in Q1's base-emitter junction and pulls its base below its
+  bias, so after the burst Q1 carries almost no current until the base feed recharges it. The
+  tank then rises towards VDD while Q2's emitter stays low. Stepping the burst back down did
+  not cure it: with levels of 25 ns at -15, -10, -5, -10 and -15 dBm, Q2 reached 1.71 V at tt,
+  1.69 V at fast and 1.71 V at cold (2.625 V) 4 ns after the step from -5 to -10 dBm, while
+  QUP1 stayed at 1.45 to 1.47 V. So Q2 in stage 1, not the ESD stack, sets the LG level on this
+  bench, and the fix lies in stage 1's base feed or in a DC pull on the tank that holds Q2's
+  collector down while Q1 recovers. lna_stage1 is drawn and was left unchanged, so the powerup
+  bench now steps its LG burst through -15, -10 and -15 dBm.
+
 Bias
 ----
 

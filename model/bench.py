@@ -33,6 +33,7 @@ IP_VALUES = {
     "wire_rfin": ("xwire_rfin", "c"),
     "wire_tank": ("xwire_tank", "c"),
     "wire_atten_in": ("xwire_atten_in", "c"),
+    "wire_atten_s2": ("xwire_atten_s2", "c"),
     "wire_atten_out": ("xwire_atten_out", "c"),
 }
 

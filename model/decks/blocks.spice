@@ -29,8 +29,9 @@ xwire_tank TANK vss_core cparasitic c={wire_tank}
 xwire_atten_in TANK 0 cparasitic c={wire_atten_in}
 
 * next stages and the 50 ohm load
-xs2 TANK OUT vb2 vcas2 vdd_core vss_core lna_stage2
-xatt TANK OUT BYP_ON BYP_ONB 0 lna_atten
+xs2 TANK s2_out vb2 vcas2 vdd_core vss_core lna_stage2
+xatt TANK s2_out OUT BYP_ON BYP_ONB 0 lna_atten
+xwire_atten_s2 s2_out 0 cparasitic c={wire_atten_s2}
 xwire_atten_out OUT 0 cparasitic c={wire_atten_out}
 rload OUT 0 50
 
@@ -46,8 +47,9 @@ xbus_vss 0 vss_core Rparasitic r={bus_vss}
 
 * stage 2 on its own supply source, to read its current
 vsense_vdd vdd_core vdd_stage2 dc 0
-xs2 IN OUT vb2 vcas2 vdd_stage2 vss_core lna_stage2
-xatt IN OUT BYP_ON BYP_ONB 0 lna_atten
+xs2 IN s2_out vb2 vcas2 vdd_stage2 vss_core lna_stage2
+xatt IN s2_out OUT BYP_ON BYP_ONB 0 lna_atten
+xwire_atten_s2 s2_out 0 cparasitic c={wire_atten_s2}
 xwire_atten_out OUT 0 cparasitic c={wire_atten_out}
 rload OUT 0 50
 

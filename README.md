@@ -14,25 +14,28 @@ lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs
 of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
 block benches at each corner, carries the linearity records. The datasheet,
 doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
-the CI run named under Results, from that run's build/signoff folders. Since that run only the
-dip threshold of the mode bench's post script (tb/mode.py) has changed, and no CI bench runs it.
+the CI run named under Results, from that run's build/signoff folders. Since that run the dip
+threshold of the mode bench's post script (tb/mode.py) has changed, and lna_atten has gained
+the stage-2 output switch, so the figures under Results, the datasheet and the plots predate
+that switch. The runs made with it are in the design notes, section Amplifier.
 
 ## Block diagram
 
 ```
-              VDD                         VDD                      VDD
-               |                           |                        |
-             [L1 4 nH]                   [RL 100]               lna_clamp
-               |                           |                    (RC 1 us, hv inverter,
-RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
- pad   |                 Q1/Q2        |   Q3/Q4      |               |
-       |                 cascode      |   cascode    |              VSS
-    lna_esd              0.70 pF DC   +--lna_atten---+
-  2 + 2 stacked           block          (switched rsil pi)
-  diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
-                        [Le 0.47 nH]           |
-                          |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
-                         VSS                   | S2_ON
+              VDD                         VDD                           VDD
+               |                           |                             |
+             [L1 4 nH]                   [RL 100]                    lna_clamp
+               |                           |                         (RC 1 us, hv inverter,
+RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv NMOS)
+ pad   |                 Q1/Q2        |   Q3/Q4     HG    |               |
+       |                 cascode      |   cascode         |               VSS
+    lna_esd              0.70 pF DC   +--switched rsil pi-+
+  2 + 2 stacked           block           LG
+  diodes, 6 x Nx=10         |          lna_atten holds MS2, the pi and the shared
+                        [Le 0.47 nH]   8 pF output coupling  ^ BYP_ON, BYP_ONB
+                          |                                  |
+                         VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
+                                               | S2_ON
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
 ```
 
@@ -147,8 +150,10 @@ zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in L
 | S2_EN | in | 1.2 V, stage 2 on (HG) |
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
-HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -30 dBm in
-HG and -15 dBm in LG. Above those levels a collector can exceed the 1.5 V Vce limit at 2.625 V.
+HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
+HG and -5 dBm in LG. In LG the level is set by the pad-side up diode of the ESD stack (QUP1),
+because the pad swing adds to the half supply that it holds in reverse. Near -2 dBm that diode
+reaches the 1.5 V Vce limit at 2.625 V.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
