@@ -75,13 +75,39 @@ Output switch cost 1.3 dB of HG S21
 
 LG S21 follows stage 1 over the corners
   The pi arms are now a few hundred ohms, so switch Ron no longer sets the LG gain alone, but
-  LG S21 still spans 4.6 dB over the corners (-1.23 dB at slow to 3.34 dB at fast, rf bench, four
-  corners, with HOLD at a third of BYP_ON), against 1.8 to 4.5 dB before. Most of the spread is
-  stage 1, which both modes share: HG S21 spans 4.0 dB and the gain step only 1.3 dB (17.4 to
-  18.7 dB). Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
+  LG S21 still spans 4.6 dB over the corners (-0.76 dB at slow to 3.87 dB at fast, rf bench,
+  four corners, final arms), against 1.8 to 4.5 dB before. Most of the spread is stage 1, which
+  both modes share: HG S21 spans 4.0 dB and the gain step only 1.3 dB (16.9 to 18.2 dB). Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
   a passive pi can't do, so the pi is set for the gain step instead. Raising HOLD from a quarter
   to a third of BYP_ON, so that no channel is forward-biased at the largest LG input, cost
-  0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest.
+  0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest, and the shunt arms
+  were then lengthened by 5 um each to centre the step again.
+
+Results with the output switch
+  rf bench, `signoff sim` on the extracted leaves with lna_atten from its schematic, 21 Dec 2026
+  06:21 UTC. K and mu are the least from 0.1 to 20 GHz.
+
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+  Corner HG S21 LG S21 Step   HG S11 LG S11 HG NF  LG NF  HG mu LG mu Both  Both
+                                                                            K     mu
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+  tt     19.69  2.26   17.43  -19.44 -19.11 2.514  3.43   1.027 1.104 156   1.104
+  slow   16.76  -0.76  17.51  -13.52 -13.77 3.586  5.06   1.039 1.149 210   1.149
+  fast   20.76  3.87   16.89  -12.40 -12.12 1.795  2.45   1.019 1.064 134   1.064
+  cold   20.74  2.52   18.22  -17.56 -18.18 2.141  2.91   1.028 1.115 159   1.115
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+
+  S21, S11 and NF are in dB. HG K is at least 118 and LG K at least 177 at every corner.
+
+  The powerup bench at 2.625 V with -20 dBm in HG and -10 dBm in LG gives a largest Vce of
+  1.385 V at tt, 1.397 V at fast and 1.386 V at cold, each on QUP1, with Q2 at 1.33 to 1.37 V,
+  Q3 at 1.37 to 1.38 V and Q4 at 1.37 V (21 Dec 2026 06:19 UTC). The slow corner and the five
+  mismatch samples of that bench were not run with the switch.
+
+  Over 10 mismatch samples at tt (rf bench, 06:31 UTC) HG S21 is 19.15 to 20.17 dB and the gain
+  step 17.11 to 18.38 dB. The model bench at tt reads 19.73 dB of HG S21 against 19.69 dB on
+  transistors (0.045 dB apart) and 2.41 dB of LG S21 against 2.26 dB. With the planted fault
+  atten_s2_gate, the rf bench at tt reads -0.97 dB of HG S21 and a gain step of -0.83 dB.
 
 Largest LG input set by the ESD stack
   A stepped LG input at 2.625 V (levels of 50 ns at -15, -10, -5 and 0 dBm, fast corner,

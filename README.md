@@ -151,9 +151,10 @@ zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in L
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
-HG and -5 dBm in LG. In LG the level is set by the pad-side up diode of the ESD stack (QUP1),
-because the pad swing adds to the half supply that it holds in reverse. Near -2 dBm that diode
-reaches the 1.5 V Vce limit at 2.625 V.
+HG and -10 dBm in LG. In LG the level is set by Q2: after the input falls from -5 dBm, Q1's
+rectified base bias leaves stage 1 starved for a few nanoseconds, and Q2 then reached 1.71 V
+at 2.625 V. Near -2 dBm the pad-side up diode of the ESD stack (QUP1) also reaches the 1.5 V
+Vce limit, because the pad swing adds to the half supply that it holds in reverse.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
