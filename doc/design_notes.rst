@@ -101,8 +101,8 @@ Results with the output switch
 
   The powerup bench at 2.625 V with -20 dBm in HG and -10 dBm in LG gives a largest Vce of
   1.385 V at tt, 1.397 V at fast and 1.386 V at cold, each on QUP1, with Q2 at 1.33 to 1.37 V,
-  Q3 at 1.37 to 1.38 V and Q4 at 1.37 V (21 Dec 2026 06:19 UTC). The slow corner and the five
-  mismatch samples of that bench were not run with the switch.
+  Q3 at 1.37 to 1.38 V and Q4 at 1.37 V (21 Dec 2026 06:19 UTC). At slow it is 1.387 V on Q4
+  (06:31 UTC). The five mismatch samples of that bench were not run with the switch.
 
   Over 10 mismatch samples at tt (rf bench, 06:31 UTC) HG S21 is 19.15 to 20.17 dB and the gain
   step 17.11 to 18.38 dB. The model bench at tt reads 19.73 dB of HG S21 against 19.69 dB on
