@@ -263,6 +263,7 @@ run named above.
 | gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-36.5 to -33.9 dB), and model_s21_agreement (52.7 to 58.3 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
+| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-0.83 dB at tt in a `signoff sim` run of the rf bench, not yet in a CI run) |
 
 ## Files
 
