@@ -54,6 +54,81 @@ Powerup transient stalled at the mode change at 105 C
   bypass switched on at the slow corner. Trapezoidal integration, set in that deck alone, runs
   through. Gear with a shorter maximum step did not.
 
+Low-gain path for strong signals
+  In the first design the off stage-2 cascode held the whole supply in LG and the output swing
+  added to Q4, so the largest LG input was -15 dBm. lna_atten now holds a 240 um hv NMOS (MS2)
+  between stage 2's output and the 8 pF output coupling that both paths share. It closes in HG
+  and opens in LG, so the off cascode sees only DC. Every switch channel sits at HOLD, a third of
+  BYP_ON from an rppd divider with 10 pF to VSS: 0.83 V in LG at 2.5 V, so the LG swing no longer
+  forward-biases a channel, and 0 V in HG, so MS2 gets the full gate drive. The pi shunt arms,
+  about 290 ohm and 220 ohm, return to HOLD, and the series arm is about 15 ohm. The figures
+  below are from `signoff sim` runs of the rf bench on the extracted leaves with lna_atten,
+  lna_gain_drv and lna_clamp from their schematics, at commit ccc0d4e plus this change.
+
+Output switch cost 1.3 dB of HG S21
+  With MS2 driven straight from BYP_ONB, HG S21 at tt fell from 20.73 dB to 19.26 dB. An ideal
+  7 ohm resistor in its place cost only 0.58 dB, so most of the loss was the channel's
+  capacitance to a gate held at RF ground by the driver. Widening MS2 to 480 um gave back only
+  0.1 dB. A 20 kohm rppd now feeds the gate, which then follows the channel at RF, and HG S21 is
+  19.69 dB at tt and 16.76 dB at slow. HG NF moved by 0.004 dB. The trial runs used a copy of
+  the rf deck, run by hand at tt with lna_atten written as a SPICE subcircuit.
+
+LG S21 follows stage 1 over the corners
+  The pi arms are now a few hundred ohms, so switch Ron no longer sets the LG gain alone, but
+  LG S21 still spans 4.6 dB over the corners (-0.76 dB at slow to 3.87 dB at fast, rf bench,
+  four corners, final arms), against 1.8 to 4.5 dB before. Most of the spread is stage 1, which
+  both modes share: HG S21 spans 4.0 dB and the gain step only 1.3 dB (16.9 to 18.2 dB). Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
+  a passive pi can't do, so the pi is set for the gain step instead. Raising HOLD from a quarter
+  to a third of BYP_ON, so that no channel is forward-biased at the largest LG input, cost
+  0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest, and the shunt arms
+  were then lengthened by 5 um each to centre the step again.
+
+Results with the output switch
+  rf bench, `signoff sim` on the extracted leaves with lna_atten from its schematic, 21 Dec 2026
+  06:21 UTC. K and mu are the least from 0.1 to 20 GHz.
+
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+  Corner HG S21 LG S21 Step   HG S11 LG S11 HG NF  LG NF  HG mu LG mu Both  Both
+                                                                            K     mu
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+  tt     19.69  2.26   17.43  -19.44 -19.11 2.514  3.43   1.027 1.104 156   1.104
+  slow   16.76  -0.76  17.51  -13.52 -13.77 3.586  5.06   1.039 1.149 210   1.149
+  fast   20.76  3.87   16.89  -12.40 -12.12 1.795  2.45   1.019 1.064 134   1.064
+  cold   20.74  2.52   18.22  -17.56 -18.18 2.141  2.91   1.028 1.115 159   1.115
+  ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
+
+  S21, S11 and NF are in dB. HG K is at least 118 and LG K at least 177 at every corner.
+
+  The powerup bench at 2.625 V with -20 dBm in HG and -10 dBm in LG gives a largest Vce of
+  1.385 V at tt, 1.397 V at fast and 1.386 V at cold, each on QUP1, with Q2 at 1.33 to 1.37 V,
+  Q3 at 1.37 to 1.38 V and Q4 at 1.37 V (21 Dec 2026 06:19 UTC). At slow it is 1.387 V on Q4
+  (06:31 UTC). The five mismatch samples of that bench were not run with the switch.
+
+  Over 10 mismatch samples at tt (rf bench, 06:31 UTC) HG S21 is 19.15 to 20.17 dB and the gain
+  step 17.11 to 18.38 dB. The model bench at tt reads 19.73 dB of HG S21 against 19.69 dB on
+  transistors (0.045 dB apart) and 2.41 dB of LG S21 against 2.26 dB. With the planted fault
+  atten_s2_gate, the rf bench at tt reads -0.97 dB of HG S21 and a gain step of -0.83 dB.
+
+Largest LG input set by the ESD stack
+  A stepped LG input at 2.625 V (levels of 50 ns at -15, -10, -5 and 0 dBm, fast corner,
+  hand-run copy of the deck) put the pad-side up diode QUP1 at 1.450 V at -5 dBm and 1.502 V at
+  0 dBm, while Q2 reached 1.38 V, Q3 1.41 V and Q4 1.36 V. The pad swing adds to the half
+  supply that each ESD diode holds in reverse, and the ESD stack is fixed by the specification,
+  so QUP1 sets the LG level.
+
+Stage 1 starved after a burst that stopped at full level
+  With the LG burst of the powerup bench stepped up to -2 dBm and stopped at once, Q2 reached
+  2.03 V at tt and 2.05 V at cold (2.625 V) 6 ns after the burst ended, and QUP1 1.51 V during
+  it. The strong input rectifies in Q1's base-emitter junction and pulls its base below its
+  bias, so after the burst Q1 carries almost no current until the base feed recharges it. The
+  tank then rises towards VDD while Q2's emitter stays low. Stepping the burst back down did
+  not cure it: with levels of 25 ns at -15, -10, -5, -10 and -15 dBm, Q2 reached 1.71 V at tt,
+  1.69 V at fast and 1.71 V at cold (2.625 V) 4 ns after the step from -5 to -10 dBm, while
+  QUP1 stayed at 1.45 to 1.47 V. So Q2 in stage 1, not the ESD stack, sets the LG level on this
+  bench, and the fix lies in stage 1's base feed or in a DC pull on the tank that holds Q2's
+  collector down while Q1 recovers. lna_stage1 is drawn and was left unchanged, so the powerup
+  bench now steps its LG burst through -15, -10 and -15 dBm.
+
 Bias
 ----
 

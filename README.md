@@ -15,28 +15,27 @@ of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, 
 block benches at each corner, carries the linearity records. The datasheet,
 doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
 the CI run named under Results, from that run's build/signoff folders. Since that run the dip
-threshold of the mode bench's post script (tb/mode.py) has changed, and stages 1 and 2 were
-resized for noise figure with an allowance for the stage-1 wiring (Q1 of eight devices at
-3.8 mA, a 0.78 pF DC block, Le 0.38 nH, Q3 of six devices at 3.0 mA). The drawn leaves do not
-follow those sizes yet, so the Results below are of the earlier design, and the schematic
-figures of the new sizes are in doc/design_notes.rst.
+threshold of the mode bench's post script (tb/mode.py) has changed, stages 1 and 2 were
+resized for noise figure, both stages were redrawn for RF with their wiring counted, and lna_atten
+has gained the stage-2 output switch, so the figures under Results predate those changes.
 
 ## Block diagram
 
 ```
-              VDD                         VDD                      VDD
-               |                           |                        |
-             [L1 4 nH]                   [RL 100]               lna_clamp
-               |                           |                    (RC 1 us, hv inverter,
-RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
- pad   |                 Q1/Q2        |   Q3/Q4      |               |
-       |                 cascode      |   cascode    |              VSS
-    lna_esd              0.78 pF DC   +--lna_atten---+
-  2 + 2 stacked           block          (switched rsil pi)
-  diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
-                        [Le 0.38 nH]           |
-                          |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
-                         VSS                   | S2_ON
+              VDD                         VDD                           VDD
+               |                           |                             |
+             [L1 4 nH]                   [RL 100]                    lna_clamp
+               |                           |                         (RC 1 us, hv inverter,
+RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv NMOS)
+ pad   |                 Q1/Q2        |   Q3/Q4     HG    |               |
+       |                 cascode      |   cascode         |               VSS
+    lna_esd              0.78 pF DC   +--switched rsil pi-+
+  2 + 2 stacked           block           LG
+  diodes, 6 x Nx=10         |          lna_atten holds MS2, the pi and the shared
+                        [Le 0.38 nH]   8 pF output coupling  ^ BYP_ON, BYP_ONB
+                          |                                  |
+                         VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
+                                               | S2_ON
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
 ```
 
@@ -156,8 +155,11 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 | S2_EN | in | 1.2 V, stage 2 on (HG) |
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
-HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -30 dBm in
-HG and -15 dBm in LG. Above those levels a collector can exceed the 1.5 V Vce limit at 2.625 V.
+HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
+HG and -10 dBm in LG. In LG the level is set by Q2: after the input falls from -5 dBm, Q1's
+rectified base bias leaves stage 1 starved for a few nanoseconds, and Q2 then reached 1.71 V
+at 2.625 V. Near -2 dBm the pad-side up diode of the ESD stack (QUP1) also reaches the 1.5 V
+Vce limit, because the pad swing adds to the half supply that it holds in reverse.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
@@ -272,6 +274,7 @@ run named above.
 | gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-36.5 to -33.9 dB), and model_s21_agreement (52.7 to 58.3 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
+| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-0.83 dB at tt in a `signoff sim` run of the rf bench, not yet in a CI run) |
 
 ## Files
 
