@@ -216,3 +216,19 @@ def test_mode_change_file(tmp_path, datasheet):
 def test_ordinals(datasheet):
     assert [datasheet.ordinal(n) for n in (1, 2, 3, 11, 12, 13, 21, 48)] == \
         ["1st", "2nd", "3rd", "11th", "12th", "13th", "21st", "48th"]
+
+
+def test_largest_powerup_input(tmp_path, datasheet):
+    deck = tmp_path / "powerup.sp"
+
+    # the largest level counts, whichever order the steps come in
+    deck.write_text(".param emf_hg1={2*sqrt(2*50*1e-5)} emf_hg2={2*sqrt(2*50*1e-6)}\n"
+                    ".param emf_lg1={2*sqrt(2*50*3.162e-5)} emf_lg2={2*sqrt(2*50*1e-4)}\n")
+    levels = datasheet.powerup_inputs(deck)
+    assert levels["hg"] == pytest.approx(-20.0)
+    assert levels["lg"] == pytest.approx(-10.0)
+
+    # a deck with no low-gain level stops the generator
+    deck.write_text(".param emf_hg1={2*sqrt(2*50*1e-5)}\n")
+    with pytest.raises(datasheet.DatasheetError, match="no emf_lg"):
+        datasheet.powerup_inputs(deck)

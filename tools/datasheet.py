@@ -502,14 +502,17 @@ def read_mode_change(path):
 
 
 def powerup_inputs(path):
-    """Largest input power of each mode from the powerup deck's source amplitudes."""
+    """Largest input power of each mode from the powerup deck's source amplitudes.
+
+    A burst may step through several levels (emf_hg1, emf_hg2, ...); the largest one counts.
+    """
     text = (ROOT / path).read_text()
     levels = {}
     for mode in ("hg", "lg"):
-        match = re.search(rf"emf_{mode}=\{{2\*sqrt\(2\*50\*([0-9.eE+-]+)\)\}}", text)
-        if not match:
+        powers = re.findall(rf"emf_{mode}[0-9]*=\{{2\*sqrt\(2\*50\*([0-9.eE+-]+)\)\}}", text)
+        if not powers:
             raise DatasheetError(f"{path} sets no emf_{mode} as 2*sqrt(2*50*P)")
-        levels[mode] = 10 * math.log10(float(match.group(1)) / 1e-3)
+        levels[mode] = 10 * math.log10(max(float(power) for power in powers) / 1e-3)
     return levels
 
 
