@@ -17,9 +17,10 @@ N -200 -200 520 -200 {lab=VDD}
 N -200 440 1300 440 {lab=VSS}
 
 N 520 -200 520 -110 {lab=VDD}
-C {sg13g2_pr/rsil.sym} 520 -80 0 0 {name=RL w=2e-6 l=27.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-T {100 ohm load: 0.3 V drop at 3 mA,
-output near 33 ohm with the 50 ohm load} 640 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 520 -80 0 0 {name=RL w=2e-6 l=34.77e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {125 ohm load: 0.38 V drop at 3 mA, output near
+36 ohm with the 50 ohm load, which buys back part
+of the output switch's loss in high gain} 640 -120 0 0 0.15 0.15 {}
 N 520 -50 520 0 {lab=collector}
 
 N 320 0 570 0 {lab=collector}

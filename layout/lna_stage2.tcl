@@ -8,7 +8,7 @@ set q4_count 2
 set re     {rsil_w4_l10p17 4 10.17}
 set rb     {rppd_l14p3 14.3}
 set rbleed {rhigh_l30p3 30.3}
-set rl     {rsil_w2_l27p4 27.4}
+set rl     {rsil_w2_l34p77 34.77}
 set cin    {cmim_25p8 25.8}
 set ccas   {cmim_36p5 36.5}
 set cmid   {cmim_18p2 18.2}
