@@ -64,7 +64,9 @@ def check_config(config):
         fail(f"the schematic path of {CONFIG} differs from that of {PRODUCT}")
     if config["spice"] != product["spice"]:
         fail(f"the [spice] entry of {CONFIG} differs from that of {PRODUCT}")
-    if config["bench"] != product["bench"]:
+    # Compare the benches that the crossings run; the product's command and record benches stay out
+    product_benches = [bench for bench in product["bench"] if bench["name"] in BENCHES]
+    if config["bench"] != product_benches:
         fail(f"the benches of {CONFIG} differ from those of {PRODUCT}")
     if config.get("cell") != product.get("cell"):
         fail(f"the [[cell]] entries (layouts and extractions) of {CONFIG} differ from those of {PRODUCT}")
