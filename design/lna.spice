@@ -16,7 +16,7 @@ xbus_vdd VDD vdd_core Rparasitic r=0.18
 xbus_vss VSS vss_core Rparasitic r=0.18
 
 * Coils, off the drawn core
-xlb rfin_core lbin lna_coil L=9.5n
+xlb rfin_core lbin lna_coil L=9.8n
 xle e1_pin VSS lna_coil L=0.34n
 xl1 feed1 tank1 lna_coil L=4n
 

@@ -161,10 +161,10 @@ keeps Q2 conducting and both
 Vce defined with no bias current} 1395 300 0 0 0.15 0.15 {}
 
 N -200 300 30 300 {lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 60 300 3 0 {name=CDC model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
-T {0.78 pF DC block, sized from the PS
-pulse's base current C x dV/dt: 1.57 mA
-at slow against 1.6 mA} -180 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 60 300 3 0 {name=CDC model=cap_cmim w=22.0e-6 l=22.0e-6 m=1 spiceprefix=X}
+T {0.73 pF DC block, sized from the PS
+pulse's base current C x dV/dt: 1.66 mA
+at slow with 0.78 pF, over the 1.6 mA aim} -180 320 0 0 0.15 0.15 {}
 N 90 300 1180 300 {lab=base}
 N 1180 300 1460 300 {lab=base}
 C {lab_wire.sym} 240 300 0 0 {name=l13 lab=base}

@@ -1280,11 +1280,40 @@ Final sizes
   drawn emitter loop is subtracted from it.
 
 Power-up stalled at fast after the stage-2 resize
-  With the final sizes the powerup bench (schematic, no wiring allowance) ran at tt, with the
-  largest abs(Vce) 1.39 V (Q4) at 2.625 V, but stopped at fast with "timestep too small" in the
-  stage-2 helper QHELP2 at 48.5 us, as stage 2 turns on for the return to HG. The landed sizes
-  run through the same bench at fast (largest abs(Vce) 1.42 V, Q4). With every final size but
-  Q3 of four devices (ratio 40) or five devices (ratio 50), the bench ran through at fast with
-  1.43 V and 1.42 V (Q4), so the stall comes with the sixth stage-2 device and the ratio of 60.
-  Its mechanism is not found yet, and the powerup rows at fast stay unmeasured for the final
-  sizes. Five devices are the next attempt, to be rerun on rf, model and powerup.
+  With the resized stages on the schematic, one powerup run at fast stopped with "timestep too
+  small" in the stage-2 helper QHELP2 at 48.5 us, as stage 2 turned on for the return to HG,
+  while four or five stage-2 devices ran through. The same bench on the merged design (output
+  switch, drawn wiring, Q3 of six devices) ran through at every corner
+  (``signoff sim signoff/lna.toml powerup --corner tt,slow,fast,cold``, extracted leaves,
+  2026-12-21 06:32 UTC), with the largest abs(Vce) 1.41 V (Q3, slow, 2.625 V). The stall was
+  not traced further, so it is a known hazard of this bench: if it returns, look at QHELP2's
+  emitter node first.
+
+Closing trades on the extracted leaves
+  With the output switch in place and the wiring counted, three aims were short on the
+  extracted leaves (rf, pulse_ps and pulse_nd at the four corners, 2026-12-21 06:38 to 07:06
+  UTC). Each was bought back with one change, in this order:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Why
+       - Before
+       - After
+     * - RL 100 to 125 ohm (lna_stage2, rsil 2 um by 34.77 um)
+       - the output switch took 1 dB of HG S21
+       - HG S21 16.83 dB at slow
+       - 17.34 dB at slow
+     * - CDC 0.78 to 0.73 pF (cap_cmim 22 um square)
+       - the PS base current passed the 1.6 mA aim
+       - 1.66 mA at slow, 1.60 mA at cold
+       - 1.53 mA at slow, 1.50 mA at cold
+     * - Lb 9.5 to 9.8 nH
+       - the smaller block moved the input match up in frequency
+       - LG S11 -11.67 dB at fast
+       - -12.88 dB at fast
+
+  After the three changes rf reads HG NF 2.22 dB at tt and 3.14 dB at slow, HG S21 17.31 dB at
+  slow, S11 -12.88 dB worst (LG, fast) and a gain step of 16.28 to 17.21 dB (extracted leaves,
+  2026-12-21 07:10 UTC).

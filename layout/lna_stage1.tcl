@@ -9,7 +9,7 @@ set rb     {rppd_l14p3 14.3}
 set rbleed {rhigh_l30p3 30.3}
 set rdrop  {rsil_w2_l34p77 34.77}
 set rpar   {rsil_w0p5_l9p07 9.07}
-set cdc    {cmim_22p8 22.8}
+set cdc    {cmim_22 22.0}
 set cex    {cmim_22p3 22.3}
 set ctank  {cmim_21p5 21.5}
 set cfeed  {cmim_57p7 57.7}
