@@ -61,9 +61,10 @@ Low-gain path for strong signals
   and opens in LG, so the off cascode sees only DC. Every switch channel sits at HOLD, a third of
   BYP_ON from an rppd divider with 10 pF to VSS: 0.83 V in LG at 2.5 V, so the LG swing no longer
   forward-biases a channel, and 0 V in HG, so MS2 gets the full gate drive. The pi shunt arms,
-  about 290 ohm and 220 ohm, return to HOLD, and the series arm is about 15 ohm. The figures
-  below are from `signoff sim` runs of the rf bench on the extracted leaves with lna_atten,
-  lna_gain_drv and lna_clamp from their schematics, at commit ccc0d4e plus this change.
+  about 290 ohm and 220 ohm, return to HOLD, and the series arm is about 15 ohm. The trial
+  figures of the next entry are from `signoff sim` runs of the rf bench on the extracted leaves
+  with lna_atten, lna_gain_drv and lna_clamp from their schematics, at commit ccc0d4e plus this
+  change, before stage 1 was resized.
 
 Output switch cost 1.3 dB of HG S21
   With MS2 driven straight from BYP_ONB, HG S21 at tt fell from 20.73 dB to 19.26 dB. An ideal
@@ -74,60 +75,99 @@ Output switch cost 1.3 dB of HG S21
   the rf deck, run by hand at tt with lna_atten written as a SPICE subcircuit.
 
 LG S21 follows stage 1 over the corners
-  The pi arms are now a few hundred ohms, so switch Ron no longer sets the LG gain alone, but
-  LG S21 still spans 4.6 dB over the corners (-0.76 dB at slow to 3.87 dB at fast, rf bench,
-  four corners, final arms), against 1.8 to 4.5 dB before. Most of the spread is stage 1, which
-  both modes share: HG S21 spans 4.0 dB and the gain step only 1.3 dB (16.9 to 18.2 dB). Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
+  The pi arms are a few hundred ohms, so switch Ron no longer sets the LG gain alone, but LG
+  S21 still spans 4.3 dB over the corners on the resized stage 1 (0.42 dB at slow to 4.75 dB at
+  fast, rf bench, four corners, 07:01 UTC). Most of the spread is stage 1, which both modes
+  share: HG S21 spans 3.4 dB and the gain step only 1.1 dB. The tank pull, an rsil like the
+  pi arms and RPAR, moves LG S21 by the same 1.03 to 1.10 dB at every corner, so the span stays
+  4.2 dB. Holding LG S21 within 1.5 dB would take a pi that cancels stage 1's own spread, which
   a passive pi can't do, so the pi is set for the gain step instead. Raising HOLD from a quarter
   to a third of BYP_ON, so that no channel is forward-biased at the largest LG input, cost
   0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest, and the shunt arms
   were then lengthened by 5 um each to centre the step again.
 
-Results with the output switch
-  rf bench, `signoff sim` on the extracted leaves with lna_atten from its schematic, 21 Dec 2026
-  06:21 UTC. K and mu are the least from 0.1 to 20 GHz.
+Results with the output switch and the tank pull
+  rf bench, `signoff sim` at the four corners on the extracted leaves (Q1 of eight devices)
+  with lna_atten, lna_gain_drv and lna_clamp from their schematics, 21 Dec 2026 07:19 UTC, with
+  the tank pull of the entry "Tank pull in low gain" below. K and mu are the least from 0.1 to
+  20 GHz.
 
   ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
   Corner HG S21 LG S21 Step   HG S11 LG S11 HG NF  LG NF  HG mu LG mu Both  Both
                                                                             K     mu
   ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
-  tt     19.69  2.26   17.43  -19.44 -19.11 2.514  3.43   1.027 1.104 156   1.104
-  slow   16.76  -0.76  17.51  -13.52 -13.77 3.586  5.06   1.039 1.149 210   1.149
-  fast   20.76  3.87   16.89  -12.40 -12.12 1.795  2.45   1.019 1.064 134   1.064
-  cold   20.74  2.52   18.22  -17.56 -18.18 2.141  2.91   1.028 1.115 159   1.115
+  tt     19.11  2.31   16.79  -22.03 -23.33 2.195  3.21   1.027 1.103 309   1.103
+  slow   16.66  -0.62  17.29  -12.62 -12.92 3.115  4.77   1.039 1.149 345   1.149
+  fast   20.15  3.61   16.54  -14.11 -13.62 1.582  2.33   1.019 1.064 344   1.063
+  cold   19.93  2.47   17.46  -15.25 -15.74 1.846  2.71   1.028 1.115 342   1.115
   ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ===== =====
 
-  S21, S11 and NF are in dB. HG K is at least 118 and LG K at least 177 at every corner.
+  S21, S11 and NF are in dB. HG K is at least 97 and LG K at least 553 at every corner. The
+  same bench without the pull (07:01 UTC) read HG S21 of 19.19, 16.83, 20.19 and 20.03 dB, LG
+  S21 of 3.37, 0.42, 4.75 and 3.52 dB, HG NF of 2.193, 3.109, 1.582 and 1.845 dB, and a gain
+  step of 15.44 to 16.51 dB (tt, slow, fast, cold). The pull costs 0.04 to 0.16 dB of HG S21
+  and at most 0.007 dB of HG NF. HG S21 at slow stays below the 17 dB aim, with or without it.
 
-  The powerup bench at 2.625 V with -20 dBm in HG and -10 dBm in LG gives a largest Vce of
-  1.385 V at tt, 1.397 V at fast and 1.386 V at cold, each on QUP1, with Q2 at 1.33 to 1.37 V,
-  Q3 at 1.37 to 1.38 V and Q4 at 1.37 V (21 Dec 2026 06:19 UTC). At slow it is 1.387 V on Q4
-  (06:31 UTC). The five mismatch samples of that bench were not run with the switch.
-
-  Over 10 mismatch samples at tt (rf bench, 06:31 UTC) HG S21 is 19.15 to 20.17 dB and the gain
-  step 17.11 to 18.38 dB. The model bench at tt reads 19.73 dB of HG S21 against 19.69 dB on
-  transistors (0.045 dB apart) and 2.41 dB of LG S21 against 2.26 dB. With the planted fault
-  atten_s2_gate, the rf bench at tt reads -0.97 dB of HG S21 and a gain step of -0.83 dB.
-
-Largest LG input set by the ESD stack
-  A stepped LG input at 2.625 V (levels of 50 ns at -15, -10, -5 and 0 dBm, fast corner,
-  hand-run copy of the deck) put the pad-side up diode QUP1 at 1.450 V at -5 dBm and 1.502 V at
-  0 dBm, while Q2 reached 1.38 V, Q3 1.41 V and Q4 1.36 V. The pad swing adds to the half
-  supply that each ESD diode holds in reverse, and the ESD stack is fixed by the specification,
-  so QUP1 sets the LG level.
+  With the planted fault atten_s2_gate on a copy of this tree, the rf bench at tt reads
+  -1.53 dB of HG S21 and a gain step of -1.54 dB (07:17 UTC). The model bench and the rf
+  mismatch samples were not rerun with the pull.
 
 Stage 1 starved after a burst that stopped at full level
   With the LG burst of the powerup bench stepped up to -2 dBm and stopped at once, Q2 reached
   2.03 V at tt and 2.05 V at cold (2.625 V) 6 ns after the burst ended, and QUP1 1.51 V during
   it. The strong input rectifies in Q1's base-emitter junction and pulls its base below its
   bias, so after the burst Q1 carries almost no current until the base feed recharges it. The
-  tank then rises towards VDD while Q2's emitter stays low. Stepping the burst back down did
-  not cure it: with levels of 25 ns at -15, -10, -5, -10 and -15 dBm, Q2 reached 1.71 V at tt,
-  1.69 V at fast and 1.71 V at cold (2.625 V) 4 ns after the step from -5 to -10 dBm, while
-  QUP1 stayed at 1.45 to 1.47 V. So Q2 in stage 1, not the ESD stack, sets the LG level on this
-  bench, and the fix lies in stage 1's base feed or in a DC pull on the tank that holds Q2's
-  collector down while Q1 recovers. lna_stage1 is drawn and was left unchanged, so the powerup
-  bench now steps its LG burst through -15, -10 and -15 dBm.
+  tank then rises towards VDD while Q2's emitter stays low. Stepping the burst back down does
+  not cure it, which the runs below repeat on the resized stage 1.
+
+Largest LG input on the resized stage 1
+  Q1 of eight devices at 3.9 mA, RPAR 140 ohm and RDROP 125 ohm were run with the LG burst
+  stepped through -15, -10, -5, -10 and -15 dBm in levels of 25 ns (powerup bench with the same
+  stimulus as the committed one, `signoff sim` at 2.625 V, extracted leaves with lna_atten,
+  lna_gain_drv and lna_clamp from their schematics, commit 2c8f7c6, 21 Dec 2026 06:51 UTC).
+  The largest Vce was 1.833 V at tt, 1.787 V at fast and 1.770 V at cold, each on Q2 of
+  stage 1, 3 ns after the step from -5 to -10 dBm. During the -5 dBm level Q2 already read
+  1.59 V at tt, 1.53 V at fast and 1.49 V at cold, and QUP1 read 1.449 V, 1.469 V and 1.449 V.
+  So Q2 sets the LG level on this stage 1, between -10 dBm, which the committed bench held on
+  the earlier stage 1, and -5 dBm. The -10 dBm burst was not rerun on this stage 1 before the
+  change below.
+
+Tank pull in low gain
+  lna_atten now holds a pull from the tank (its IN) to VSS: RPULL, a 48 um rsil of about
+  345 ohm, in series with MPULL, a 40 um hv NMOS whose gate BYP_ON drives through 20 kohm of
+  rppd, as for MS2. It was sized by hand to draw about 3.5 mA through RDROP in LG, which
+  lowers the tank by about 0.45 V, and to hold the tank near 2.0 V instead of VDD while Q1
+  starves after a burst (no run printed the tank voltage). It also de-Qs the tank, which costs
+  about 1 dB of LG S21, so the gain step rises by the same amount and stays inside 14 to 20 dB
+  without a change to the pi.
+
+  The first attempt drove MPULL's gate straight from BYP_ON. On a hand-run copy of the
+  powerup deck with that lna_atten in its cells (2.625 V, same burst) it read 1.448 V at tt, on
+  QUP1 during the -5 dBm level, with Q2 at 1.36 V. At fast the run stopped at 31.3 us with
+  "timestep too small" in the stage-2 helper QHELP2, as the reference arrives and before any
+  burst. Its cause was not traced. The cold run was stopped unfinished when the second
+  attempt started. The rf bench
+  at the four corners (06:56 UTC) read HG S21 0.05 to 0.18 dB below the design without the
+  pull, HG NF 0.001 to 0.007 dB higher, and LG S21 1.03 to 1.10 dB lower.
+
+  The second attempt adds the 20 kohm gate feed, so the gate follows the channel at RF. The
+  powerup bench as committed, with the LG burst topping at -5 dBm, reads the figures below (`signoff sim`, four corners, 2.625 V, extracted leaves with
+  lna_atten, lna_gain_drv and lna_clamp from their schematics, 21 Dec 2026 07:17 UTC).
+
+  ====== ====== ========== ====== ====== ====== ======
+  Corner Vce    Set by     Q2     Q1     Q3     Q4
+  ====== ====== ========== ====== ====== ====== ======
+  tt     1.448  QUP1       1.359  1.329  1.416  1.374
+  slow   1.439  QUP1       1.277  1.350  1.420  1.409
+  fast   1.467  QUP1       1.323  1.309  1.406  1.366
+  cold   1.448  QUP1       1.360  1.317  1.405  1.376
+  ====== ====== ========== ====== ====== ====== ======
+
+  Vce is the largest of every npn13G2 over the whole run, in volts. QUP1 now sets the LG level
+  during the -5 dBm level, with 0.03 V to spare at fast, and Q2 stays below 1.37 V. The
+  stage-2 current when BYP_EN falls reads 99.4 to 99.7 % on the same runs. The ESD stack is fixed by the specification, so QUP1's 1.50 V near 0 dBm, measured on the
+  earlier stage 1, bounds the LG input however the tank is held. The five mismatch samples of
+  the powerup bench and the model bench (LG IIP3 and P1dB) were not run with the pull.
 
 Bias
 ----

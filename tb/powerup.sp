@@ -34,22 +34,25 @@ xbuf_s2 s2_en s2_core vddd 0 sg13g2_buf_1
 xbuf_byp byp_en byp_core vddd 0 sg13g2_buf_1
 rready ready 0 1meg
 
-* Largest input of each mode at 2.44 GHz: -20 dBm in high gain, -10 dBm in low gain.
-* Each burst steps up and back down in levels of 61 cycles (25 ns). A full-level start
+* Largest input of each mode at 2.44 GHz: -20 dBm in high gain, -5 dBm in low gain.
+* Each burst steps up and back down in levels of 61 cycles (25 ns), through -30, -20 and
+* -30 dBm in high gain and -15, -10, -5, -10 and -15 dBm in low gain. A full-level start
 * stalls the integrator, and a full-level stop leaves stage 1 starved while the rectified
 * base bias recovers. Each sine starts on a whole cycle, so the last ones cancel the burst
 * exactly.
 .param freq=2.44g level=61/freq t_hg=40u t_lg=46u
 .param emf_hg1={2*sqrt(2*50*1e-6)} emf_hg2={2*sqrt(2*50*1e-5)}
-.param emf_lg1={2*sqrt(2*50*3.162e-5)} emf_lg2={2*sqrt(2*50*1e-4)}
+.param emf_lg1={2*sqrt(2*50*3.162e-5)} emf_lg2={2*sqrt(2*50*1e-4)} emf_lg3={2*sqrt(2*50*3.162e-4)}
 vrf_hg1 src n1 sin(0 {emf_hg1} {freq} {t_hg})
 vrf_hg2 n1 n2 sin(0 {emf_hg2-emf_hg1} {freq} {t_hg+level})
 vrf_hg3 n2 n3 sin(0 {emf_hg1-emf_hg2} {freq} {t_hg+2*level})
 vrf_hg4 n3 n4 sin(0 {-emf_hg1} {freq} {t_hg+3*level})
 vrf_lg1 n4 n5 sin(0 {emf_lg1} {freq} {t_lg})
 vrf_lg2 n5 n6 sin(0 {emf_lg2-emf_lg1} {freq} {t_lg+level})
-vrf_lg3 n6 n7 sin(0 {emf_lg1-emf_lg2} {freq} {t_lg+2*level})
-vrf_lg4 n7 0 sin(0 {-emf_lg1} {freq} {t_lg+3*level})
+vrf_lg3 n6 n7 sin(0 {emf_lg3-emf_lg2} {freq} {t_lg+2*level})
+vrf_lg4 n7 n8 sin(0 {emf_lg2-emf_lg3} {freq} {t_lg+3*level})
+vrf_lg5 n8 n9 sin(0 {emf_lg1-emf_lg2} {freq} {t_lg+4*level})
+vrf_lg6 n9 0 sin(0 {-emf_lg1} {freq} {t_lg+5*level})
 rsrc src rfin 50
 rpad rfin pad 2
 cpad pad 0 80f

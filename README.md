@@ -156,10 +156,11 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
-HG and -10 dBm in LG. In LG the level is set by Q2: after the input falls from -5 dBm, Q1's
-rectified base bias leaves stage 1 starved for a few nanoseconds, and Q2 then reached 1.71 V
-at 2.625 V. Near -2 dBm the pad-side up diode of the ESD stack (QUP1) also reaches the 1.5 V
-Vce limit, because the pad swing adds to the half supply that it holds in reverse.
+HG and -5 dBm in LG. In LG a pull in lna_atten holds the stage-1 tank down, because after a
+strong input Q1's rectified base bias leaves stage 1 starved for a few nanoseconds and the tank
+would otherwise rise towards VDD across Q2. The level is then set by the pad-side up diode of
+the ESD stack (QUP1), which reads about 1.45 V at -5 dBm and 2.625 V and reaches the 1.5 V Vce
+limit near 0 dBm, because the pad swing adds to the half supply that it holds in reverse.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
@@ -274,7 +275,7 @@ run named above.
 | gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-36.5 to -33.9 dB), and model_s21_agreement (52.7 to 58.3 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
-| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-0.83 dB at tt in a `signoff sim` run of the rf bench, not yet in a CI run) |
+| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.54 dB at tt in a `signoff sim` run of the rf bench, not yet in a CI run) |
 
 ## Files
 
