@@ -26,7 +26,7 @@ N -120 100 -120 160 {lab=HOLD}
 C {sg13g2_pr/rppd.sym} -120 190 0 0 {name=RBOT w=0.5e-6 l=12.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -120 220 -120 240 {lab=VSS}
 T {13.3k over 6.7k: HOLD is BYP_ON / 3,
-0.83 V in low gain, 0 V in high gain} -100 105 0 0 0.15 0.15 {}
+0.83 V in low gain, 0 V in high gain} -600 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -40 190 0 0 {name=CHOLD model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 N -40 220 -40 240 {lab=VSS}
 T {10 pF: HOLD is the RF
@@ -49,13 +49,13 @@ N -260 150 -230 150 {lab=gatep}
 C {lab_wire.sym} -250 150 0 0 {name=l18 lab=gatep}
 C {sg13g2_pr/rppd.sym} -290 150 1 0 {name=RGATEP w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -320 150 0 0 {name=l16 lab=BYP_ON}
-T {20 kohm gate feed, as for MS2} -400 185 0 0 0.15 0.15 {}
+T {20 kohm gate feed} -360 175 0 0 0.15 0.15 {}
 C {lab_pin.sym} -190 150 0 1 {name=l17 lab=VSS}
 N -190 180 -190 240 {lab=VSS}
 T {Tank pull, about 400 ohm to VSS in low gain:
 it holds the tank and Q2's collector down
 while stage 1 recovers from a strong burst,
-and it de-Qs the tank} -600 40 0 0 0.15 0.15 {}
+and it de-Qs the tank} -620 20 0 0 0.15 0.15 {}
 
 C {lab_wire.sym} 220 0 0 0 {name=l1 lab=inner}
 
