@@ -166,8 +166,10 @@ Tank pull in low gain
   Vce is the largest of every npn13G2 over the whole run, in volts. QUP1 now sets the LG level
   during the -5 dBm level, with 0.03 V to spare at fast, and Q2 stays below 1.37 V. The
   stage-2 current when BYP_EN falls reads 99.4 to 99.7 % on the same runs. The ESD stack is fixed by the specification, so QUP1's 1.50 V near 0 dBm, measured on the
-  earlier stage 1, bounds the LG input however the tank is held. The five mismatch samples of
-  the powerup bench and the model bench (LG IIP3 and P1dB) were not run with the pull.
+  earlier stage 1, bounds the LG input however the tank is held. Four mismatch samples of the
+  powerup bench at tt (`signoff sim --samples 5`, 2.625 V, 07:36 UTC) read 1.442 to 1.447 V,
+  each on QUP1. The fifth sample was stopped unfinished, and the model bench (LG IIP3 and
+  P1dB) was not run with the pull.
 
 Bias
 ----
