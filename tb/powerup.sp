@@ -1,9 +1,10 @@
 powerup: supply ramp, late reference, gain controller in the loop, largest input of each mode
 .include ../design/lna.spice
 
-* Integrate with trap here. With gear, the run stalls in Q1's self-heating at
-* the mode switch at 105 C.
-.option method=trap
+* Integrate with damped trap here. With gear, the run stalls in Q1's self-heating at
+* the mode switch at 105 C, and with plain trap (xmu=0.5) it stalls in the stage-2
+* helper QHELP2 as IREF comes up at fast.
+.option method=trap xmu=0.4
 
 * Supply ramps in 10 us, VDDD with it
 .param t_ramp=10u t_iref=30u
