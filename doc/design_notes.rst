@@ -1322,14 +1322,15 @@ Final sizes
   drawn emitter loop is subtracted from it.
 
 Power-up stalled at fast after the stage-2 resize
-  With the resized stages on the schematic, one powerup run at fast stopped with "timestep too
-  small" in the stage-2 helper QHELP2 at 48.5 us, as stage 2 turned on for the return to HG,
-  while four or five stage-2 devices ran through. The same bench on the merged design (output
-  switch, drawn wiring, Q3 of six devices) ran through at every corner
-  (``signoff sim signoff/lna.toml powerup --corner tt,slow,fast,cold``, extracted leaves,
-  2026-12-21 06:32 UTC), with the largest abs(Vce) 1.41 V (Q3, slow, 2.625 V). The stall was
-  not traced further, so it is a known hazard of this bench: if it returns, look at QHELP2's
-  emitter node first.
+  With the resized stages, powerup runs at fast stopped with "timestep too small" in the
+  stage-2 helper QHELP2 (at 48.5 us on the schematic, and at 31.4 us, as IREF comes up, on the
+  extracted leaves after the closing trades below, run of 2026-12-21 07:09 UTC). Other runs of
+  nearly the same circuit ran through, so the stall was numerical and came and went with small
+  changes. The deck integrated with plain trap, chosen earlier because gear stalled at 105 C
+  (see above). Two hand runs of the failing deck to 34 us, one with gear and one with trap
+  damped by xmu=0.4, both passed 31.4 us. The deck now sets ``method=trap xmu=0.4``, which
+  keeps trap's behaviour at the 105 C mode switch and damps the ringing that stalled QHELP2.
+  The crossing runs and the CI run cover it at every corner.
 
 Closing trades on the extracted leaves
   With the output switch in place and the wiring counted, three aims were short on the
@@ -1358,4 +1359,7 @@ Closing trades on the extracted leaves
 
   After the three changes rf reads HG NF 2.22 dB at tt and 3.14 dB at slow, HG S21 17.31 dB at
   slow, S11 -12.88 dB worst (LG, fast) and a gain step of 16.28 to 17.21 dB (extracted leaves,
-  2026-12-21 07:10 UTC).
+  2026-12-21 07:10 UTC). With the tank pull added (the entry "Tank pull in low gain"), rf reads
+  HG NF 2.22 dB at tt and 3.14 dB at slow, HG S21 17.15 dB at slow, S11 -12.86 dB worst (LG,
+  fast) and a gain step of 17.38 to 18.15 dB (four corners, 2026-12-21 07:43 UTC), so the step-4
+  aims for NF, HG S21 and S11 hold together on the extracted leaves with the wiring counted.
