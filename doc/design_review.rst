@@ -219,8 +219,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        0.69 pF block and 6.51 mA with a 3 pF block and Lb of 4.5 nH, because once Q1's
        base-emitter conducts CEX takes only CEX times the change in Vbe and cannot carry the edge.
      - high
-     - The DC block is sized from the base-current row first: 0.78 pF, which keeps the PS base
-       current at or below the 1.6 mA aim at every corner. The noise figure is bought from the
+     - The DC block is sized from the base-current row first: 0.73 pF, which keeps the PS base
+       current at or below the 1.6 mA aim at every corner (0.78 pF read 1.66 mA at slow). The noise figure is bought from the
        wiring (stage 1 redrawn with its base and emitter fed from the middle of the Q1 array),
        from Ic1 (Q1 of eight devices at about 3.9 mA) and from CEX (0.75 pF), each a recorded
        trade in the design notes.
