@@ -48,19 +48,20 @@ COMMAND_SOURCES = {
 }
 
 BLOCK_DIAGRAM = r"""
-              VDD                         VDD                      VDD
-               |                           |                        |
-             [L1 4 nH]                   [RL 100]               lna_clamp
-               |                           |                    (RC 1 us, hv inverter,
-RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--+-- RFOUT    12 mm hv NMOS)
- pad   |                 Q1/Q2        |   Q3/Q4      |               |
-       |                 cascode      |   cascode    |              VSS
-    lna_esd              0.70 pF DC   +--lna_atten---+
-  2 + 2 stacked           block          (switched rsil pi)
-  diodes, 6 x Nx=10         |                    ^ BYP_ON, BYP_ONB
-                        [Le 0.47 nH]           |
-                          |             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V) <-- lna_gain_ctrl <-- GAIN, CLK, RST_N
-                         VSS                   | S2_ON                                  |
+              VDD                         VDD                           VDD
+               |                           |                             |
+             [L1 4 nH]                   [RL 125]                    lna_clamp
+               |                           |                         (RC 1 us, hv inverter,
+RFIN --+--[Lb 9.8 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv NMOS)
+ pad   |                 Q1/Q2        |   Q3/Q4     HG    |               |
+       |                 cascode      |   cascode         |               VSS
+    lna_esd              0.73 pF DC   +--switched rsil pi-+
+  2 + 2 stacked           block       |   LG
+  diodes, 6 x Nx=10         |       tank pull    lna_atten holds MS2, the pi, the tank
+                        [Le 0.38 nH]  (LG)      pull and the 8 pF output coupling
+                          |                                  ^ BYP_ON, BYP_ONB
+                         VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V) <-- lna_gain_ctrl <-- GAIN, CLK, RST_N
+                                               | S2_ON                                  |
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)                --> READY
 """.strip("\n")
 
@@ -533,7 +534,8 @@ def section_overview():
         "two-stage npn13G2 cascode with its own low-capacitance ESD network (stacked diodes at the "
         "RF pad and an RC-triggered rail clamp). You select high gain (HG) for weak links, where "
         "both stages are on, and low gain (LG) near a strong transmitter, where stage 2 is off and "
-        "stage 1 drives the output through a switched rsil attenuator. The gain controller "
+        "stage 1 drives the output through a switched rsil attenuator, with stage 2's output switch "
+        "open and the L1 tank pulled down. The gain controller "
         "lna_gain_ctrl turns your GAIN request into the two enables, make before break.",
         "",
     ]
@@ -757,11 +759,11 @@ def section_gain_control():
 
     lines = [
         "## Gain control", "",
-        "| State | S2_EN | BYP_EN | Stage 2 | Attenuator path |",
-        "|---|---|---|---|---|",
-        "| HG | 1 | 0 | on | off, shunts on |",
-        "| LG | 0 | 1 | Q3 off | on |",
-        "| changing, and in reset | 1 | 1 | on or settling | on |",
+        "| State | S2_EN | BYP_EN | Stage 2 | Output switch MS2 | Attenuator path and tank pull |",
+        "|---|---|---|---|---|---|",
+        "| HG | 1 | 0 | on | closed | off, shunts on |",
+        "| LG | 0 | 1 | Q3 off | open | on |",
+        "| changing, and in reset | 1 | 1 | on or settling | open | on |",
         "",
         f"lna_gain_ctrl runs from the {number(CLOCK_HZ / 1e6)} MHz CLK. GAIN passes a two-flop "
         "synchroniser, so a change starts on the third rising CLK edge after GAIN moves "

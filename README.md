@@ -8,32 +8,32 @@ stage 1 through a switched rsil pi attenuator to the output, for use near a stro
 Its main figure is the noise figure with the ESD network in place.
 
 The core (both cascodes, the DC block, the bias and the ESD array) is drawn in Magic and
-extracted, and every row below is signed off on its extracted leaves. The attenuator, the gain
-driver and the rail clamp are still simulated from their schematics. The gain controller
-lna_gain_ctrl (SystemVerilog) sequences the two modes make before break and runs in the loop
-of the power-up bench through ngspice's d_cosim. A behavioural Verilog-A model, fitted from
-block benches at each corner, carries the linearity records. The datasheet,
-doc/datasheet.md, and its plots were built by `make plots` and `make datasheet` in the clone of
-the CI run named under Results, from that run's build/signoff folders. Since that run the dip
-threshold of the mode bench's post script (tb/mode.py) has changed, stages 1 and 2 were
-resized for noise figure, both stages were redrawn for RF with their wiring counted, and lna_atten
-has gained the stage-2 output switch, so the figures under Results predate those changes.
+extracted. The extraction gives no resistance to a wire on an npn13G2 net, so layout/wiring.py
+splits every RF net on an npn13G2 at its drawn wiring and inserts the resistance computed from
+the drawn widths and lengths, and every row below is signed off on those netlists. The
+attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
+an output switch in lna_atten disconnects stage 2 and a pull holds the stage-1 tank down, so LG
+takes inputs up to -5 dBm. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
+modes make before break and runs in the loop of the power-up bench through ngspice's d_cosim.
+A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
+records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
+`make datasheet` from the build/signoff folders of the CI run named under Results.
 
 ## Block diagram
 
 ```
               VDD                         VDD                           VDD
                |                           |                             |
-             [L1 4 nH]                   [RL 100]                    lna_clamp
+             [L1 4 nH]                   [RL 125]                    lna_clamp
                |                           |                         (RC 1 us, hv inverter,
-RFIN --+--[Lb 9.5 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv NMOS)
+RFIN --+--[Lb 9.8 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv NMOS)
  pad   |                 Q1/Q2        |   Q3/Q4     HG    |               |
        |                 cascode      |   cascode         |               VSS
-    lna_esd              0.78 pF DC   +--switched rsil pi-+
-  2 + 2 stacked           block           LG
-  diodes, 6 x Nx=10         |          lna_atten holds MS2, the pi and the shared
-                        [Le 0.38 nH]   8 pF output coupling  ^ BYP_ON, BYP_ONB
-                          |                                  |
+    lna_esd              0.73 pF DC   +--switched rsil pi-+
+  2 + 2 stacked           block       |   LG
+  diodes, 6 x Nx=10         |       tank pull    lna_atten holds MS2, the pi, the tank
+                        [Le 0.38 nH]  (LG)      pull and the 8 pF output coupling
+                          |                                  ^ BYP_ON, BYP_ONB
                          VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                                                | S2_ON
 IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
@@ -200,11 +200,12 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | Command | What it does |
 |---|---|
 | `make tb MODE=hg\|lg CORNER=tt\|slow\|fast\|cold [TEMP=-40]` | rf bench through `signoff sim` on the extracted leaves; figures and lna_MODE.s2p in build/tb/ |
-| `make pulse POLARITY=ps\|nd [CORNER=...]` | 0.5 A, 100 ns pulse into RFIN; PS grounds VSS and floats VDD, ND grounds VDD and floats VSS |
+| `make pulse POLARITY=ps\|nd [CORNER=...] [TEMP=...]` | 0.5 A, 100 ns pulse into RFIN; PS grounds VSS and floats VDD, ND grounds VDD and floats VSS |
 | `make netlists` | leaf netlists from design/*.sch with xschem |
 | `make layout` | the core's cells from the Magic Tcl scripts in layout/, with the kit's devices from its KLayout PCells, in build/layout |
-| `make extract` | Magic's netlists of lna_esd, lna_stage1 and lna_stage2 split at their drawn RF wiring by layout/wiring.py (build/wiring), which signoff/lna.toml simulates, then extraction and LVS of lna_core into build/extracted/lna_core.spice |
-| `make crossings` | every bench at the crossing corners, outside CI (doc/crossings.rst) |
+| `make wiring` | Magic's netlists of lna_esd, lna_stage1 and lna_stage2 with their RF nets split at the drawn wiring, into build/wiring (layout/wiring.py), each checked against its schematic by `signoff extract` |
+| `make extract` | `make wiring`, then the extraction and LVS of lna_core (`signoff extract`) into build/extracted/lna_core.spice, with the LVS verdict |
+| `make crossings [JOBS=2]` | every bench at the crossing corners on the extracted leaves with their wiring, JOBS runs at a time, outside CI (doc/crossings.rst) |
 | `make model CORNER=...` | the model bench at one corner: block benches, fit, the model against the transistors' HG S21, IIP3 and P1dB |
 | `make linearity` | two-tone and compression sweeps of the fitted model in both modes at every corner, into doc/linearity.rst |
 | `make twotone` | two-tone run of the whole amplifier on transistors at tt in both modes, outside CI |
@@ -215,11 +216,11 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make plots` | the S-parameter, NF and pulse plots of doc/ from the last signoff run |
 | `make datasheet` | doc/datasheet.md from the last signoff run and the committed plots |
 | `make test` | pytest: measurement code, NF known answers, resistor noise, device probes, model fit, datasheet |
-| `make all` | everything the two configurations read: the leaf netlists, the Python environment, the layout and the controller for Icarus |
+| `make all` | everything the two configurations read: the leaf netlists, the Python environment, the layout, the wiring netlists and the controller for Icarus |
 | `make check` | `make test` and `make all`, then `signoff run` on both configurations |
 
 Run `make all` before a bare `signoff run`, because the configurations read the netlists,
-the layout and the compiled controller but build none of them. A target rebuilds only what is
+the layout, the wiring netlists and the compiled controller but build none of them. A target rebuilds only what is
 out of date, and a failed step keeps the last good netlist, GDS or figures in place.
 
 An unknown MODE, CORNER or POLARITY, a TEMP outside the models' range of -40 to 125 C, or a
