@@ -120,13 +120,14 @@ Running the crossings
 
 Run them from the project's root::
 
-   make crossings
+   make crossings JOBS=8
 
-The target builds the leaf netlists and the Python environment if needed, then runs
-tb/crossings/run.py. The script checks that the cells, the spice options and the benches of
-tb/crossings/crossings.toml are those of signoff/lna.toml, and stops if they differ. It then
-runs each bench at each crossing with ``signoff sim`` on one core, two runs at a time, 74 runs in
-about 18 minutes. The configuration lives outside signoff/ because CI runs every configuration
+The target builds what the configurations need (``make all``: the leaf netlists, the layout and
+its wiring netlists, the Python environment), then runs tb/crossings/run.py. The script checks
+that the cells with their layouts and extractions, the spice options and the benches that it
+runs are those of signoff/lna.toml, and stops if they differ. It then runs each bench at each
+crossing with ``signoff sim`` on one core, JOBS runs at a time (two unless you give JOBS), 74 runs
+in about 22 minutes with JOBS=8 on 8 cores. The configuration lives outside signoff/ because CI runs every configuration
 there, and these runs must stay out of CI.
 
 Every run keeps its deck, netlist and log in build/crossings/runs/CROSSING/BENCH. The script
@@ -134,7 +135,7 @@ judges each figure against the binding rows of the specification's limits file (
 stretch rows are left out), prints a MISS line for each figure outside its row, and writes
 build/crossings/summary.md, summary.csv and figures.csv (every printed figure). It ends with
 status 0 when every run finished, whether or not a row was missed. It ends with status 1 when a
-run failed, or when design/, tb/ or build/netlist/ changed while it ran, because the figures
+run failed, or when design/, tb/, layout/ or build/netlist/ changed while it ran, because the figures
 would then mix two versions of the design.
 
 Crossing 5 runs on a copy of the netlists in build/crossings/pi_short, where the XRSER line of
@@ -149,16 +150,16 @@ To rerun one bench at one crossing while you work, use the same configuration::
 Results
 -------
 
-The figures come from the schematic netlists (the leaf netlists that ``make netlists`` builds
-from the schematics, inside design/lna.spice), not from the extracted leaves that CI now
-simulates. They were made by ``make crossings``, started on 2026-12-20 at 21:47 UTC on commit
-4b5d9fb with no uncommitted change to the design or the benches, in 74 runs with no failed
-run.
+The figures come from the extracted leaves with their drawn RF wiring (the netlists that
+``make wiring`` builds, as signoff/lna.toml simulates them), with lna_atten, lna_gain_drv and
+lna_clamp from their schematics. They were made by ``make crossings JOBS=8``, started on
+2026-12-21 at 07:43 UTC on commit ca4c7cd with no uncommitted change to the design, the layout
+or the benches, in 74 runs with no failed run, in about 22 minutes.
 
 Every figure meets its row at every crossing, so no row is missed and nothing is listed as
 open. The supply power row is stated at tt only and the Vce row at 2.625 V, and both are judged
 here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the largest abs(Vce) is
-1.37 V.
+1.45 V, on the ESD diode QUP1 with -5 dBm in LG.
 
 .. list-table::
    :header-rows: 1
@@ -177,153 +178,153 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
    * - HG S21 at 2.44 GHz, dB
      - rf
      - >= 14
-     - 22.6
-     - 19.0
-     - 19.7
-     - 22.2
-     - 18.0
-     - 20.4
-     - 18.8
+     - 20.6
+     - 18.3
+     - 18.3
+     - 20.6
+     - 16.8
+     - 18.9
+     - 17.6
    * - HG NF, 290 K, dB
      - rf
      - <= 4.5
-     - 2.05
-     - 2.93
-     - 2.53
-     - 2.40
-     - 3.24
-     - 3.09
-     - 3.18
+     - 1.87
+     - 2.68
+     - 2.36
+     - 2.15
+     - 3.02
+     - 2.76
+     - 2.94
    * - HG S11 in band, dB
      - rf
      - <= -10
-     - -18.20
-     - -11.39
-     - -12.38
-     - -17.02
-     - -11.65
-     - -14.67
-     - -11.61
+     - -15.59
+     - -14.99
+     - -16.75
+     - -16.16
+     - -16.56
+     - -14.60
+     - -16.61
    * - LG S11 in band, dB
      - rf
      - <= -10
-     - -18.67
-     - -11.36
-     - -12.30
-     - -17.38
-     - -11.62
-     - -14.93
-     - -11.61
+     - -16.09
+     - -14.56
+     - -16.12
+     - -16.74
+     - -16.11
+     - -14.98
+     - -16.22
    * - Gain step, dB
      - rf
      - 14 to 20
-     - 18.1
-     - 15.8
-     - 16.2
-     - 17.8
-     - 15.5
+     - 18.2
+     - 17.5
+     - 17.2
+     - 17.6
      - 17.1
-     - 15.4
+     - 17.4
+     - 17.6
    * - HG K
      - rf
      - > 1
-     - 99.6
-     - 121
-     - 114
-     - 112
-     - 135
-     - 128
-     - 129
+     - 94.1
+     - 102.4
+     - 108.1
+     - 94.7
+     - 125.8
+     - 105.8
+     - 120.0
    * - HG mu
      - rf
      - > 1
-     - 1.042
-     - 1.036
-     - 1.030
-     - 1.051
-     - 1.036
-     - 1.061
-     - 1.043
+     - 1.032
+     - 1.029
+     - 1.025
+     - 1.039
+     - 1.029
+     - 1.045
+     - 1.033
    * - LG K
      - rf
      - > 1
-     - 379
-     - 412
-     - 407
-     - 411
-     - 466
-     - 449
-     - 445
+     - 629.3
+     - 547.5
+     - 708.0
+     - 464.0
+     - 664.1
+     - 382.4
+     - 492.8
    * - LG mu
      - rf
      - > 1
-     - 1.059
-     - 1.048
-     - 1.043
-     - 1.067
-     - 1.048
-     - 1.076
-     - 1.056
+     - 1.115
+     - 1.095
+     - 1.082
+     - 1.126
+     - 1.097
+     - 1.141
+     - 1.111
    * - Pad peak, PS, V
      - pulse_ps
      - <= 4.5
-     - 3.93
-     - 3.46
-     - 3.83
-     - 3.54
-     - 3.82
-     - 3.54
-     - 3.90
+     - 4.05
+     - 3.67
+     - 3.99
+     - 3.70
+     - 4.02
+     - 3.74
+     - 4.10
    * - Pad peak, ND, V
      - pulse_nd
      - <= 4.5
-     - 3.91
-     - 3.45
-     - 3.81
-     - 3.53
-     - 3.80
-     - 3.53
-     - 3.88
+     - 3.94
+     - 3.49
+     - 3.84
+     - 3.56
+     - 3.84
+     - 3.57
+     - 3.92
    * - Base current, PS, mA
      - pulse_ps
      - <= 2
-     - 1.41
-     - 0.89
-     - 1.06
-     - 1.31
+     - 1.49
      - 1.03
-     - 1.23
-     - 1.17
+     - 1.24
+     - 1.40
+     - 1.18
+     - 1.41
+     - 1.30
    * - Base current, ND, mA
      - pulse_nd
      - <= 2
-     - 0.22
-     - 0.17
-     - 0.22
-     - 0.16
-     - 0.22
-     - 0.16
-     - 0.24
+     - 0.38
+     - 0.29
+     - 0.38
+     - 0.29
+     - 0.38
+     - 0.29
+     - 0.38
    * - HG supply power, mW
      - power
      - <= 20
-     - 11.1
-     - 11.3
-     - 11.9
-     - 11.9
-     - 12.0
-     - 12.0
-     - 11.3
+     - 16.9
+     - 17.2
+     - 18.1
+     - 18.1
+     - 18.2
+     - 18.3
+     - 17.2
    * - Largest abs(Vce), V
      - powerup
      - <= 1.5
-     - 1.26
-     - 1.26
-     - 1.31
      - 1.32
-     - 1.31
-     - 1.31
-     - 1.28
+     - 1.32
+     - 1.38
+     - 1.39
+     - 1.37
+     - 1.39
+     - 1.32
    * - Clamp current on the ramp, uA
      - clamp_ramp
      - <= 10
@@ -335,25 +336,11 @@ here at the crossing's own supply. At crossing 2 with VDD at 2.625 V, the larges
      - 5.7
      - 4.3
 
-   * - Rows missed
-     -
-     -
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-
-The input match has the least margin. HG S11 is -11.39 dB and LG S11 -11.36 dB at crossing 2,
-where the ff devices run hot on bcs passives, and both lie between -11.61 and -11.65 dB at
-crossings 3c and 4. No mismatch samples were run at the crossings. The least HG S21 is 18.0 dB,
-at crossing 3c. The pulse rows are worst at crossing 1 (3.93 V and 1.41 mA under PS).
-
-An earlier run of the same target, with Le at 0.37 nH, read -10.11 dB of LG S11 at crossing 2.
-Le is now 0.47 nH, which raises the real part of the input impedance at every corner (Design
-notes, section Amplifier, "Input match at the fast and hot crossing").
+The least HG S21 is 16.8 dB, at crossing 3c (slow npn13G2, fast passives, 105 C), 2.8 dB above
+its row and 0.3 dB below the CI corner slow. The input match is worst at crossing 2, where the
+ff devices run hot on bcs passives (-14.56 dB in LG, 4.6 dB inside its row). HG NF is worst at crossing 3c
+(3.02 dB). The pulse rows are worst at crossing 4 (4.10 V under PS) and crossing 1 (1.49 mA of
+base current under PS). No mismatch samples were run at the crossings.
 
 Records and block checks
 ------------------------
@@ -365,7 +352,7 @@ block does not work, and every one of them ran to its end.
    :header-rows: 1
    :widths: 26 9 9 9 9 9 9 9 9
 
-   * - Figure
+   * - Row
      - Bench
      - 1
      - 2
@@ -376,103 +363,85 @@ block does not work, and every one of them ran to its end.
      - 4
    * - LG S21, dB
      - rf
-     - 4.5
-     - 3.2
-     - 3.5
-     - 4.4
-     - 2.6
-     - 3.3
-     - 3.4
+     - 2.44
+     - 0.75
+     - 1.09
+     - 3.09
+     - -0.33
+     - 1.56
+     - 0.04
    * - LG NF, 290 K, dB
      - rf
-     - 2.60
-     - 3.84
-     - 3.29
-     - 3.05
-     - 4.21
-     - 3.93
+     - 2.74
+     - 4.19
+     - 3.65
+     - 3.01
+     - 4.73
      - 3.95
-   * - Both enables high, K
+     - 4.44
+   * - K with both enables high
      - rf
-     - 9.54
-     - 15.4
-     - 17.6
-     - 10
-     - 22.1
-     - 15.3
-     - 16.6
-   * - Both enables high, mu
+     - 339
+     - 304
+     - 403
+     - 246
+     - 403
+     - 220
+     - 313
+   * - mu with both enables high
      - rf
-     - 1.018
-     - 1.020
-     - 1.019
-     - 1.025
-     - 1.022
-     - 1.038
-     - 1.024
-   * - Ic1, mA
-     - rf
-     - 2.44
-     - 2.48
-     - 2.46
-     - 2.47
-     - 2.49
-     - 2.50
-     - 2.48
-   * - Ic3, mA
-     - rf
-     - 2.00
-     - 1.99
-     - 1.99
-     - 2.02
-     - 1.99
-     - 2.02
-     - 2.00
+     - 1.115
+     - 1.095
+     - 1.082
+     - 1.126
+     - 1.097
+     - 1.141
+     - 1.111
    * - LG supply power, mW
      - power
-     - 6.2
-     - 6.4
-     - 6.7
-     - 6.6
-     - 6.8
-     - 6.8
-     - 6.4
+     - 19.6
+     - 17.8
+     - 22.0
+     - 18.8
+     - 19.4
+     - 16.8
+     - 15.5
    * - ESD capacitance at the pad, fF
      - esd_cap
-     - 232
-     - 189
-     - 237
-     - 181
-     - 246
-     - 189
-     - 246
+     - 307
+     - 263
+     - 311
+     - 255
+     - 320
+     - 263
+     - 320
    * - Pad leakage, nA
      - leak
      - 0.000
-     - 0.015
+     - 0.018
      - 0.000
      - 0.000
-     - 0.012
      - 0.015
-     - 0.012
+     - 0.018
+     - 0.015
    * - Reverse Vbe of Q1, ND, V
      - pulse_nd
-     - 0.68
-     - 0.54
-     - 0.60
+     - 0.73
+     - 0.57
+     - 0.64
+     - 0.66
+     - 0.63
      - 0.62
-     - 0.59
-     - 0.58
-     - 0.62
+     - 0.65
    * - Stage-2 turn-on, ns
      - bias
-     - 1625
-     - 285
-     - 585
-     - 960
-     - 385
-     - 565
-     - 655
+     - 1730
+     - 310
+     - 635
+     - 1025
+     - 430
+     - 625
+     - 740
    * - Largest abs(Vce) in the bias check, V
      - bias
      - 1.21
@@ -501,10 +470,12 @@ block does not work, and every one of them ran to its end.
      - 2.8
      - 4.9
 
-Stage 2 takes 1.6 us to reach 90 % of its current at crossing 1, twice the 770 ns at tt that the
-design notes give (Design notes, section Amplifier, "Helper transistors at 1.93 V during
-power-up"). The mode sequencer of the gain controller must wait that long before it drops the
-bypass. LG NF reaches 4.21 dB at crossing 3c.
+Stage 2 takes 1.73 us to reach 90 % of its current at crossing 1, against the 3.0 us that the
+gain controller holds the bypass after S2_EN rises. LG S21 spans -0.33 dB (crossing 3c) to
+3.09 dB (crossing 3b), because stage 1 sets it in both modes (signoff/pending, lg_s21_spread).
+The powerup bench's settling figure in this run measured the last rise of VB1 through the whole
+run, so it read the recovery after the LG burst (about 16 us); the deck now ends that
+measurement before the first burst, and the figure is left out here.
 
 Design review cases
 -------------------
@@ -526,39 +497,39 @@ the gain step. Crossing 5 shorts its series resistor and leaves everything else 
      - LG S11, dB
      - HG NF, dB
    * - tt (CI corner)
-     - 21.30
-     - 4.15
-     - 17.15
-     - -19.31
-     - -19.18
-     - 2.42
+     - 19.72
+     - 2.27
+     - 17.45
+     - -23.65
+     - -25.18
+     - 2.22
    * - 5, tt with XRSER shorted
-     - 21.30
-     - 4.86
-     - 16.43
-     - -19.31
-     - -19.18
-     - 2.42
+     - 19.72
+     - 3.13
+     - 16.59
+     - -23.65
+     - -25.20
+     - 2.22
    * - slow (CI corner)
-     - 18.98
-     - 2.34
-     - 16.64
-     - -13.97
-     - -14.25
-     - 3.43
+     - 17.15
+     - -0.65
+     - 17.80
+     - -13.02
+     - -13.33
+     - 3.14
    * - 4, slow with bcs capacitors
-     - 18.84
-     - 3.40
-     - 15.44
-     - -11.61
-     - -11.61
-     - 3.18
+     - 17.61
+     - 0.04
+     - 17.57
+     - -16.61
+     - -16.22
+     - 2.94
 
-At crossing 4 HG S21 loses only 0.15 dB against slow and stays 4.8 dB above its row. The
-detuned tank shows in the match instead (S11 2.4 dB worse than at slow) and in the gain step,
-which falls by 1.2 dB to 15.4 dB because LG S21 rises.
+At crossing 4 HG S21 rises by 0.46 dB against slow and stays 3.6 dB above its row, HG S11 is
+3.6 dB lower than at slow, and the gain step falls by 0.2 dB to 17.57 dB. So the bcs capacitors
+in the tank, which the review case feared, cost nothing on this design.
 
-With XRSER shorted, LG S21 rises by 0.71 dB and the step falls from 17.15 dB to 16.43 dB, still
+With XRSER shorted, LG S21 rises by 0.86 dB and the step falls from 17.45 dB to 16.59 dB, still
 within 14 to 20 dB. The series resistor sets less than 1 dB of the step, so most of the step is
 set elsewhere in the low-gain path, as case R1 expects. High gain does not change, because the
 attenuator's series switches are off in that mode.
