@@ -1332,6 +1332,14 @@ Power-up stalled at fast after the stage-2 resize
   keeps trap's behaviour at the 105 C mode switch and damps the ringing that stalled QHELP2.
   The crossing runs and the CI run cover it at every corner.
 
+Settling figure read the recovery after the LG burst
+  The powerup bench measured the settling of VB1 as its last rise through 99 % of its value at
+  39 us, over the whole run. With the stepped bursts and the tank pull, VB1 dips after the LG
+  burst, so the crossing runs of 2026-12-21 07:43 UTC read about 16 us instead of the start-up
+  after IREF. The measurement now ends at 39 us, before the first burst and mode change. A
+  one-source deck with two rising crossings confirmed that ngspice's rise=last honours from and
+  to.
+
 Closing trades on the extracted leaves
   With the output switch in place and the wiring counted, three aims were short on the
   extracted leaves (rf, pulse_ps and pulse_nd at the four corners, 2026-12-21 06:38 to 07:06

@@ -140,9 +140,10 @@ let vce_max_v = max(vce_max_v, vce_qcas2a_v)
 let vce_max_v = max(vce_max_v, vce_qcas2b_v)
 print vce_max_v
 
-* Settling of the stage-1 bias after the late reference
+* Settling of the stage-1 bias after the late reference, measured before the first burst and
+* mode change, because a later dip of VB1 and its recovery would read as a late settling
 meas tran vb1_final find v(xlna.xcore.vb1) at=39u
-meas tran t_settle when v(xlna.xcore.vb1)='vb1_final*0.99' rise=last
+meas tran t_settle when v(xlna.xcore.vb1)='vb1_final*0.99' rise=last from=30u to=39u
 let settle_us = (t_settle - 30e-6)*1e6
 print settle_us
 
