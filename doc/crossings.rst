@@ -474,8 +474,8 @@ Stage 2 takes 1.73 us to reach 90 % of its current at crossing 1, against the 3.
 gain controller holds the bypass after S2_EN rises. LG S21 spans -0.33 dB (crossing 3c) to
 3.09 dB (crossing 3b), because stage 1 sets it in both modes (signoff/pending, lg_s21_spread).
 The powerup bench's settling figure in this run measured the last rise of VB1 through the whole
-run, so it read the recovery after the LG burst (about 16 us); the deck now ends that
-measurement before the first burst, and the figure is left out here.
+run, so it read a rise near the start of the LG burst (about 16 us after IREF); the deck now ends
+that measurement before the first burst, and the figure is left out here.
 
 Design review cases
 -------------------

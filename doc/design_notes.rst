@@ -1334,9 +1334,9 @@ Power-up stalled at fast after the stage-2 resize
 
 Settling figure read the recovery after the LG burst
   The powerup bench measured the settling of VB1 as its last rise through 99 % of its value at
-  39 us, over the whole run. With the stepped bursts and the tank pull, VB1 dips after the LG
-  burst, so the crossing runs of 2026-12-21 07:43 UTC read about 16 us instead of the start-up
-  after IREF. The measurement now ends at 39 us, before the first burst and mode change. A
+  39 us, over the whole run. With the stepped bursts and the tank pull, VB1 dips later in the
+  run and last rises through that level near 46 us, when the LG burst starts, so the crossing runs
+  of 2026-12-21 07:43 UTC read about 16 us instead of the start-up after IREF. The measurement now ends at 39 us, before the first burst and mode change. A
   one-source deck with two rising crossings confirmed that ngspice's rise=last honours from and
   to.
 

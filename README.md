@@ -214,7 +214,7 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make flow` | the controller through the kit's stock OpenROAD flow, in build/flow |
 | `make rtl` | the controller compiled for Icarus, which the powerup and mode benches load |
 | `make plots` | the S-parameter, NF and pulse plots of doc/ from the last signoff run |
-| `make datasheet` | doc/datasheet.md from the last signoff run and the committed plots |
+| `make datasheet` | doc/datasheet.md from the last signoff runs of both configurations, which must both have ended in SIGNOFF PASS, and the committed plots |
 | `make test` | pytest: measurement code, NF known answers, resistor noise, device probes, model fit, datasheet |
 | `make all` | everything the two configurations read: the leaf netlists, the Python environment, the layout, the wiring netlists and the controller for Icarus |
 | `make check` | `make test` and `make all`, then `signoff run` on both configurations |
@@ -295,16 +295,27 @@ run named above.
 
 ## Status
 
-Both configurations end in SIGNOFF PASS in the CI run named above. Every row of the
-specification is built, and every binding row is met at every corner and over mismatch. The
-four planted faults are caught, and signoff/pending, which `signoff run` prints, holds two
-rows of the project's own: the SCR-based clamp that the specification leaves to later work,
-and the HG IIP3 stretch row, which the model misses by up to 1.9 dB (it gates nothing).
+Both configurations end in SIGNOFF PASS in the CI run named under Results. Every row of the
+specification is built, and every binding row is met at every corner and over mismatch on the
+extracted leaves with their drawn RF wiring. The five planted faults are caught.
+signoff/pending, which `signoff run` prints, holds four rows of the project's own:
+
+| Item | State |
+|---|---|
+| scr_clamp | the SCR-based rail clamp, which the specification leaves to later work; the MOS clamp stands |
+| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed; the pad-side ESD diode QUP1 reaches 1.5 V near 0 dBm (three recorded attempts) |
+| lg_s21_spread | LG S21 spans 4.2 dB over the corners, not the 1.5 dB aimed, because stage 1 sets most of it |
+| wiring_port_nets | tool: signoff keeps a leaf's port names, so the wiring of a port net is split with the devices on a node of their own, and the Q1 emitter wiring sits in design/lna.spice |
+
+The step-4 aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
+and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
+stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
+-20 dBm stretch row at every corner.
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
 0.5 to 0.8 us after a pulse edge.
 
-The whole CI run (.ci/run on a clean clone with an empty HOME) took 17 min 26 s on 8 cores at
-commit 5c5068b, with the same figures as the run of cff1b97 named under Results. The run of
-cff1b97 took 30 min while six mode-bench runs shared the machine.
+QREF1, the stage-1 reference device in lna_bias, sits beside the third of the eight Q1 rows in
+the same orientation, not beside the middle row, so that the replica resistor chain stays
+beside RB (design notes, section "RF wiring of the drawn leaves").
