@@ -232,3 +232,17 @@ def test_largest_powerup_input(tmp_path, datasheet):
     deck.write_text(".param emf_hg1={2*sqrt(2*50*1e-5)}\n")
     with pytest.raises(datasheet.DatasheetError, match="no emf_lg"):
         datasheet.powerup_inputs(deck)
+
+
+def test_cells_of_a_project_extraction(tmp_path, datasheet):
+    bench = tmp_path / "spec" / "rf" / "tt"
+    bench.mkdir(parents=True)
+
+    # a project's own extraction repeats the cell's name on its own title line
+    (bench / "cells.spice").write_text(
+        "* The cells of bench rf\n* lna_stage1, extracted by the project\n* lna_stage1\n"
+        ".subckt lna_stage1 IN OUT\n.ends lna_stage1\n* lna_bias, extracted by Magic\n"
+        ".subckt lna_bias A\n.ends lna_bias\n* lna_atten\n.subckt lna_atten IN OUT\n.ends lna_atten\n")
+    cells = datasheet.cells_of_bench(tmp_path, "rf")
+    assert cells == [("lna_stage1", True), ("lna_bias", True), ("lna_atten", False)]
+    assert datasheet.netlist_label("rf", tmp_path, ["lna_stage1", "lna_bias"]) == "extracted leaves"

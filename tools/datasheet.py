@@ -287,12 +287,14 @@ def cells_of_bench(folder, bench):
     netlists = sorted(bench_folder.glob("*/cells.spice")) if bench_folder.is_dir() else []
     if not netlists:
         return None
-    cells = []
+    # A project's own extraction keeps its own title line under signoff's, so a cell can be
+    # named twice; it counts as extracted when either line says so
+    cells = {}
     for line in netlists[0].read_text().splitlines():
-        match = re.match(r"^\*\s+([A-Za-z_]\w*)(, extracted by (\w+))?\s*$", line)
+        match = re.match(r"^\*\s+([A-Za-z_]\w*)(, extracted by ([\w ]+))?\s*$", line)
         if match and not line.startswith("* The cells"):
-            cells.append((match.group(1), match.group(2) is not None))
-    return cells
+            cells[match.group(1)] = cells.get(match.group(1), False) or match.group(2) is not None
+    return list(cells.items())
 
 
 def drawn_leaves():
@@ -330,8 +332,13 @@ def mixed_netlist_sentence(folder, benches, leaves):
             continue
         cells = cells_of_bench(folder, bench)
         schematic = [name for name, flag in cells if not flag and not name.startswith("sg13g2_")]
-        return (f"Extracted leaves means that {join_words(leaves)} are extracted from their "
-                f"layouts one by one and {join_words(schematic)} are simulated from their schematics.")
+        wired = [cell["name"] for cell in load_toml(CONFIGURATION).get("cell", []) if "extracted" in cell]
+        sentence = (f"Extracted leaves means that {join_words(leaves)} are extracted from their "
+                    f"layouts one by one and {join_words(schematic)} are simulated from their schematics.")
+        if wired:
+            sentence += (f" The RF nets on npn13G2 of {join_words(wired)} are split at their drawn wiring "
+                         "by layout/wiring.py, which inserts the drawn resistance.")
+        return sentence
     return ""
 
 
