@@ -774,9 +774,9 @@ def section_gain_control():
         "",
         f"lna_gain_ctrl runs from the {number(CLOCK_HZ / 1e6)} MHz CLK. GAIN passes a two-flop "
         "synchroniser, so a change starts on the third rising CLK edge after GAIN moves "
-        f"({duration(2)} to {duration(3)}). Every change is make before break, so both paths "
-        "are on for a while and READY is low during it:", "",
-        "| Change | First edge | Then | Both paths on |",
+        f"({duration(2)} to {duration(3)}). Every change is make before break: the new path is "
+        "enabled before the old one is turned off, and READY is low during the overlap:", "",
+        "| Change | First edge | Then | Overlap |",
         "|---|---|---|---|",
         f"| HG to LG | BYP_EN rises | S2_EN falls OVERLAP_CYCLES = {overlap} cycles later | {duration(overlap)} |",
         f"| LG to HG | S2_EN rises | BYP_EN falls SETTLE_CYCLES = {settle} cycles later | {duration(settle)} |",
@@ -796,12 +796,12 @@ def section_gain_control():
     # Add the dips of the mode-change bench
     recorded = read_mode_change(MODE_CHANGE)
     if recorded is None:
-        lines += ["While both paths are on, their outputs add, and the output can dip. The mode-change "
-                  "bench that measures the depth and length of the dip has not been recorded yet.", ""]
+        lines += ["The output can dip during a change. The mode-change bench that measures the depth "
+                  "and length of the dip has not been recorded yet.", ""]
         return lines
     comments, rows = recorded
-    lines += ["While both paths are on, their outputs add, and the output can dip. The mode-change "
-              "bench (`make mode`, outside CI) drives a -40 dBm tone at 2.44 GHz through each change "
+    lines += ["The output can dip during a change. The mode-change "
+              "bench (`make mode`, outside CI, recorded at the commit that its notes name) drives a -40 dBm tone at 2.44 GHz through each change "
               "with the controller in the loop. Depth is how far the output falls below the lower of "
               f"the two mode levels, and length is the time it spends more than 1 dB below it ({MODE_CHANGE}):", "",
               "| Case | Corner | Dip depth (dB) | Dip length (ns) |", "|---|---|---|---|"]

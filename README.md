@@ -17,7 +17,9 @@ takes inputs up to -5 dBm. The gain controller lna_gain_ctrl (SystemVerilog) seq
 modes make before break and runs in the loop of the power-up bench through ngspice's d_cosim.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
 records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
-`make datasheet` from the build/signoff folders of the CI run named under Results.
+`make datasheet` in the clone of the CI run named under Results, from its build/signoff
+folders, with the datasheet generator of the commit that follows it (two fixes to how the
+generator reads the run, which its first line records as local changes).
 
 ## Block diagram
 
@@ -50,82 +52,86 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit cff1b97, with lna_esd, lna_stage1, lna_stage2 and lna_bias extracted one
-by one from their layouts and lna_atten, lna_gain_drv and lna_clamp from their schematics, at
-the corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
+clean clone of commit bc73f1a (2026-12-21, started 08:07 UTC), with lna_esd, lna_stage1,
+lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three split at
+their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
+corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
 2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The last row is from
-`signoff run signoff/lna_core.toml` in the same CI run, with the whole core extracted flat.
+`signoff run signoff/lna_core.toml` in the same CI run, with the whole core extracted flat
+(without the wiring split).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| HG S21 at 2.44 GHz | >= 14 dB | 20.7 dB | 17.9 dB | slow |
-| HG NF with ESD, 290 K | <= 4.5 dB | 2.51 dB | 3.58 dB | slow |
-| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -19.4 dB | -12.4 dB | fast |
-| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -19.1 dB | -12.1 dB | fast |
-| Gain step HG - LG | 14 to 20 dB | 17.1 dB | 16.1 / 17.7 dB | slow / cold |
-| HG K, 0.1 to 20 GHz | > 1 | 105 | 95 | fast |
-| HG mu, 0.1 to 20 GHz | > 1 | 1.039 | 1.025 | fast |
-| LG K, 0.1 to 20 GHz | > 1 | 105 | 87 | fast |
-| LG mu, 0.1 to 20 GHz | > 1 | 1.053 | 1.039 | fast |
-| Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.68 V | 3.93 V | cold |
-| Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.67 V | 3.91 V | cold |
-| Stage-1 base current, PS pulse | <= 2 mA | 1.18 mA | 1.37 mA | slow |
-| Stage-1 base current, ND pulse | <= 2 mA | 0.19 mA | 0.22 mA | slow |
-| Supply power, HG | <= 20 mW at tt | 11.9 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.38 V | 1.41 V | fast |
+| HG S21 at 2.44 GHz | >= 14 dB | 19.7 dB | 17.1 dB | slow |
+| HG NF with ESD, 290 K | <= 4.5 dB | 2.22 dB | 3.14 dB | slow |
+| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -23.7 dB | -13.0 dB | slow |
+| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -25.2 dB | -12.9 dB | fast |
+| Gain step HG - LG | 14 to 20 dB | 17.5 dB | 17.4 / 18.2 dB | fast / cold |
+| HG K, 0.1 to 20 GHz | > 1 | 98 | 90 | fast |
+| HG mu, 0.1 to 20 GHz | > 1 | 1.031 | 1.022 | fast |
+| LG K, 0.1 to 20 GHz | > 1 | 560 | 549 | slow |
+| LG mu, 0.1 to 20 GHz | > 1 | 1.103 | 1.063 | fast |
+| Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.84 V | 4.10 V | slow |
+| Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.70 V | 3.94 V | cold |
+| Stage-1 base current, PS pulse | <= 2 mA | 1.36 mA | 1.52 mA | slow |
+| Stage-1 base current, ND pulse | <= 2 mA | 0.35 mA | 0.38 mA | cold |
+| Supply power, HG | <= 20 mW at tt | 18.1 mW | | |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.45 V | 1.47 V | fast |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
-| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 20.2 dB | sample 9 |
-| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.4 / 17.7 dB | |
-| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.39 V | sample 5 |
-| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.04 dB | 0.04 dB | slow |
-| Stage-2 current when BYP_EN falls, controller in the loop (project row) | >= 90 % | 99.5 % | 99.4 % | cold |
+| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 19.2 dB | sample 5 |
+| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.9 / 18.0 dB | samples 5 / 4 |
+| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.45 V | sample 5 |
+| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.39 dB | 0.50 dB | fast |
+| Stage-2 current when BYP_EN falls, controller in the loop (project row) | >= 90 % | 99.5 % | 99.4 % | slow, cold |
 | Controller testbench failures (Icarus) | 0 | 0 | | |
 | Controller unknown outputs in the reset cases (Icarus) | 0 | 0 | | |
 | Controller flow: routing and DRC violations | 0 | 0 | | |
 | Controller flow: setup slack, slow library, 5 % derate | >= 0 ns | 48.94 ns | | |
 | Controller flow: hold slack, fast library, 5 % derate | >= 0 ns | 0.13 ns | | |
-| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 20.5 dB | 17.2 dB | slow |
+| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 19.6 dB | 16.8 dB | slow |
 
-Stretch rows and records from the model in the same run: HG IIP3 -20.6 dBm at tt, -21.9 dBm
-worst (cold), which misses the -20 dBm stretch row at tt, fast and cold and meets it at slow
-(-19.1 dBm). LG IIP3 is -4.0 dBm at tt and -6.8 dBm worst (fast), which meets the -8 dBm stretch
-row. The input 1 dB compression point is -29.6 dBm in HG and -8.9 dBm in LG at tt (-30.7 and
--10.1 dBm worst). The two-tone run of the whole amplifier on transistors at tt (`make twotone`,
-extracted leaves, run of 2026-12-21 00:18 UTC) reads an IIP3 of
--21.4 dBm in HG and -4.3 dBm in LG (3:1 intercepts at the lower drive level), 0.9 dB below and
-1.6 dB above the tt model driven at the same levels by `make linearity`.
-doc/linearity.rst holds the sweeps of every corner and that comparison.
+The largest abs(Vce) is on QUP1, the pad-side up diode of the ESD stack, with -5 dBm in LG.
+Stretch rows and records from the model in the same run: HG IIP3 is -18.4 dBm at tt and
+-19.4 dBm worst (fast), which meets the -20 dBm stretch row at every corner. LG IIP3 is
+-5.6 dBm at tt and -6.5 dBm worst (cold), which meets the -8 dBm stretch row. The input 1 dB
+compression point is -27.4 dBm in HG and -14.7 dBm in LG at tt (-28.5 and -15.6 dBm worst, at
+cold). LG compresses well below its largest input, because Q1 of eight devices with 0.38 nH of
+emitter inductance has less degeneration than before; the -5 dBm level is the level at which
+every npn13G2 stays within 1.5 V, not a linear range.
 
-The mode-change bench (`make mode`, outside CI, transistors with the extracted leaves, the
-runs of 2026-12-20 23:49 UTC for tt and cold and 2026-12-21 00:23 UTC for slow and fast) drives
-a -40 dBm tone through each gain change with the controller in the loop. The output never falls
-more than 2.8 dB below the LG level (a reset taken in LG at fast), and never for longer than
-1.2 ns more than 1 dB below it. While both paths are on, the output sits near the LG level,
-because the attenuator path loads the L1 tank. doc/mode_change.csv holds every corner.
-
-Records from the same run, at tt unless a corner is named: LG S21 3.7 dB (1.8 dB at slow), LG
-NF 3.24 dB (4.59 dB at slow), ESD capacitance at the pad 283 fF (251 to 320 fF over the
-corners, with the drawn pads and bars), pad leakage 0.014 nA at 2.625 V and 105 C, stage-1
-reverse Vbe under ND 0.59 V (0.67 V at cold), LG supply power 6.7 mW, Ic1 2.47 mA and Ic3
-2.01 mA. With both enables high (the mode change) K is at least 4.5 and mu at least 1.016 over
-the four corners. lna_core is 907 um by 307 um (278,450 um2).
+Records from the same run, at tt unless a corner is named: LG S21 2.27 dB (-0.65 dB at slow to
+3.55 dB at fast), LG NF 3.24 dB (4.81 dB at slow), ESD capacitance at the pad 283 fF (251 to
+320 fF over the corners, with the drawn pads and bars), pad leakage 0.017 nA at 2.625 V and
+105 C, stage-1 reverse Vbe under ND 0.65 V (0.73 V at cold), Ic1 3.92 mA and Ic3 3.02 mA. With
+both enables high (the mode change) K is at least 306 and mu at least 1.063 over the four
+corners, because the output switch is open while BYP_EN is high. lna_core is 907 um by 307 um
+(278,450 um2).
 
 The least mu of each mode lies near 0.1 GHz, where the output coupling capacitor makes the
-output look nearly open (abs(S22) near 0.98), so mu is close to 1/abs(S22). The output is
-passive there, so mu stays above 1, but the margin is small.
+output look nearly open, so mu is close to 1/abs(S22). The output is passive there, so mu stays
+above 1, but the HG margin is small (1.022 at fast).
 
 The pulse figures run the npn13G2 model beyond its stated range: on the flat top of the pulse
 the line drives 0.52 A, which is 8.7 mA per Nx in the six-device diodes. They include the drawn
-bus resistances (0.18 ohm each for the pad, VDD and VSS buses), which Magic does not extract.
+bus resistances (0.18 ohm each for the pad, VDD and VSS buses) and the drawn wiring of the
+diode rows (0.33 ohm to the up diodes, 0.07 ohm to the down diodes), which Magic does not
+extract.
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors,
-and the two design review cases) are recorded in doc/crossings.rst. They run outside CI with
-`make crossings`.
+and the two design review cases) were rerun on the extracted leaves with their wiring
+(`make crossings JOBS=8`, 2026-12-21 07:43 UTC, commit ca4c7cd, the same circuit as the CI run):
+74 runs, no row missed. doc/crossings.rst holds the figures.
+
+The mode-change record (doc/mode_change.csv, `make mode`) and the transistor two-tone run
+(`make twotone`) and model sweeps of doc/linearity.rst (`make linearity`) were made before this
+step, on the earlier circuit without the output switch, the tank pull and the resized stages,
+and were not rerun. With the output switch, stage 2 is off the output while BYP_EN is high, so
+the mode-change dips of that record no longer describe this circuit.
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
 
 The plot is drawn by tools/plot_sparams.py from the Touchstone files of the rf runs of that CI
-run, on the extracted leaves.
+run, on the extracted leaves with their wiring.
 
 ## Layout
 
@@ -238,11 +244,11 @@ their currents.
 
 | Bench | Prints | Run time at tt |
 |---|---|---|
-| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 67 s |
+| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 72 s |
 | esd_cap | ESD capacitance and conductance at the pad | 3 s |
-| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 38 s each |
-| power | HG and LG supply power | 77 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs, with lna_gain_ctrl in the loop; stage-2 current at each fall of BYP_EN | 279 s |
+| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 62 and 66 s |
+| power | HG and LG supply power | 139 s |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs, with lna_gain_ctrl in the loop; stage-2 current at each fall of BYP_EN | 727 s (926 s at 2.625 V) |
 | clamp_ramp | clamp current on a 10 us ramp | 2 s |
 | leak | pad leakage | 8 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
@@ -252,8 +258,9 @@ their currents.
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
 | twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 8 min; 20 to 40 min a run |
 
-Times are wall-clock times of one `signoff sim` run at tt on this machine, with the extraction
-of the leaves that the bench uses, while other runs shared the machine.
+Times are wall-clock times of one run at tt in the CI run named under Results, taken from its
+run folders, while seven other runs shared the 8 cores. The model, logic and flow times are from
+earlier `signoff sim` runs.
 
 Bench conditions: the 50 ohm source and load are noiseless, and NF is F = 1 + S_out /
 (4 k 290 K 50 ohm abs(H)^2) with H the gain from the source EMF, so it is referred to 290 K at
@@ -262,21 +269,22 @@ S2_EN and BYP_EN are driven through sg13g2_inv_1 cells on VDDD. The powerup benc
 VDDD in 10 us and brings IREF 20 us later. lna_gain_ctrl runs in Icarus through d_cosim, clocked
 at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD. Its reset is
 released 1 us after IREF is up, GAIN goes from HG to LG and back, and the largest input of each
-mode is applied.
+mode is applied as a burst that steps up and back down in levels of 25 ns (-30, -20, -30 dBm in
+HG, and -15, -10, -5, -10, -15 dBm in LG).
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
-lines say that it is a deliberate test bug. The figures are those of the faulty copy in the CI
-run named above.
+lines say that it is a deliberate test bug. The figures are those of the faulty copy at the four
+corners in the CI run named under Results.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.0 to 5.9 V) |
-| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-36.5 to -33.9 dB), and model_s21_agreement (52.7 to 58.3 dB) because the model's block benches set S2_ON themselves |
+| clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.2 to 6.1 V) |
+| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.1 to -33.8 dB), and model_s21_agreement (52.8 to 58.0 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
-| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.54 dB at tt in a `signoff sim` run of the rf bench, not yet in a CI run) |
+| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.9 to 2.0 dB) |
 
 ## Files
 
@@ -319,3 +327,9 @@ NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on
 QREF1, the stage-1 reference device in lna_bias, sits beside the third of the eight Q1 rows in
 the same orientation, not beside the middle row, so that the replica resistor chain stays
 beside RB (design notes, section "RF wiring of the drawn leaves").
+
+The whole CI run (.ci/run on a clean clone of bc73f1a with an empty HOME) took 44 min 31 s on 8
+cores, over the 30 minute aim, with nothing else running. The sign-off of signoff/lna.toml took
+36 min of it, most of that the 13 powerup runs (12 to 15 min each, eight at a time), which now
+step a strong burst through each mode. The commits after bc73f1a change only the powerup bench's
+settling measurement (a record no row reads) and documents.
