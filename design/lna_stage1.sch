@@ -131,9 +131,10 @@ N 1120 180 1120 300 {lab=base}
 N 1260 180 1260 300 {lab=base}
 T {Q1: 8 x Nx = 10 at 3.8 mA, emitter area
 80 times the reference device in lna_bias.
-Eight devices instead of five cut Q1's
-collector shot noise at the same current
-density, for about 3 mW more in HG} 300 320 0 0 0.15 0.15 {}
+Eight devices instead of five, at the same
+current density, give 1.6 times the gm, which
+lowers the input-referred collector shot
+noise, for about 3 mW more in HG} 300 320 0 0 0.15 0.15 {}
 
 N 320 240 1500 240 {lab=E}
 
@@ -148,7 +149,7 @@ capacitance small.} 1540 300 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1180 270 2 1 {name=CEX model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
 T {0.75 pF across Vbe: with the eight
-devices' C_pi it lets Lb near 9.5 nH
+devices' C_pi it lets Lb near 9.8 nH
 tune the input. More CEX lowers the
 stage's fT and costs NF (1.3 pF:
 +0.6 dB at tt)} 1130 320 0 0 0.15 0.15 {}
