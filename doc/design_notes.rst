@@ -1369,5 +1369,5 @@ Closing trades on the extracted leaves
   slow, S11 -12.88 dB worst (LG, fast) and a gain step of 16.28 to 17.21 dB (extracted leaves,
   2026-12-21 07:10 UTC). With the tank pull added (the entry "Tank pull in low gain"), rf reads
   HG NF 2.22 dB at tt and 3.14 dB at slow, HG S21 17.15 dB at slow, S11 -12.86 dB worst (LG,
-  fast) and a gain step of 17.38 to 18.15 dB (four corners, 2026-12-21 07:43 UTC), so the step-4
+  fast) and a gain step of 17.38 to 18.15 dB (four corners, 2026-12-21 07:43 UTC), so the project's
   aims for NF, HG S21 and S11 hold together on the extracted leaves with the wiring counted.

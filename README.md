@@ -315,7 +315,7 @@ signoff/pending, which `signoff run` prints, holds four rows of the project's ow
 | lg_s21_spread | LG S21 spans 4.2 dB over the corners, not the 1.5 dB aimed, because stage 1 sets most of it |
 | wiring_port_nets | tool: signoff keeps a leaf's port names, so the wiring of a port net is split with the devices on a node of their own, and the Q1 emitter wiring sits in design/lna.spice |
 
-The step-4 aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
+The project's own aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
 and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
 stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
 -20 dBm stretch row at every corner.
