@@ -1332,6 +1332,49 @@ Power-up stalled at fast after the stage-2 resize
   keeps trap's behaviour at the 105 C mode switch and damps the ringing that stalled QHELP2.
   The crossing runs and the CI run cover it at every corner.
 
+NF budget by device
+  The HG noise figure at tt, 2.22 dB (F - 1 = 0.669), split by device from the per-device output
+  noise of ngspice's .noise (the rf deck of the CI run of bc73f1a, its HG noise instance alone,
+  extracted leaves with their wiring, rerun by hand with the per-device summary on; the parts
+  add to the total within 0.1 %), each referred to the 290 K source:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Source
+       - Share of F - 1
+     * - Lb coil (9.8 nH, Q = 10)
+       - 0.342
+     * - Q1, Q2 and QD (npn13G2 noise, collector shot noise of Q1 the largest)
+       - 0.185
+     * - RPAR, the tank's 140 ohm rsil
+       - 0.040
+     * - stage 2 (mostly RE and RL)
+       - 0.034
+     * - RB, the 7.5 kohm base rppd
+       - 0.019
+     * - ESD array
+       - 0.010
+     * - Le coil and the drawn emitter loop
+       - 0.010
+     * - L1 coil
+       - 0.009
+     * - drawn base wiring of stage 1 (0.52 ohm)
+       - 0.008
+     * - pad, VDD and VSS buses
+       - 0.004
+     * - other stage-1 resistors and device substrate resistors
+       - 0.004
+     * - attenuator and output switch
+       - 0.002
+     * - Q1 emitter wiring (0.076 ohm)
+       - 0.001
+
+  Against the budget of the first drawn design (F - 1 = 0.744 on the schematic without wiring:
+  Lb 0.32, Q1 0.28, the tank's rsil 0.04, L1 0.02, RB 0.017, Le 0.014), Q1 of eight devices
+  takes a third off the device noise, and the redrawn wiring adds only 0.009. Lb remains half of
+  the total, because the DC block that the base-current row allows keeps it near 10 nH.
+
 Settling figure read the recovery after the LG burst
   The powerup bench measured the settling of VB1 as its last rise through 99 % of its value at
   39 us, over the whole run. With the stepped bursts and the tank pull, VB1 dips later in the
