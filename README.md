@@ -10,7 +10,8 @@ Its main figure is the noise figure with the ESD network in place.
 The core (both cascodes, the DC block, the bias and the ESD array) is drawn in Magic and
 extracted. The extraction gives no resistance to a wire on an npn13G2 net, so layout/wiring.py
 splits every RF net on an npn13G2 at its drawn wiring and inserts the resistance computed from
-the drawn widths and lengths, and every row below is signed off on those netlists. The
+the drawn widths and lengths, and every row of signoff/lna.toml is signed off on those
+netlists. The
 attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
 an output switch in lna_atten disconnects stage 2 and a pull holds the stage-1 tank down, so LG
 takes inputs up to -5 dBm. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
