@@ -351,6 +351,19 @@ Resistor noise read zero
 ac lin 2 dropped the 2.44 GHz point
   ngspice 45 drops the last point of ``ac lin 2 1Meg 2.44G``. The decks use three points.
 
+Datasheet called the wired leaves schematic
+  The first datasheet built from the CI run of bc73f1a labelled every row "schematic lna_esd,
+  lna_stage1, lna_stage2". A cell of the project's own extraction is headed "extracted by the
+  project" in the run's cells.spice and repeats its own title line below, and the generator's
+  pattern took one word after "by" and then read the repeated title as a schematic cell. It now
+  takes the whole phrase and counts a cell as extracted when either line says so, with a test.
+
+Crossing check refused the product's benches
+  tb/crossings/run.py compared the whole bench list of signoff/lna.toml with its own, so the
+  model, logic, flow, twotone and mode benches added since the last crossing run stopped it
+  before any run. It now compares only the benches that the crossings run, and also the [[cell]]
+  entries, so the crossings simulate the same extractions as CI.
+
 Gain controller
 ---------------
 
