@@ -1,4 +1,4 @@
-powerup: supply ramp, late reference, gain controller in the loop, largest input of each mode
+powerup: supply ramp, late reference and mode changes, gain controller in the loop
 .include ../design/lna.spice
 
 * Integrate with damped trap here. With gear, the run stalls in Q1's self-heating at
@@ -35,26 +35,7 @@ xbuf_s2 s2_en s2_core vddd 0 sg13g2_buf_1
 xbuf_byp byp_en byp_core vddd 0 sg13g2_buf_1
 rready ready 0 1meg
 
-* Largest input of each mode at 2.44 GHz: -20 dBm in high gain, -5 dBm in low gain.
-* Each burst steps up and back down in levels of 61 cycles (25 ns), through -30, -20 and
-* -30 dBm in high gain and -15, -10, -5, -10 and -15 dBm in low gain. A full-level start
-* stalls the integrator, and a full-level stop leaves stage 1 starved while the rectified
-* base bias recovers. Each sine starts on a whole cycle, so the last ones cancel the burst
-* exactly.
-.param freq=2.44g level=61/freq t_hg=40u t_lg=46u
-.param emf_hg1={2*sqrt(2*50*1e-6)} emf_hg2={2*sqrt(2*50*1e-5)}
-.param emf_lg1={2*sqrt(2*50*3.162e-5)} emf_lg2={2*sqrt(2*50*1e-4)} emf_lg3={2*sqrt(2*50*3.162e-4)}
-vrf_hg1 src n1 sin(0 {emf_hg1} {freq} {t_hg})
-vrf_hg2 n1 n2 sin(0 {emf_hg2-emf_hg1} {freq} {t_hg+level})
-vrf_hg3 n2 n3 sin(0 {emf_hg1-emf_hg2} {freq} {t_hg+2*level})
-vrf_hg4 n3 n4 sin(0 {-emf_hg1} {freq} {t_hg+3*level})
-vrf_lg1 n4 n5 sin(0 {emf_lg1} {freq} {t_lg})
-vrf_lg2 n5 n6 sin(0 {emf_lg2-emf_lg1} {freq} {t_lg+level})
-vrf_lg3 n6 n7 sin(0 {emf_lg3-emf_lg2} {freq} {t_lg+2*level})
-vrf_lg4 n7 n8 sin(0 {emf_lg2-emf_lg3} {freq} {t_lg+3*level})
-vrf_lg5 n8 n9 sin(0 {emf_lg1-emf_lg2} {freq} {t_lg+4*level})
-vrf_lg6 n9 0 sin(0 {-emf_lg1} {freq} {t_lg+5*level})
-rsrc src rfin 50
+rsrc 0 rfin 50
 rpad rfin pad 2
 cpad pad 0 80f
 xlna rfin rfout vdd 0 vddd iref s2_en byp_en lna
@@ -62,8 +43,8 @@ rload rfout 0 50
 
 .control
 * Keep only the nets of the Vce list
-save v(rfin) v(rfout) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(s2_en) v(byp_en) v(ready) v(rst_n) v(gain) v(vddd) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
-tran 2p 54u 0 2n
+save v(rfin) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(s2_en) v(byp_en) v(ready) v(rst_n) v(gain) v(vddd) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid) i(vdd)
+tran 2p 54u 0 20n
 
 * Check that the run reached its end
 let tend = time[length(time)-1]
@@ -72,73 +53,8 @@ if tend < 53.9u
   quit 1
 end
 
-* Collector-emitter voltage of every npn13G2, as collector net minus emitter net
-let vce_q1 = abs(v(xlna.xcore.xs1.mid) - v(xlna.e1))
-let vce_q2 = abs(v(xlna.tank1) - v(xlna.xcore.xs1.mid))
-let vce_qd = abs(v(xlna.e1) - v(xlna.xcore.xs1.base))
-let vce_q3 = abs(v(xlna.xcore.xs2.mid) - v(xlna.xcore.xs2.emitter))
-let vce_q4 = abs(v(xlna.xcore.xs2.collector) - v(xlna.xcore.xs2.mid))
-let vce_qup1 = abs(v(xlna.rfin_core) - v(xlna.xcore.xesd.up_mid))
-let vce_qup2 = abs(v(xlna.xcore.xesd.up_mid) - v(xlna.vdd_core))
-let vce_qdn1 = abs(v(xlna.xcore.xesd.down_mid) - v(xlna.rfin_core))
-let vce_qdn2 = abs(v(xlna.vss_core) - v(xlna.xcore.xesd.down_mid))
-let vce_qref1 = abs(v(xlna.xcore.xbias.coll1) - v(xlna.vss_core))
-let vce_qhelp1 = abs(v(xlna.xcore.xbias.help1) - v(xlna.xcore.vb1))
-let vce_qshift1 = abs(v(xlna.xcore.xbias.feed1) - v(xlna.xcore.xbias.coll1))
-let vce_qdrop1 = abs(v(xlna.xcore.xbias.sup1) - v(xlna.xcore.xbias.help1))
-let vce_qref2 = abs(v(xlna.xcore.xbias.coll2) - v(xlna.xcore.xbias.emit2))
-let vce_qhelp2 = abs(v(xlna.xcore.xbias.help2) - v(xlna.xcore.vb2))
-let vce_qshift2 = abs(v(xlna.xcore.xbias.feed2) - v(xlna.xcore.xbias.coll2))
-let vce_qdrop2 = abs(v(xlna.xcore.xbias.sup2) - v(xlna.xcore.xbias.help2))
-let vce_qcas1a = abs(v(xlna.xcore.xbias.div1a) - v(xlna.xcore.xbias.div1b))
-let vce_qcas1b = abs(v(xlna.xcore.xbias.div1b) - v(xlna.vss_core))
-let vce_qcas2a = abs(v(xlna.xcore.xbias.div2a) - v(xlna.xcore.xbias.div2b))
-let vce_qcas2b = abs(v(xlna.xcore.xbias.div2b) - v(xlna.vss_core))
-meas tran vce_q1_v max vce_q1
-meas tran vce_q2_v max vce_q2
-meas tran vce_qd_v max vce_qd
-meas tran vce_q3_v max vce_q3
-meas tran vce_q4_v max vce_q4
-meas tran vce_qup1_v max vce_qup1
-meas tran vce_qup2_v max vce_qup2
-meas tran vce_qdn1_v max vce_qdn1
-meas tran vce_qdn2_v max vce_qdn2
-meas tran vce_qref1_v max vce_qref1
-meas tran vce_qhelp1_v max vce_qhelp1
-meas tran vce_qshift1_v max vce_qshift1
-meas tran vce_qdrop1_v max vce_qdrop1
-meas tran vce_qref2_v max vce_qref2
-meas tran vce_qhelp2_v max vce_qhelp2
-meas tran vce_qshift2_v max vce_qshift2
-meas tran vce_qdrop2_v max vce_qdrop2
-meas tran vce_qcas1a_v max vce_qcas1a
-meas tran vce_qcas1b_v max vce_qcas1b
-meas tran vce_qcas2a_v max vce_qcas2a
-meas tran vce_qcas2b_v max vce_qcas2b
-
-* Largest of them
-let vce_max_v = vce_q1_v
-let vce_max_v = max(vce_max_v, vce_q2_v)
-let vce_max_v = max(vce_max_v, vce_qd_v)
-let vce_max_v = max(vce_max_v, vce_q3_v)
-let vce_max_v = max(vce_max_v, vce_q4_v)
-let vce_max_v = max(vce_max_v, vce_qup1_v)
-let vce_max_v = max(vce_max_v, vce_qup2_v)
-let vce_max_v = max(vce_max_v, vce_qdn1_v)
-let vce_max_v = max(vce_max_v, vce_qdn2_v)
-let vce_max_v = max(vce_max_v, vce_qref1_v)
-let vce_max_v = max(vce_max_v, vce_qhelp1_v)
-let vce_max_v = max(vce_max_v, vce_qshift1_v)
-let vce_max_v = max(vce_max_v, vce_qdrop1_v)
-let vce_max_v = max(vce_max_v, vce_qref2_v)
-let vce_max_v = max(vce_max_v, vce_qhelp2_v)
-let vce_max_v = max(vce_max_v, vce_qshift2_v)
-let vce_max_v = max(vce_max_v, vce_qdrop2_v)
-let vce_max_v = max(vce_max_v, vce_qcas1a_v)
-let vce_max_v = max(vce_max_v, vce_qcas1b_v)
-let vce_max_v = max(vce_max_v, vce_qcas2a_v)
-let vce_max_v = max(vce_max_v, vce_qcas2b_v)
-print vce_max_v
+* Collector-emitter voltage of every npn13G2
+.include vce.inc
 
 * Settling of the stage-1 bias after the late reference, measured before the first burst and
 * mode change, because a later dip of VB1 and its recovery would read as a late settling
@@ -164,6 +80,13 @@ meas tran ve_hg1 avg v(xlna.xcore.xs2.emitter) from=39u to=39.9u
 meas tran ve_hg2 avg v(xlna.xcore.xs2.emitter) from=53u to=53.9u
 let s2_at_byp_fall_pct = 100*min(ve_fall1/ve_hg1, ve_fall2/ve_hg2)
 print s2_at_byp_fall_pct
+
+* Supply current of each mode, settled: high gain before the change, low gain before the return
+meas tran i_hg avg i(vdd) from=39u to=39.9u
+meas tran i_lg avg i(vdd) from=47u to=47.9u
+let i_hg_ma = -1e3*i_hg
+let i_lg_ma = -1e3*i_lg
+print i_hg_ma i_lg_ma
 
 * Controller timing at the amplifier's pins
 let byp_fall_after_reset_us = (t_byp_fall1 - t_reset_rise)*1e6

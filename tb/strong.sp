@@ -1,0 +1,97 @@
+strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every npn13G2
+.include ../design/lna.spice
+
+* Cases, each with its level in dBm:
+*   1  high gain, then the change to low gain (S2_EN falls on the edge on which BYP_EN rises)
+*   2  low gain, also the state that a reset holds
+*   3  both enables high, then BYP_EN falls at the end of the change to high gain
+*   4  low gain, then S2_EN rises at the start of the change to high gain
+*   5  low gain with the reference part way up, as in a wake
+.param case={state} tone_dbm={level}
+.param hg_first={case == 1 ? 1 : 0}
+.param both_first={case == 3 ? 1 : 0}
+.param lg_to_both={case == 4 ? 1 : 0}
+.param has_change={case == 1 || case == 3 || case == 4 ? 1 : 0}
+.param iref_on={case == 5 ? 20u : 50u}
+
+* Timing: the tone ramps in from t_on, each state is held under the tone for hold, and the
+* bias is watched for watch after the stop. The bias nodes that set an npn13G2's voltage under
+* the tone (VCAS1, the stage-1 base, mid node and tank) settle to 1 % of their shift within
+* 53 ns at fast in low gain at -5 dBm, so each state is held three times that.
+.param t_on=1n t_ramp=4n hold=160n watch=200n
+.param t_change={t_on + t_ramp + hold}
+.param t_stop_wanted={t_change + has_change*hold}
+.param freq=2.44g
+.param t_stop={t_on + ceil((t_stop_wanted - t_on)*freq)/freq}
+.param t_end={t_stop + watch}
+
+* Supplies, reference and enables, through 1.2 V buffers as from the controller
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd_dig}
+iref iref 0 dc {iref_on}
+.param s2_before={case == 2 || case == 4 || case == 5 ? 0 : vdd_dig}
+.param s2_after={case == 1 ? 0 : vdd_dig}
+.param byp_before={case == 1 ? 0 : vdd_dig}
+.param byp_after={case == 3 ? 0 : vdd_dig}
+vs2 s2_core 0 pwl(0 {s2_before} {t_change} {s2_before} {t_change+0.1n} {s2_after})
+vbyp byp_core 0 pwl(0 {byp_before} {t_change} {byp_before} {t_change+0.1n} {byp_after})
+xbuf_s2 s2_en s2_core vddd 0 sg13g2_buf_1
+xbuf_byp byp_en byp_core vddd 0 sg13g2_buf_1
+
+* Tone ramped in over 4 ns and stopped at once on a whole cycle. The marker source sets
+* breakpoints at the ramp and the stop, which the behavioural source cannot.
+.param emf={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
+brf src 0 v={emf}*min(max((time - t_on)/t_ramp, 0), 1)*(time < t_stop ? 1 : 0)*sin(2*pi*freq*(time - t_on))
+vmark mark 0 pwl(0 0 {t_on} 0 {t_on+t_ramp} 1 {t_stop} 1 {t_stop+1p} 0 {t_end} -1)
+rmark mark 0 1meg
+vchange change 0 pwl(0 0 {t_change} 0 {t_change+1p} 1)
+rchange change 0 1meg
+rsrc src rfin 50
+rpad rfin pad 2
+cpad pad 0 80f
+xlna rfin rfout vdd 0 vddd iref s2_en byp_en lna
+rload rfout 0 50
+
+* The step is left to the truncation error, about 40 to 170 points a cycle under the tone
+.tran 50p {t_end}
+
+.control
+save v(rfin) v(vdd) v(mark) v(change) v(s2_en) v(byp_en) i(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.vcas1) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
+run
+
+* Check that the run reached its end, where the marker reaches -1
+let mark_end = v(mark)[length(time)-1]
+if mark_end > -0.999
+  echo "strong: transient stopped early"
+  quit 1
+end
+meas tran t_stop_at when v(mark)=0.5 fall=1
+
+* Collector-emitter voltage of every npn13G2
+.include vce.inc
+
+* Points a cycle under the tone, from the ramp's end to the stop
+meas tran t_full when v(mark)=0.99 rise=1
+let under_tone = time ge t_full and time lt t_stop_at
+let points_per_cycle = mean(under_tone)*length(time)/((t_stop_at - t_full)*2.44e9)
+print points_per_cycle
+
+* Supply current held under the tone, over the last 20 ns before the change and the stop
+meas tran t_change_at when v(change)=0.5 rise=1
+let t_before = t_change_at - 20e-9
+let t_late = t_stop_at - 20e-9
+let t_early = t_stop_at - 40e-9
+meas tran i_before avg i(vdd) from=$&t_before to=$&t_change_at
+meas tran i_held avg i(vdd) from=$&t_late to=$&t_stop_at
+let i_before_ma = -1e3*i_before
+let i_held_ma = -1e3*i_held
+print i_before_ma i_held_ma
+
+* Drift of the stage-1 mid node over the last 40 ns before the stop, in mV, which shows
+* that the hold outlasted the bias settling
+meas tran mid_late avg v(xlna.xcore.xs1.mid) from=$&t_late to=$&t_stop_at
+meas tran mid_early avg v(xlna.xcore.xs1.mid) from=$&t_early to=$&t_late
+let mid_drift_mv = 1e3*(mid_late - mid_early)
+print mid_drift_mv
+.endc
+.end
