@@ -21,7 +21,7 @@ set_output_delay -min 0.0 -clock CLK [all_outputs]
 
 # Asynchronous inputs
 # GAIN changes at any time and is sampled only by the two-flop synchroniser. The release of
-# RST_N is not synchronised either. The first edge after reset moves only the synchroniser's
-# first stage and the low count bit, so a register that leaves reset one cycle late delays
-# the sequence by a cycle and cannot drop an enable.
+# RST_N is not synchronised either. On the first two edges after reset the sequencer sees low
+# gain and reloads its reset state, and only the synchroniser moves, so a register that leaves
+# reset one cycle late delays the sequence by a cycle and cannot move an enable.
 set_false_path -from [get_ports {GAIN RST_N}]

@@ -4,13 +4,12 @@
 
 module lna_gain_ctrl_tb;
 
-    localparam int  SETTLE_CYCLES  = 48;
-    localparam int  OVERLAP_CYCLES = 8;
-    localparam real PERIOD         = 62.5;
-    localparam int  RANDOM_CHANGES = 400;
-    localparam int  PRINT_LIMIT    = 20;
+    localparam int  SETTLE_CYCLES = 48;
+    localparam real PERIOD        = 62.5;
+    localparam int  RANDOM_STEPS  = 600;
+    localparam int  PRINT_LIMIT   = 20;
 
-    typedef enum {MODE_HIGH, MODE_LOW, MODE_BOTH} mode_t;
+    typedef enum int {MODE_LOW = 0, MODE_BOTH = 1, MODE_HIGH = 2} mode_t;
 
     logic CLK   = 1'b0;
     logic RST_N = 1'b1;
@@ -24,8 +23,7 @@ module lna_gain_ctrl_tb;
     bit checking = 1'b0;
 
     lna_gain_ctrl #(
-        .SETTLE_CYCLES  (SETTLE_CYCLES),
-        .OVERLAP_CYCLES (OVERLAP_CYCLES)
+        .SETTLE_CYCLES (SETTLE_CYCLES)
     ) dut (
         .CLK    (CLK),
         .RST_N  (RST_N),
@@ -45,15 +43,18 @@ module lna_gain_ctrl_tb;
     endtask
 
     // Model the sequence
-    // The model counts clock edges since reset release and remembers at which edge the
-    // current make began. GAIN reaches the sequencer two edges after it is sampled, and
-    // the samples taken in reset read as high gain.
+    // The model counts clock edges since reset release and remembers the edge on which
+    // stage 2 was turned on. GAIN reaches the sequencer two edges after it is sampled, and
+    // the samples taken in reset read as low gain.
     mode_t model_mode;
-    bit    model_heading_high;
     int    model_edge;
     int    model_make_edge;
     bit    model_request;
     bit    gain_pipe[$];
+
+    // Count the changes the model takes, by mode before and after, and the resets by mode
+    int changes[3][3];
+    int resets[3];
 
     function automatic bit expected_s2();
         return model_mode != MODE_LOW;
@@ -68,65 +69,56 @@ module lna_gain_ctrl_tb;
     endfunction
 
     task automatic model_reset();
-        model_mode         = MODE_BOTH;
-        model_heading_high = 1'b1;
-        model_edge         = 0;
-        model_make_edge    = 0;
-        model_request      = 1'b1;
-        gain_pipe          = '{1'b1, 1'b1};
+        model_mode      = MODE_LOW;
+        model_edge      = 0;
+        model_make_edge = 0;
+        model_request   = 1'b0;
+        gain_pipe       = '{1'b0, 1'b0};
     endtask
 
     task automatic model_clock();
-        int hold;
+        mode_t next;
 
         model_edge++;
         model_request = gain_pipe.pop_front();
         gain_pipe.push_back(GAIN);
 
-        case (model_mode)
-            MODE_HIGH:
-                if (!model_request) begin
-                    model_mode         = MODE_BOTH;
-                    model_heading_high = 1'b0;
-                    model_make_edge    = model_edge;
-                end
-            MODE_LOW:
-                if (model_request) begin
-                    model_mode         = MODE_BOTH;
-                    model_heading_high = 1'b1;
-                    model_make_edge    = model_edge;
-                end
-            MODE_BOTH: begin
-                hold = model_heading_high ? SETTLE_CYCLES : OVERLAP_CYCLES;
-                if (model_request != model_heading_high) begin
-                    model_heading_high = model_request;
-                    model_make_edge    = model_edge;
-                end else if (model_edge - model_make_edge == hold) begin
-                    model_mode = model_heading_high ? MODE_HIGH : MODE_LOW;
-                end
-            end
-        endcase
+        next = model_mode;
+        if (!model_request) begin
+            next = MODE_LOW;
+        end else if (model_mode == MODE_LOW) begin
+            next            = MODE_BOTH;
+            model_make_edge = model_edge;
+        end else if (model_mode == MODE_BOTH && model_edge - model_make_edge == SETTLE_CYCLES) begin
+            next = MODE_HIGH;
+        end
+
+        if (next != model_mode) changes[int'(model_mode)][int'(next)]++;
+        model_mode = next;
     endtask
 
     initial model_reset();
 
-    always @(negedge RST_N) model_reset();
-
     always @(posedge CLK) if (RST_N === 1'b1) model_clock();
 
-    // Count unknown outputs
-    function automatic int count_unknowns();
-        return int'($isunknown(S2_EN)) + int'($isunknown(BYP_EN)) + int'($isunknown(READY));
-    endfunction
-
+    // Reset the model and check the reset state at once
     always @(negedge RST_N) begin
+        if (checking) resets[int'(model_mode)]++;
+        model_reset();
         checking = 1'b1;
         #0.001;
         if (count_unknowns() != 0) begin
             unknowns += count_unknowns();
             fail("unknown output at reset assertion");
         end
+        if (S2_EN !== 1'b0 || BYP_EN !== 1'b1 || READY !== 1'b1)
+            fail("reset assertion did not give low gain at once");
     end
+
+    // Count unknown outputs
+    function automatic int count_unknowns();
+        return int'($isunknown(S2_EN)) + int'($isunknown(BYP_EN)) + int'($isunknown(READY));
+    endfunction
 
     // Compare with the model mid-cycle
     always @(negedge CLK) if (checking) begin
@@ -139,16 +131,28 @@ module lna_gain_ctrl_tb;
             fail($sformatf("READY differs from the model (expected %b)", expected_ready()));
     end
 
-    // Check the invariants
-    // The runs count rising clock edges taken with the enable already high, read before
-    // the edge updates the outputs.
-    int s2_run  = 0;
-    int byp_run = 0;
+    // Check stage 2 against the target
+    // Low gain is the target in reset and from the edge on which the sequencer sees a low
+    // request. Stage 2 must then be off, whatever the model says.
+    function automatic bit low_target();
+        return RST_N !== 1'b1 || !model_request;
+    endfunction
 
-    always @(posedge CLK) begin
-        s2_run  = (S2_EN === 1'b1)  ? s2_run + 1  : 0;
-        byp_run = (BYP_EN === 1'b1) ? byp_run + 1 : 0;
+    always @(negedge CLK) if (checking && low_target() && S2_EN !== 1'b0)
+        fail("S2_EN high while low gain is the target");
+
+    always @(posedge S2_EN) if (checking) begin
+        #0.001;
+        if (low_target())
+            fail("S2_EN rose while low gain is the target");
     end
+
+    // Check make before break
+    // The run counts rising clock edges taken with S2_EN already high, read before the
+    // edge updates the outputs.
+    int s2_run = 0;
+
+    always @(posedge CLK) s2_run = (S2_EN === 1'b1) ? s2_run + 1 : 0;
 
     always @(negedge BYP_EN) if (checking) begin
         if (S2_EN !== 1'b1)
@@ -158,12 +162,12 @@ module lna_gain_ctrl_tb;
     end
 
     always @(negedge S2_EN) if (checking) begin
+        #0.001;
         if (BYP_EN !== 1'b1)
-            fail("S2_EN fell while BYP_EN was not high");
-        else if (byp_run < OVERLAP_CYCLES)
-            fail($sformatf("S2_EN fell after BYP_EN was high for only %0d cycles", byp_run));
+            fail("S2_EN fell without BYP_EN high on the same edge or before");
     end
 
+    // Check both enables and READY mid-cycle
     always @(negedge CLK) if (checking) begin
         if (S2_EN === 1'b0 && BYP_EN === 1'b0)
             fail("both enables low");
@@ -176,6 +180,10 @@ module lna_gain_ctrl_tb;
     end
 
     // Drive the inputs
+    // Every input change is placed 3 ps off the 10 ps grid, so that no change lands on a
+    // clock edge by chance.
+    localparam real OFF_GRID = 0.003;
+
     task automatic wait_cycles(input int count);
         repeat (count) @(posedge CLK);
     endtask
@@ -192,6 +200,14 @@ module lna_gain_ctrl_tb;
         if (offset >= 0.0) #(offset);
         else               #(PERIOD + offset);
         GAIN = high;
+    endtask
+
+    task automatic pulse_gain(input bit high, input real length);
+        @(posedge CLK);
+        #(PERIOD / 4);
+        GAIN = high;
+        #(length);
+        GAIN = ~high;
     endtask
 
     task automatic reset_for(input real length);
@@ -215,16 +231,26 @@ module lna_gain_ctrl_tb;
     endtask
 
     task automatic end_case(input string name);
-        $display("case %-28s %0d failures, %0d unknowns", name,
+        $display("case %-36s %0d failures, %0d unknowns", name,
                  failures - case_failures, unknowns - case_unknowns);
+    endtask
+
+    task automatic check_taken(input string name, input int count);
+        $display("  %-28s %0d", name, count);
+        if (count == 0) begin
+            failures++;
+            $display("  FAIL: the cases never took %s", name);
+        end
     endtask
 
     // Run the cases
     initial begin
-        int seed;
-        int gap;
-        int points[$];
+        int  seed;
+        int  gap;
+        real delay;
+        int  points[$];
         real offsets[$];
+        real lengths[$];
 
         #(PERIOD * 1.3);
 
@@ -232,7 +258,7 @@ module lna_gain_ctrl_tb;
         GAIN = 1'b1;
         reset_for(3 * PERIOD);
         settle();
-        end_case("reset in high gain");
+        end_case("release with GAIN high");
 
         begin_case();
         request(1'b0);
@@ -240,9 +266,28 @@ module lna_gain_ctrl_tb;
         end_case("high to low gain");
 
         begin_case();
+        reset_for(3 * PERIOD);
+        settle();
+        end_case("release with GAIN low");
+
+        begin_case();
         request(1'b1);
         settle();
         end_case("low to high gain");
+
+        begin_case();
+        points = '{0, 1, 2, 3, 5, 10, 24, 44, 45, 46, 47, 48, 49, 50};
+        foreach (points[index]) begin
+            request(1'b0);
+            settle();
+            request(1'b1);
+            wait_cycles(points[index]);
+            request(1'b0);
+            settle();
+        end
+        request(1'b1);
+        settle();
+        end_case("low-high-low during the count");
 
         begin_case();
         points = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11};
@@ -252,21 +297,23 @@ module lna_gain_ctrl_tb;
             request(1'b1);
             settle();
         end
-        end_case("high-low-high during overlap");
+        end_case("high-low-high");
 
         begin_case();
-        points = '{0, 1, 2, 5, 10, 24, 45, 46, 47, 48, 49, 50};
-        foreach (points[index]) begin
-            request(1'b0);
+        lengths = '{0.3 * PERIOD, 0.9 * PERIOD, 1.1 * PERIOD, 1.9 * PERIOD, 2.1 * PERIOD};
+        foreach (lengths[index]) begin
+            pulse_gain(1'b0, lengths[index]);
             settle();
-            request(1'b1);
-            wait_cycles(points[index]);
-            request(1'b0);
+        end
+        request(1'b0);
+        settle();
+        foreach (lengths[index]) begin
+            pulse_gain(1'b1, lengths[index]);
             settle();
         end
         request(1'b1);
         settle();
-        end_case("low-high-low during settle");
+        end_case("short GAIN pulses");
 
         begin_case();
         offsets = '{-1.0, -0.1, -0.01, -0.001, 0.001, 0.01, 0.1, 1.0};
@@ -279,27 +326,70 @@ module lna_gain_ctrl_tb;
         end_case("GAIN edges near the clock");
 
         begin_case();
+        reset_for(5 * PERIOD);
+        settle();
         request(1'b0);
         settle();
         reset_for(5 * PERIOD);
         settle();
-        end_case("reset in low gain");
+        request(1'b1);
+        settle();
+        end_case("reset in steady gain");
 
         begin_case();
+        points = '{0, 1, 2, 24, 45, 46, 47, 48};
+        foreach (points[index]) begin
+            request(1'b0);
+            settle();
+            request(1'b1);
+            wait_cycles(3 + points[index]);
+            reset_for(2 * PERIOD);
+            settle();
+        end
+        end_case("reset during the count");
+
+        begin_case();
+        request(1'b0);
+        reset_for(2 * PERIOD);
+        settle();
         request(1'b1);
-        wait_cycles(20);
         reset_for(2 * PERIOD);
         settle();
         request(1'b0);
-        wait_cycles(6);
+        wait_cycles(1);
         reset_for(2 * PERIOD);
         settle();
-        request(1'b1);
-        settle();
-        end_case("reset during a change");
+        end_case("reset during the synchroniser delay");
 
         begin_case();
+        @(posedge CLK);
+        #(PERIOD / 4);
+        RST_N = 1'b0;
+        repeat (6) begin
+            #(1.7 * PERIOD);
+            GAIN = ~GAIN;
+        end
+        #(PERIOD);
+        RST_N = 1'b1;
+        settle();
+        @(posedge CLK);
+        #(PERIOD / 4);
+        RST_N = 1'b0;
+        repeat (5) begin
+            #(1.7 * PERIOD);
+            GAIN = ~GAIN;
+        end
+        #(PERIOD);
+        RST_N = 1'b1;
+        settle();
+        end_case("GAIN moving in reset");
+
+        begin_case();
+        request(1'b1);
+        settle();
         reset_for(1.0);
+        settle();
+        reset_for(0.5);
         settle();
         request(1'b0);
         settle();
@@ -313,14 +403,31 @@ module lna_gain_ctrl_tb;
 
         begin_case();
         seed = 24400;
-        repeat (RANDOM_CHANGES) begin
+        repeat (RANDOM_STEPS) begin
             gap = 1 + {$random(seed)} % 80;
             wait_cycles(gap);
-            #(0.01 * (1 + {$random(seed)} % 6240));
-            GAIN = ~GAIN;
+            delay = 0.01 * (1 + {$random(seed)} % 6239) + OFF_GRID;
+            #(delay);
+            if ({$random(seed)} % 8 == 0) begin
+                RST_N = 1'b0;
+                #(0.01 * (50 + {$random(seed)} % 40000));
+                RST_N = 1'b1;
+            end else begin
+                GAIN = ~GAIN;
+            end
         end
         settle();
-        end_case("random GAIN sequence");
+        end_case("random GAIN and reset sequence");
+
+        // Check that every change was taken
+        $display("changes taken by the model:");
+        check_taken("low gain to both on", changes[MODE_LOW][MODE_BOTH]);
+        check_taken("both on to high gain", changes[MODE_BOTH][MODE_HIGH]);
+        check_taken("both on back to low gain", changes[MODE_BOTH][MODE_LOW]);
+        check_taken("high to low gain", changes[MODE_HIGH][MODE_LOW]);
+        check_taken("reset in low gain", resets[MODE_LOW]);
+        check_taken("reset in both on", resets[MODE_BOTH]);
+        check_taken("reset in high gain", resets[MODE_HIGH]);
 
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);
