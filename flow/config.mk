@@ -15,7 +15,9 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 30
+# A core narrower than about 54 um leaves no room for the platform's TopMetal1 straps
+# (PDN-0185), so the utilization stays low enough for this small design.
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 
 # Clock tree
