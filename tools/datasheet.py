@@ -543,7 +543,8 @@ def section_overview():
         "both stages are on, and low gain (LG) near a strong transmitter, where stage 2 is off and "
         "stage 1 drives the output through a switched rsil attenuator, with stage 2's output switch "
         "open and the L1 tank pulled down. The gain controller "
-        "lna_gain_ctrl turns your GAIN request into the two enables, make before break.",
+        "lna_gain_ctrl turns your GAIN request into the two enables and never turns stage 2 on "
+        "while LG is requested.",
         "",
     ]
 
@@ -756,7 +757,6 @@ def section_largest_input(run, corners, specs):
 
 def section_gain_control():
     text = (ROOT / RTL).read_text()
-    overlap = rtl_parameter(text, "OVERLAP_CYCLES")
     settle = rtl_parameter(text, "SETTLE_CYCLES")
     period_ns = 1e9 / CLOCK_HZ
 
@@ -769,28 +769,31 @@ def section_gain_control():
         "| State | S2_EN | BYP_EN | Stage 2 | Output switch MS2 | Attenuator path and tank pull |",
         "|---|---|---|---|---|---|",
         "| HG | 1 | 0 | on | closed | off, shunts on |",
-        "| LG | 0 | 1 | Q3 off | open | on |",
-        "| changing, and in reset | 1 | 1 | on or settling | open | on |",
+        "| LG, and in reset | 0 | 1 | Q3 off | open | on |",
+        "| changing from LG to HG | 1 | 1 | settling | open | on |",
         "",
         f"lna_gain_ctrl runs from the {number(CLOCK_HZ / 1e6)} MHz CLK. GAIN passes a two-flop "
         "synchroniser, so a change starts on the third rising CLK edge after GAIN moves "
-        f"({duration(2)} to {duration(3)}). Every change is make before break: the new path is "
-        "enabled before the old one is turned off, and READY is low during the overlap:", "",
-        "| Change | First edge | Then | Overlap |",
+        f"({duration(2)} to {duration(3)}). Stage 2 is never on while LG is the target, because "
+        "a strong input with both enables high drives Q4, stage 2's cascode device, beyond the "
+        "1.5 V Vce limit. The change to LG therefore takes one edge, and only the change to HG is "
+        "make before break:", "",
+        "| Change | First edge | Then | Both enables high |",
         "|---|---|---|---|",
-        f"| HG to LG | BYP_EN rises | S2_EN falls OVERLAP_CYCLES = {overlap} cycles later | {duration(overlap)} |",
+        "| HG to LG | BYP_EN rises and S2_EN falls | on the same edge | never |",
         f"| LG to HG | S2_EN rises | BYP_EN falls SETTLE_CYCLES = {settle} cycles later | {duration(settle)} |",
         "",
-        "READY falls on the first edge and rises on the edge that turns the other path off. A "
-        "request that reverses while a change runs restarts the count towards the new mode. "
-        "Reset holds both enables on and READY low. After RST_N is released with GAIN high, "
-        f"BYP_EN falls on the {ordinal(settle)} CLK edge, so stage 2 has its full settling time "
-        "whatever mode the amplifier was in before. With GAIN low, S2_EN falls on the "
-        f"{ordinal(overlap + 3)} edge. The cycle counts are read from rtl/lna_gain_ctrl.sv.", "",
-        "Release RST_N no sooner than 1 us after IREF is applied. The settling count starts at "
-        "the release, and before IREF is present neither stage carries current. The powerup "
-        "bench releases RST_N this way at every corner and requires stage 2 at 90 % of its "
-        "current or more whenever BYP_EN falls (the row s2_current_at_bypass_off).", "",
+        "READY falls on the edge on which S2_EN rises and rises on the edge on which BYP_EN "
+        "falls, so it stays high through a change to LG. A request for LG that arrives during "
+        "the count drops S2_EN on the edge on which it leaves the synchroniser. Reset holds LG "
+        "with READY high, and the synchroniser reads LG while RST_N is low. After RST_N is "
+        f"released with GAIN high, S2_EN rises on the third CLK edge and BYP_EN falls on the "
+        f"{ordinal(settle + 3)}, and with GAIN low the controller stays in LG. The cycle count "
+        "is read from rtl/lna_gain_ctrl.sv.", "",
+        "Release RST_N no sooner than 1 us after IREF is applied. The count times stage 2's "
+        "turn-on from the rise of S2_EN, and before IREF is present neither stage carries "
+        "current. The powerup bench releases RST_N this way at every corner and requires stage 2 "
+        "at 90 % of its current or more whenever BYP_EN falls (the row s2_current_at_bypass_off).", "",
     ]
 
     # Add the dips of the mode-change bench
