@@ -10,10 +10,13 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd_dig}
 iref iref 0 dc 50u
 
-* Scenario 1 goes from HG to LG, 2 from LG to HG, 3 takes a 250 ns reset in LG
+* Scenario 1 goes from HG to LG, 2 from LG to HG, 3 takes a 250 ns reset in LG, which
+* holds LG. Reset leaves the controller in LG, so scenario 1 reaches HG only on the 51st
+* clock edge after the release (3.64 us), and its change is placed at 4.4 us to start the
+* tone on a settled HG.
 .param scenario=1
 .param t_release=0.5u
-.param t_change={scenario == 1 ? 4.2u : 2.0u}
+.param t_change={scenario == 1 ? 4.4u : 2.0u}
 .param t_tone={t_change - 0.6u}
 .param t_end={scenario == 3 ? 4.0u : 5.9u}
 .param gain_start={scenario == 1 ? vdd_dig : 0}
