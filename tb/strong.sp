@@ -5,20 +5,16 @@ strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every n
 *   1  high gain, then the change to low gain (S2_EN falls on the edge on which BYP_EN rises)
 *   2  low gain, also the state that a reset holds
 *   3  both enables high, then BYP_EN falls at the end of the change to high gain
-*   4  low gain, then S2_EN rises at the start of the change to high gain
-*   5  low gain with the reference part way up, as in a wake
+*   4  low gain, then S2_EN rises at the start of the change to high gain, with stage 2's
+*      bias part way up when the tone stops
 .param case={state} tone_dbm={level}
-.param hg_first={case == 1 ? 1 : 0}
-.param both_first={case == 3 ? 1 : 0}
-.param lg_to_both={case == 4 ? 1 : 0}
 .param has_change={case == 1 || case == 3 || case == 4 ? 1 : 0}
-.param iref_on={case == 5 ? 20u : 50u}
 
 * Timing: the tone ramps in from t_on, each state is held under the tone for hold, and the
-* bias is watched for watch after the stop. The bias nodes that set an npn13G2's voltage under
-* the tone (VCAS1, the stage-1 base, mid node and tank) settle to 1 % of their shift within
-* 53 ns at fast in low gain at -5 dBm, so each state is held three times that.
-.param t_on=1n t_ramp=4n hold=160n watch=200n
+* bias is watched for watch after the stop. Under -5 dBm in low gain at fast, the bias nodes
+* that set an npn13G2's voltage (VCAS1, the stage-1 base, mid node and tank) settle to 2 % of
+* their shift within 17 ns, so each state is held six times that.
+.param t_on=1n t_ramp=4n hold=100n watch=200n
 .param t_change={t_on + t_ramp + hold}
 .param t_stop_wanted={t_change + has_change*hold}
 .param freq=2.44g
@@ -28,9 +24,9 @@ strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every n
 * Supplies, reference and enables, through 1.2 V buffers as from the controller
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd_dig}
-iref iref 0 dc {iref_on}
-.param s2_before={case == 2 || case == 4 || case == 5 ? 0 : vdd_dig}
-.param s2_after={case == 1 ? 0 : vdd_dig}
+iref iref 0 dc 50u
+.param s2_before={case == 2 || case == 4 ? 0 : vdd_dig}
+.param s2_after={case == 3 || case == 4 ? vdd_dig : 0}
 .param byp_before={case == 1 ? 0 : vdd_dig}
 .param byp_after={case == 3 ? 0 : vdd_dig}
 vs2 s2_core 0 pwl(0 {s2_before} {t_change} {s2_before} {t_change+0.1n} {s2_after})
