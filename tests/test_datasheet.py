@@ -218,20 +218,23 @@ def test_ordinals(datasheet):
         ["1st", "2nd", "3rd", "11th", "12th", "13th", "21st", "48th"]
 
 
-def test_largest_powerup_input(tmp_path, datasheet):
-    deck = tmp_path / "powerup.sp"
+def test_strong_cases(datasheet):
+    specs = [
+        {"name": "vce_strong_lg", "figure": "strong.vce_max_v", "max": 1.5, "at": {"vdd": 2.625, "state": 2, "level": -5}},
+        {"name": "vce_strong_lg_mismatch", "figure": "strong.vce_max_v", "samples": 5, "at": {"level": -5}},
+        {"name": "idd_lg_largest_input", "figure": "strong.i_held_ma", "stretch": True, "at": {"level": -5}},
+        {"name": "vce_max", "figure": "powerup.vce_max_v", "max": 1.5},
+    ]
 
-    # the largest level counts, whichever order the steps come in
-    deck.write_text(".param emf_hg1={2*sqrt(2*50*1e-5)} emf_hg2={2*sqrt(2*50*1e-6)}\n"
-                    ".param emf_lg1={2*sqrt(2*50*3.162e-5)} emf_lg2={2*sqrt(2*50*1e-4)}\n")
-    levels = datasheet.powerup_inputs(deck)
-    assert levels["hg"] == pytest.approx(-20.0)
-    assert levels["lg"] == pytest.approx(-10.0)
+    # only the gating corner rows of the strong bench count, with their levels
+    cases = datasheet.strong_cases(specs)
+    assert [(spec["name"], level) for spec, level in cases] == [("vce_strong_lg", -5.0)]
 
-    # a deck with no low-gain level stops the generator
-    deck.write_text(".param emf_hg1={2*sqrt(2*50*1e-5)}\n")
-    with pytest.raises(datasheet.DatasheetError, match="no emf_lg"):
-        datasheet.powerup_inputs(deck)
+    # a row without a level, or no row at all, stops the generator
+    with pytest.raises(datasheet.DatasheetError, match="no numeric level"):
+        datasheet.strong_cases([{"name": "bad", "figure": "strong.vce_max_v", "at": {"vdd": 2.625}}])
+    with pytest.raises(datasheet.DatasheetError, match="no gating row"):
+        datasheet.strong_cases(specs[3:])
 
 
 def test_cells_of_a_project_extraction(tmp_path, datasheet):

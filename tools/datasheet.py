@@ -25,7 +25,6 @@ CORE_CONFIGURATION = Path("signoff/lna_core.toml")
 PENDING = Path("signoff/pending")
 RTL = Path("rtl/lna_gain_ctrl.sv")
 MODEL = Path("model/lna.va")
-POWERUP_DECK = Path("tb/powerup.sp")
 MODE_CHANGE = Path("doc/mode_change.csv")
 LAYOUT_PICTURE = Path("doc/lna_core_layout.png")
 PLOTS = {
@@ -509,19 +508,19 @@ def read_mode_change(path):
     return comments, rows
 
 
-def powerup_inputs(path):
-    """Largest input power of each mode from the powerup deck's source amplitudes.
-
-    A burst may step through several levels (emf_hg1, emf_hg2, ...); the largest one counts.
-    """
-    text = (ROOT / path).read_text()
-    levels = {}
-    for mode in ("hg", "lg"):
-        powers = re.findall(rf"emf_{mode}[0-9]*=\{{2\*sqrt\(2\*50\*([0-9.eE+-]+)\)\}}", text)
-        if not powers:
-            raise DatasheetError(f"{path} sets no emf_{mode} as 2*sqrt(2*50*P)")
-        levels[mode] = 10 * math.log10(max(float(power) for power in powers) / 1e-3)
-    return levels
+def strong_cases(specs):
+    """Gating rows of the strong-input bench, each with its level in dBm from its 'at' table."""
+    cases = []
+    for spec in specs:
+        if spec["figure"] != "strong.vce_max_v" or spec.get("samples") or spec.get("stretch"):
+            continue
+        level = spec.get("at", {}).get("level")
+        if not isinstance(level, (int, float)):
+            raise DatasheetError(f"row {spec['name']} of the strong bench sets no numeric level in 'at'")
+        cases.append((spec, float(level)))
+    if not cases:
+        raise DatasheetError("signoff/lna.toml has no gating row on strong.vce_max_v")
+    return cases
 
 
 def model_module(path):
@@ -721,38 +720,64 @@ def section_largest_input(run, corners, specs):
     by_row = {}
     for value in run.values:
         by_row.setdefault(value.row, []).append(value)
-    levels = powerup_inputs(POWERUP_DECK)
 
-    def compression(row):
+    def span(row, unit):
         summary = summarize(by_row.get(row, []), "corner", corners)
         if summary is None:
             return "not in this run"
-        text = f"{number(summary.typical)} dBm at tt" if summary.typical is not None else ""
+        text = f"{number(summary.typical)} {unit} at tt" if summary.typical is not None else ""
         if summary.count > 1:
-            text += f" ({number(summary.least)} to {number(summary.greatest)} dBm over the corners)"
+            text += f" ({number(summary.least)} to {number(summary.greatest)} {unit} over the corners)"
         return text.strip()
 
-    # Quote the largest abs(Vce) against its limit
-    row = next((spec for spec in specs if spec["figure"] == "powerup.vce_max_v" and not spec.get("samples")), None)
-    vce = summarize(by_row.get(row["name"], []), "corner", corners) if row else None
-    if vce is None:
-        vce_text = "its abs(Vce) row is not in this run"
-    else:
-        vce_text = (f"the largest abs(Vce) of any npn13G2 is {number(vce.greatest)} V "
-                    f"({corner_of(vce.greatest_where)})")
-        if "max" in row:
-            vce_text += f", against the {number(row['max'])} V that the specification allows"
-    return [
+    def worst(row):
+        summary = summarize(by_row.get(row, []), "corner", corners)
+        if summary is None:
+            return "not in this run"
+        return f"{number(summary.greatest)} V ({corner_of(summary.greatest_where)})"
+
+    lines = [
         "## Largest input", "",
-        "| Mode | Input 1 dB compression (model) | Largest input on the powerup bench |",
-        "|---|---|---|",
-        f"| HG | {compression('p1db_hg')} | {number(levels['hg'])} dBm |",
-        f"| LG | {compression('p1db_lg')} | {number(levels['lg'])} dBm |",
-        "",
-        "The powerup bench applies these inputs at 2.44 GHz with VDD at 2.625 V at every corner, "
-        f"and {vce_text}. Keep your input at or "
-        "below them, because larger inputs are not covered by any run.", "",
+        "Each strong input below is a 2.44 GHz tone ramped in over 4 ns from the operating point of "
+        "its state, held 100 ns in each state, stopped at once on a whole cycle and followed for "
+        "200 ns, with VDD at 2.625 V at every corner. The enables are driven as lna_gain_ctrl drives "
+        "them. The figure is the largest abs(Vce) of any npn13G2 over the whole run:", "",
+        "| Case | Input | Largest abs(Vce), worst corner | Limit |",
+        "|---|---|---|---|",
     ]
+    for spec, level in strong_cases(specs):
+        lines.append(f"| {spec.get('about', spec['name'])} | {number(level)} dBm | {worst(spec['name'])} "
+                     f"| {limit_text(spec)} |")
+    lines += [
+        "",
+        "Keep your input at or below the level of the state the amplifier is in, because larger "
+        "inputs are not covered by any run. High gain is specified to -20 dBm. A blocker that "
+        "appears in high gain should be answered by a change to low gain, which takes -5 dBm. "
+        "Both modes are compressed well before these levels:", "",
+        "| Mode | Input 1 dB compression (model) |",
+        "|---|---|",
+        f"| HG | {span('p1db_hg', 'dBm')} |",
+        f"| LG | {span('p1db_lg', 'dBm')} |",
+        "",
+        "## Supply current", "",
+        "VDD current of each mode at 2.625 V. The settled figures come from the powerup bench, "
+        "with the controller in the loop and no input, and the figures under the largest input "
+        "from the strong-input bench, averaged over the last 20 ns of the held tone:", "",
+        "| Mode | Settled, no input | Under the largest input |",
+        "|---|---|---|",
+        f"| HG | {span('idd_hg', 'mA')} | {span('idd_hg_largest_input', 'mA')} |",
+        f"| LG | {span('idd_lg', 'mA')} | {span('idd_lg_largest_input', 'mA')} |",
+        "",
+    ]
+
+    # Say why LG draws more, where it does
+    hg = summarize(by_row.get("idd_hg", []), "corner", corners)
+    lg = summarize(by_row.get("idd_lg", []), "corner", corners)
+    if hg and lg and hg.typical is not None and lg.typical is not None and lg.typical > hg.typical:
+        lines += [f"At tt LG draws {number(lg.typical - hg.typical)} mA more than HG, because the tank "
+                  "pull sinks current from VDD through the stage-1 drop resistor while stage 1 keeps "
+                  "its own current.", ""]
+    return lines
 
 
 def section_gain_control():
