@@ -751,9 +751,8 @@ def section_largest_input(run, corners, specs):
     lines += [
         "",
         "Keep your input at or below the level of the state the amplifier is in, because larger "
-        "inputs are not covered by any run. High gain is specified to -20 dBm. A blocker that "
-        "appears in high gain should be answered by a change to low gain, which takes -5 dBm. "
-        "Both modes are compressed well before these levels:", "",
+        "inputs are not covered by any run, and answer a blocker that appears in high gain with a "
+        "change to low gain. Both modes are compressed well before these levels:", "",
         "| Mode | Input 1 dB compression (model) |",
         "|---|---|",
         f"| HG | {span('p1db_hg', 'dBm')} |",
