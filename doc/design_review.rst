@@ -4,8 +4,9 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and with the kit's model cards, and reported the faults below, each with
 its failing case. A second reading of the plan added cases S1 to S3, the review of the first
-circuit added C1 to C5, the review of the steps after it added T1 to T5, and the review of the
-work beyond the specification added U1 to U5. The table keeps the fix
+circuit added C1 to C5, the review of the steps after it added T1 to T5, the review of the
+work beyond the specification added U1 to U5, and the review of the Vce bench added V1 to V9.
+The table keeps the fix
 that went into the design and the bench or test that covers each finding. Where the covering
 run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
 
@@ -206,8 +207,8 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        cold, and a reset taken in LG that forces HG drops the bypass while stage 2 is still off.
      - high
      - lna_gain_ctrl holds the bypass for 48 cycles of the 16 MHz clock (3.0 us, 1.8 times the
-       cold turn-on) before BYP_EN falls. Reset leaves both enables on and heads for HG through
-       the same count, turning to LG after the overlap when GAIN is low. The powerup bench runs
+       cold turn-on) before BYP_EN falls. Reset holds LG (see V1), and a release with GAIN high
+       heads for HG through the same count. The powerup bench runs
        the controller through d_cosim at every corner, and the project row
        s2_current_at_bypass_off requires stage 2 at 90 % of its current or more at each fall of
        BYP_EN. The bench releases RST_N 1 us after IREF is up, as the datasheet asks, because
@@ -258,3 +259,75 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        wiring_port_nets).
      - rf, pulse_ps and pulse_nd on the wiring netlists at every corner; tests/test_find_devices.py
        (a split netlist, a netlist cut off mid-line, and the output of layout/wiring.py).
+   * - V1
+     - A strong input while both enables are high puts Q4 above 1.5 V (1.573 V at tt and
+       1.674 V at fast with -5 dBm held at 2.625 V), and the controller passed through that state
+       on every change to LG, on a reset and after every reset release.
+     - high
+     - lna_gain_ctrl never turns stage 2 on while LG is the target. Reset holds LG (S2_EN low,
+       BYP_EN high), the change to LG drops S2_EN on the edge on which BYP_EN rises, and a
+       request for LG during the settling count drops S2_EN at once. Both enables are high only
+       on the way from LG to HG.
+     - the logic testbench, which asserts S2_EN low whenever LG is the target, reset included;
+       the planted fault ctrl_reset_both_on (logic_failures); the strong-input rows
+       vce_strong_hg_to_lg, vce_strong_lg_to_both and vce_strong_both_to_hg at every corner;
+       the mode-change record (make mode).
+   * - V2
+     - A blocker that arrives in HG drives Q2 to 1.71 V at -10 dBm within 7 to 9 ns, long before
+       the controller reaches LG.
+     - high
+     - Belongs to the next step (HG that holds a blocker for the controller's reaction time),
+       which is not built yet. HG is rated to -20 dBm and covered there.
+     - not run yet: the HG blocker case of the next step.
+   * - V3
+     - Power-down as planned leaves the tank pull and the HOLD divider on.
+     - high
+     - Belongs to the power-down step, which is not built yet.
+     - not run yet: the power-down current bench of that step.
+   * - V4
+     - Power-down dividers sized for leakage alone lag a 10 us supply ramp.
+     - medium
+     - Belongs to the power-down step, which is not built yet.
+     - not run yet: powerup with EN low through the ramp, in that step.
+   * - V5
+     - The powerup bench could not be extended. Its 13 runs took most of the sign-off time, and
+       a held tone costs about 3 s of run time a nanosecond.
+     - high (CI)
+     - powerup keeps the supply ramp, the late reference and the mode changes with the
+       controller in the loop, without RF and with a 20 ns maximum step. Strong inputs run as
+       short decks (tb/strong.sp), each from one state's operating point. The corner rows of
+       powerup share the 2.625 V supply, so the bench runs nine times instead of thirteen.
+     - the seconds of each check and bench of the CI run, in the design notes.
+   * - V6
+     - The powerup bench held each strong level 25 ns and stepped it down gently. Held 500 ns and
+       stopped at once, -5 dBm in LG reads Q2 0.1 V higher.
+     - medium
+     - The strong-input bench holds each state 100 ns, six times the 2 % settling of the bias
+       nodes that set an npn13G2's voltage, stops the tone at once on a whole cycle and watches
+       the recovery for 200 ns.
+     - vce_strong_lg at every corner and over five mismatch samples; the other strong-input
+       rows at every corner.
+   * - V7
+     - LG draws more than HG (8.39 against 7.27 mA at tt at 2.625 V), and no mode's current is
+       stated.
+     - low
+     - Each mode's VDD current is a record row at every corner at 2.625 V, settled (powerup)
+       and under the largest input (strong). Making LG draw no more than HG belongs to the next
+       step.
+     - idd_hg, idd_lg, idd_hg_largest_input and idd_lg_largest_input.
+   * - V8
+     - LG at 0 dBm was called out of reach before the up stack's mid-node divider was set from
+       the measured split.
+     - medium
+     - Belongs to the next step, which is not built yet. lg_largest_input stays in
+       signoff/pending.
+     - not run yet: the LG 0 dBm attempt of the next step.
+   * - V9
+     - signoff/pending held a row marked as a limit of the sign-off command although nothing in it
+       was unmet, and the mode-change, two-tone and linearity records described the circuit
+       before the output switch and the tank pull.
+     - low
+     - The row left signoff/pending, and its explanation stays in the design notes. The three
+       records were rerun on this circuit.
+     - signoff/pending as CI prints it; doc/mode_change.csv, doc/linearity.rst and the README,
+       each naming its run.
