@@ -17,7 +17,9 @@ iref iref 0 pwl(0 0 {t_iref} 0 {t_iref+1u} 50u)
 * Controller inputs: 16 MHz clock, reset released 1 us after the reference is up,
 * high gain from the start, low gain from 42 us to 48 us
 .param t_reset=32u t_to_lg=42u t_to_hg=48u
-vclk clk 0 pulse(0 {vdd_dig} 0 1n 1n 30.25n 62.5n)
+* The clock is a sine, squared by the input bridge, because a pulse's corners set two
+* breakpoints an edge. Its rising edges fall 15.6 ns into each cycle, clear of the reset release.
+vclk clk 0 sin({vdd_dig/2} {vdd_dig/2} 16meg 0 0 -90)
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd_dig})
 vgain gain 0 pwl(0 {vdd_dig} {t_to_lg} {vdd_dig} {t_to_lg+1n} 0 {t_to_hg} 0 {t_to_hg+1n} {vdd_dig})
 

@@ -179,11 +179,14 @@ The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logi
 | S2_EN, BYP_EN | out | to the amplifier pins of the same names |
 | READY | out | 1 while the requested gain is in force |
 
-GAIN passes a two-flop synchroniser. To LG, BYP_EN rises first and S2_EN falls 8 clock cycles
-(500 ns) later. To HG, S2_EN rises first and BYP_EN falls 48 cycles (3.0 us) later, because
-stage 2 takes 1.6 us to turn on at the cold corner. Reset holds both enables on, and after its
-release the controller heads for HG through the same 48 cycles, or turns to LG after the
-overlap when GAIN is low, so a reset taken in LG never drops the bypass before stage 2 is up.
+GAIN passes a two-flop synchroniser. To LG, BYP_EN rises and S2_EN falls on the same clock
+edge, because a strong input with both enables high drives Q4 above 1.5 V and the output switch
+MS2 cuts stage 2 on that edge anyway. To HG, S2_EN rises first and BYP_EN falls 48 cycles
+(3.0 us) later, because stage 2 takes 1.6 us to turn on at the cold corner. A request for LG
+during that count drops S2_EN at once. Reset holds LG (S2_EN low, BYP_EN high, READY high), and
+the synchroniser reads LG while RST_N is low. After the release the controller stays in LG with
+GAIN low, or goes to HG through the same 48 cycles with GAIN high. Stage 2 is therefore never on
+while LG is the target.
 
 ## Getting started
 
@@ -283,7 +286,8 @@ corners in the CI run named under Results.
 |---|---|---|
 | clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.2 to 6.1 V) |
 | gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.1 to -33.8 dB), and model_s21_agreement (52.8 to 58.0 dB) because the model's block benches set S2_ON themselves |
-| ctrl_break_before_make | on the way to LG the controller drops S2_EN at the same edge as BYP_EN rises | logic_failures (4709) |
+| ctrl_break_before_make | on the way to HG the controller drops BYP_EN on the edge on which S2_EN rises | logic_failures (24863) |
+| ctrl_reset_both_on | reset loads both enables high and READY low instead of LG | logic_failures (1052) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
 | atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.9 to 2.0 dB) |
 
