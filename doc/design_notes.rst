@@ -388,6 +388,32 @@ Mode-change runs took an hour a corner and stopped at S2_EN
   run with the tone only around it, at reltol 1e-3, and the 16 MHz clock is a sine, because the
   corners of a pulse clock set two breakpoints an edge and doubled the time points.
 
+Stage 2 on while a blocker was present
+  The controller passed through both enables high on every change from HG to LG (8 cycles), on
+  a reset and after every reset release, which is when a blocker is likely. With both enables
+  high and -5 dBm held at 2.625 V, Q4 read 1.573 V at tt, 1.674 V at fast and 1.606 V at cold:
+  stage 2 runs while MS2 holds it off RFOUT, and its 125 ohm load lets the tank swing saturate
+  it. lna_gain_ctrl now never turns stage 2 on while LG is the target. Reset holds LG with READY
+  high, the synchroniser reads LG in reset, HG to LG drops S2_EN on the edge on which BYP_EN
+  rises, and a request for LG during the 48-cycle count drops S2_EN at once. The logic
+  testbench asserts S2_EN low whenever LG is the target and takes every change and a reset in
+  each state (0 failures, 0 unknowns, make logic).
+
+Power grid failed after the controller shrank
+  With the new sequence the controller is 851 um2 of cells, and at 30 % utilisation its core was
+  too narrow for the kit's TopMetal1 straps: the flow stopped at floorplan with PDN-0185. The
+  core utilisation is now 25 %. make flow (NUM_CORES=2) then reports no violations, 49.08 ns of
+  setup slack and 0.126 ns of hold slack.
+
+Mode change with the new sequence
+  In the mode-change record (make mode, build/signoff/lna.mode, 2026-12-21 12:54 to 14:07 UTC)
+  a reset in LG shows no dip (at most 0.03 dB). Each change shows a notch 0.8 to 2.9 ns long
+  where the paths swap, 4.6 to 11.8 dB deep from HG to LG and 6.6 to 19.5 dB deep from LG to HG,
+  because the fading signal of one path and the rising signal of the other, about 150 degrees
+  apart, cancel. While both enables are high the LG output sits 0.5 to 0.8 dB below its level
+  (1.1 to 1.4 dB at slow). The HG-to-LG scenario changes gain at 4.4 us, because after a reset
+  the controller now reaches HG only at 3.64 us.
+
 Flow crashed when it counted fanout violations
   The first figures script of the controller's flow stopped with signal 11 in OpenROAD's
   max_fanout_violation_count. The count works once a fanout check has run, so flow/figures.tcl
@@ -396,6 +422,115 @@ Flow crashed when it counted fanout violations
 Power grid failed at 50 % utilisation
   With CORE_UTILIZATION at 50 the controller's core was too narrow for the platform's
   TopMetal1 straps, and the power grid step failed. The core stays at 30 % (96.9 um square die).
+
+Strong inputs
+-------------
+
+Strong inputs are checked by tb/strong.sp, a short deck for each case that starts from the
+operating point of one state at 2.625 V. A 2.44 GHz tone is ramped in over 4 ns, each state is
+held 100 ns under it, the tone stops at once on a whole cycle, and the recovery is followed for
+200 ns. The enables reach the amplifier through sg13g2_buf_1 cells, with the edges that
+lna_gain_ctrl gives them. Each case is a gating row of abs(Vce) at most 1.5 V over every npn13G2
+at the four corners, and the low-gain case, the worst at tt, also runs five mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Case
+     - Level
+     - tt
+     - slow
+     - fast
+     - cold
+   * - vce_strong_hg_to_lg
+     - HG, then S2_EN falls on the edge on which BYP_EN rises
+     - -20 dBm
+     - 1.360 V (Q4)
+     - 1.388 V (Q4)
+     - 1.357 V (Q4)
+     - 1.375 V (Q4)
+   * - vce_strong_lg
+     - LG, the state that a reset holds
+     - -5 dBm
+     - 1.463 V (Q2)
+     - 1.439 V (QUP1)
+     - 1.469 V (QUP1)
+     - 1.466 V (Q2)
+   * - vce_strong_both_to_hg
+     - both enables high, then BYP_EN falls
+     - -15 dBm
+     - 1.445 V (Q4)
+     - 1.442 V (Q4)
+     - FAST3
+     - COLD3
+   * - vce_strong_lg_to_both
+     - LG, then S2_EN rises
+     - -15 dBm
+     - TT4
+     - 1.372 V (Q4)
+     - FAST4
+     - COLD4
+
+The figures are from ``signoff sim signoff/lna.toml strong --corner tt,slow,fast,cold
+--samples 0`` (2026-12-21 14:17 UTC, at the commit that set the 100 ns hold), on the extracted
+leaves with their wiring. Q2 peaks about 2 ns after the stop, when the rectified base bias has
+left stage 1 starved, and QUP1 peaks once the tone reaches full level. Q4 peaks within 4 ns of
+each change of the enables.
+
+Powerup held the CI run past 30 minutes
+  The powerup bench stepped a strong burst through each mode inside its 54 us transient. It ran
+  13 times (the four corners at their own supply for s2_current_at_bypass_off, the four at
+  2.625 V for vce_max and five mismatch samples), 12 to 15 minutes each, and .ci/run took
+  44.5 minutes on 8 cores. The bursts now live in tb/strong.sp. powerup keeps the supply ramp,
+  the late reference and the mode changes with the controller in the loop, without RF, with a
+  20 ns maximum step, and its clock is a sine squared by the input bridge, because the corners of
+  a pulse clock set two breakpoints an edge. s2_current_at_bypass_off now shares the 2.625 V runs
+  of vce_max, so the bench runs nine times, and a run takes 60 s at tt (140 s with the pulse
+  clock, 12 minutes with the bursts).
+
+How long a state is held
+  Under -5 dBm in LG at fast, the worst case for settling, VCAS1 and the stage-1 mid node fall
+  about 0.85 V and the tank 0.61 V, and Q2's voltage is their difference. These three settle to
+  10 % of their shift within 9 ns, to 2 % within 17 ns and to 1 % within 52 ns. The stage-1 base
+  moves 61 mV and has a slow tail: it is within 2 % (1.2 mV) after 82 ns. The switch hold node
+  HOLD of lna_atten moves 14 mV with a time constant of about 44 ns, but it biases only the MOS
+  switches. Each state is held 100 ns, six times the 2 % settling of the nodes that carry the
+  shift. Held 100, 150 and 300 ns at fast, Q2 read 1.4454, 1.4471 and 1.4481 V after the stop,
+  so the 100 ns hold reads up to 3 mV below a long hold, which the rows' margin (31 mV at the
+  least) covers. These were hand runs of earlier versions of the deck at reltol 1e-4.
+
+Time step inside the tone
+  The step is left to the truncation error at reltol 1e-4 with gear integration. The decks print
+  the points a cycle between the end of the ramp and the stop: 38 to 41 in HG at -20 dBm, 44 to
+  63 with both enables high at -15 dBm and 97 to 166 in LG at -5 dBm, the most at fast. A run
+  costs about 7 ms a time point, most of it in the device models, so the LG case takes 5 to 8
+  minutes a corner.
+
+Strong inputs at reltol 1e-3 read Q2 17 mV low
+  To save time the LG case at fast was run at reltol 1e-3. It took 58 points a cycle instead of
+  166 and 225 s instead of 549 s, but Q2 read 1.430 V after the stop against 1.447 V at 1e-4,
+  and the tank averaged 30 mV lower under the tone. Damped trap at 1e-4 (107 points a cycle) read
+  1.436 V. The decks keep the sign-off options, gear at reltol 1e-4. KLU gave the same figures
+  as the default solver and was 10 % faster, too little to change the solver for noise decks.
+
+A 1 ps step argument forced 410 points a cycle
+  The first deck ran ``.tran 1p`` and no maximum step. ngspice then limits the step to the step
+  argument, so every run took 410 points a cycle. The deck passes 50 ps and leaves the step to
+  the truncation error, with breakpoints from a marker source at the ramp and the stop.
+
+The low-gain case raised S2_EN at the stop
+  The first four-case deck set the enables after the change from one table for every case, so
+  in the LG case S2_EN rose at the time the tone stopped. Q2 had already peaked, 2 ns after the
+  stop, so the largest Vce moved less than 1 mV, but stage 2 then started up during the watch.
+  The LG case now keeps both enables, and the hold and step studies above used decks with fixed
+  enables.
+
+A wake with the reference part way up
+  A run of the LG case at fast with IREF at 20 uA instead of 50 uA (a 160 ns hold) read 1.463 V
+  on QUP1, against 1.469 V with the full reference. It is no row, because its four runs would
+  add about 25 core-minutes to CI and read close to the LG case. The stage-2 bias part way up is
+  covered by vce_strong_lg_to_both, whose stop comes 100 ns into the 0.8 to 1.6 us turn-on.
 
 Model
 -----
@@ -560,6 +695,8 @@ Where the devices keep their net names
   their own: q2_collector for OUT of lna_stage1, cout_bottom for OUT of lna_stage2, and pad_up
   and pad_down for the pad. The Q1 emitter is on the port E and is probed by the rf and pulse
   benches, so its wiring stays out of the leaf and sits in design/lna.spice as xwire_e1.
+  A port keeps its name at the pin by definition, and every split is simulated, so nothing here
+  is unmet and it is not an open item of signoff/pending.
 
 Sheet resistances
   Typical sheet resistance from the SG13G2 Process Specification Rev. 1.2, section 2.13
