@@ -462,15 +462,15 @@ at the four corners, and the low-gain case, the worst at tt, also runs five mism
      - -15 dBm
      - 1.445 V (Q4)
      - 1.442 V (Q4)
-     - FAST3
-     - COLD3
+     - 1.407 V (Q4)
+     - 1.441 V (Q4)
    * - vce_strong_lg_to_both
      - LG, then S2_EN rises
      - -15 dBm
-     - TT4
+     - 1.375 V (Q4)
      - 1.372 V (Q4)
-     - FAST4
-     - COLD4
+     - 1.381 V (Q4)
+     - 1.357 V (Q4)
 
 The figures are from ``signoff sim signoff/lna.toml strong --corner tt,slow,fast,cold
 --samples 0`` (2026-12-21 14:17 UTC, at the commit that set the 100 ns hold), on the extracted
@@ -502,10 +502,11 @@ How long a state is held
 
 Time step inside the tone
   The step is left to the truncation error at reltol 1e-4 with gear integration. The decks print
-  the points a cycle between the end of the ramp and the stop: 38 to 41 in HG at -20 dBm, 44 to
-  63 with both enables high at -15 dBm and 97 to 166 in LG at -5 dBm, the most at fast. A run
-  costs about 7 ms a time point, most of it in the device models, so the LG case takes 5 to 8
-  minutes a corner.
+  the points a cycle between the end of the ramp and the stop: 38 to 41 in the HG-to-LG case at
+  -20 dBm, 44 to 92 in the two cases at -15 dBm and 97 to 166 in LG at -5 dBm, the most at fast.
+  A run costs about 7 ms a time point, most of it in the device models, so a run takes 3.5 to
+  10 minutes while seven others share the cores (the run set above: 132 core-minutes with the
+  five mismatch samples).
 
 Strong inputs at reltol 1e-3 read Q2 17 mV low
   To save time the LG case at fast was run at reltol 1e-3. It took 58 points a cycle instead of
