@@ -13,6 +13,7 @@ import numpy as np
 
 import bench
 import fit
+import twotone
 
 ROOT = bench.ROOT
 CORNERS = ("tt", "slow", "fast", "cold")
@@ -121,7 +122,7 @@ def transistor_anchor(config, parameters, osdi):
     if not post_log.is_file():
         return None
     transistor = figures_of(post_log.read_text())
-    names = [f"iip3_{mode}{suffix}_dbm" for mode in MODES for suffix in ("", "_level1", "_level2")]
+    names = [f"iip3_{mode}{suffix}_dbm" for mode in MODES for suffix in ("_level1", "_level2")]
     missing = [name for name in names if name not in transistor]
     if missing:
         raise RecordError(f"{post_log.relative_to(ROOT)} lacks {', '.join(missing)}")
@@ -134,7 +135,8 @@ def transistor_anchor(config, parameters, osdi):
     for mode in MODES:
         model = [fit.intercept_point(*zip(*points[mode]))[0]]
         model += [fit.single_level_intercept(*point) for point in points[mode]]
-        measured = [transistor[f"iip3_{mode}{suffix}_dbm"] for suffix in ("", "_level1", "_level2")]
+        measured = [transistor.get(f"iip3_{mode}{suffix}_dbm")
+                    for suffix in ("", "_level1", "_level2")]
         pairs[mode] = list(zip(measured, model))
     return pairs, folder
 
@@ -148,16 +150,6 @@ def anchor_slopes(config):
 
 
 # document
-
-def work_tree():
-    """Commit of the work tree, marked where the model, design or benches differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "outside a git work tree"
-    dirty = subprocess.run(["git", "status", "--porcelain", "model", "design", "tb", "signoff"],
-                           cwd=ROOT, capture_output=True, text=True)
-    return f"commit {head.stdout.strip()}" + (" + local changes" if dirty.stdout.strip() else "")
-
 
 def stamp(path):
     moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
@@ -184,6 +176,21 @@ def spoken_list(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def offset_range(values):
+    low, high = min(values), max(values)
+    if low >= 0:
+        return f"{low:.2f} to {high:.2f} dB above"
+    if high <= 0:
+        return f"{-high:.2f} to {-low:.2f} dB below"
+    return f"between {-low:.2f} dB below and {high:.2f} dB above"
+
+
+def emitter_loop_left_out():
+    """True while the IP level holds Q1's emitter wiring and the stage-1 block bench does not."""
+    blocks = (bench.DECKS / "blocks.spice").read_text()
+    return "xwire_e1" in bench.IP_NETLIST.read_text() and "xwire_e1" not in blocks
+
+
 def number(value, digits=1):
     return f"{value:.{digits}f}"
 
@@ -196,10 +203,10 @@ def write_document(config, records, anchor):
         "",
         "In high gain (HG) both stages are active. Stage 2 sees the full gain of stage 1 and",
         "its degenerated cascode limits first, so it sets the HG intercept. In low gain (LG)",
-        "stage 2 is off and the attenuator after stage 1 is passive, so the LG intercept is",
-        "that of stage 1 alone. Stage 1 expands by up to about 1 dB before it compresses near",
-        "-10 dBm, so its third-order products stay small and the LG intercept lies well above",
-        "the HG one.",
+        "stage 2 is off, its output switch is open and the attenuator after stage 1 is passive,",
+        "so the LG intercept is that of stage 1 alone. Stage 1 expands by a few tenths of a dB",
+        "near -20 dBm before it compresses, so its third-order products stay small and the LG",
+        "intercept lies well above the HG one.",
         "",
         "Every figure in the first two tables comes from the Verilog-A model (model/lna.va),",
         "fitted at each corner from block benches on the extracted lna_esd, lna_stage1,",
@@ -222,8 +229,9 @@ def write_document(config, records, anchor):
         "Results",
         "-------",
         "",
-        f"These figures come from the ``make linearity`` run of {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC,",
-        f"with the work tree at {work_tree()}.",
+        "These figures come from the model, fitted and swept in the ``make linearity`` run of",
+        f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC with the work tree at",
+        f"{twotone.work_tree(ROOT)}.",
         "The table holds the model bench's own figures at each corner. The IIP3 is the",
         "slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB",
         "compression point, and S21 error is the difference between the model and the",
@@ -264,19 +272,27 @@ def write_document(config, records, anchor):
         lines += [text]
     lines += [""]
 
-    # note the low-gain S21 offset
-    offsets = [records[c]["figures"]["lg_s21_model_db"] - records[c]["figures"]["lg_s21_transistor_db"]
-               for c in corners_done
-               if {"lg_s21_model_db", "lg_s21_transistor_db"} <= set(records[c]["figures"])]
-    if offsets:
+    # compare the model's S21 with the transistors' in each mode
+    ranges = {}
+    for mode in MODES:
+        model, transistor = f"{mode}_s21_model_db", f"{mode}_s21_transistor_db"
+        offsets = [records[c]["figures"][model] - records[c]["figures"][transistor]
+                   for c in corners_done if {model, transistor} <= set(records[c]["figures"])]
+        if offsets:
+            ranges[mode] = offset_range(offsets)
+    if len(ranges) == len(MODES):
         lines += [
-            f"The model's LG S21 lies {-max(offsets):.1f} to {-min(offsets):.1f} dB below that of the",
-            "transistors over these corners. The block benches hold the attenuator's switch",
-            "gates at the rails, while in the amplifier the gain driver's output resistance",
-            "lets them follow the signal. Input-referred figures move far less, because the",
-            "tank voltage differs by only about 0.2 dB (tt).",
-            "",
+            f"Over these corners the model's S21 at 2.44 GHz lies {ranges['hg']} that of the",
+            f"transistors in HG and {ranges['lg']} in LG.",
         ]
+        if emitter_loop_left_out():
+            lines += [
+                "The stage-1 block bench (model/decks/blocks.spice) takes Q1's emitter straight",
+                "to Le, without the emitter wiring and loop that design/lna.spice places between",
+                "them (xwire_e1 and xwire_e1_loop), so the fitted stage 1 has a little more gain",
+                "than the amplifier's in both modes.",
+            ]
+        lines += [""]
 
     # list the failures
     failed = [corner for corner in CORNERS if "figures" not in records[corner]]
@@ -332,23 +348,37 @@ def write_document(config, records, anchor):
             labels = [f"slope-corrected, {low:g} and {high:g} dBm", f"3:1 at {low:g} dBm",
                       f"3:1 at {high:g} dBm"]
             for label, (transistor, model) in zip(labels, values[mode]):
-                rows.append([MODE_NAMES[mode], label, number(transistor), number(model),
-                             number(model - transistor)])
+                if transistor is None:
+                    rows.append([MODE_NAMES[mode], label, "none", number(model), ""])
+                else:
+                    rows.append([MODE_NAMES[mode], label, number(transistor), number(model),
+                                 number(model - transistor)])
         lines += [table(["Mode", "IIP3", "Transistors (dBm)", "Model (dBm)",
                          "Model - transistors (dB)"], rows), ""]
         slopes = anchor_slopes(config)
         if slopes:
             lines += [
+                f"The transistors' IM3 slopes were {slopes['hg']:.2f} in HG and"
+                f" {slopes['lg']:.2f} in LG.",
                 "Where the intermodulation slope departs from 3, the slope-corrected figure moves",
-                "far from the 3:1 figures, so compare the 3:1 figures there. The transistors'",
-                f"IM3 slopes were {slopes['hg']:.2f} in HG and {slopes['lg']:.2f} in LG.",
-                "",
+                "far from the 3:1 figures, so compare the 3:1 figures there.",
             ]
+            unfit = [MODE_NAMES[mode] for mode in MODES if values[mode][0][0] is None]
+            if unfit:
+                verb = "has" if len(unfit) == 1 else "have"
+                lines += [
+                    f"The post script gives no slope-corrected intercept for a slope outside"
+                    f" {fit.INTERMOD_SLOPE[0]:g} to {fit.INTERMOD_SLOPE[1]:g},",
+                    f"so {spoken_list(unfit)} {verb} none here.",
+                ]
+            lines += [""]
+        recorded = folder / "work_tree.txt"
+        commit = recorded.read_text().strip() if recorded.is_file() else "an unrecorded commit"
         lines += [
             f"The transistor figures are from ``signoff sim {config} twotone --corner tt``",
-            f"(run folder {folder.relative_to(ROOT)} of {stamp(folder / 'post.log')}, post script",
-            "model/twotone.py), and the",
-            "model figures from the tt model card of the same ``make linearity`` run.",
+            f"(run folder {folder.relative_to(ROOT)} of {stamp(folder / 'post.log')},",
+            f"at {commit}, post script model/twotone.py), and the model figures from the",
+            "tt model card of the same ``make linearity`` run.",
             "",
         ]
     DOCUMENT.write_text("\n".join(lines))
