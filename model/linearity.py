@@ -179,10 +179,10 @@ def spoken_list(words):
 def offset_range(values):
     low, high = min(values), max(values)
     if low >= 0:
-        return f"{low:.2f} to {high:.2f} dB above"
+        return f"{low:.1f} to {high:.1f} dB above"
     if high <= 0:
-        return f"{-high:.2f} to {-low:.2f} dB below"
-    return f"between {-low:.2f} dB below and {high:.2f} dB above"
+        return f"{-high:.1f} to {-low:.1f} dB below"
+    return f"between {-low:.1f} dB below and {high:.1f} dB above"
 
 
 def emitter_loop_left_out():
@@ -347,29 +347,35 @@ def write_document(config, records, anchor):
             low, high = TRANSISTOR_LEVELS_DBM[mode]
             labels = [f"slope-corrected, {low:g} and {high:g} dBm", f"3:1 at {low:g} dBm",
                       f"3:1 at {high:g} dBm"]
+            # leave the difference out where the transistors' slope gave no intercept
+            usable = values[mode][0][0] is not None
             for label, (transistor, model) in zip(labels, values[mode]):
                 if transistor is None:
                     rows.append([MODE_NAMES[mode], label, "none", number(model), ""])
                 else:
                     rows.append([MODE_NAMES[mode], label, number(transistor), number(model),
-                                 number(model - transistor)])
+                                 number(model - transistor) if usable else ""])
         lines += [table(["Mode", "IIP3", "Transistors (dBm)", "Model (dBm)",
                          "Model - transistors (dB)"], rows), ""]
         slopes = anchor_slopes(config)
         if slopes:
-            lines += [
-                f"The transistors' IM3 slopes were {slopes['hg']:.2f} in HG and"
-                f" {slopes['lg']:.2f} in LG.",
-                "Where the intermodulation slope departs from 3, the slope-corrected figure moves",
-                "far from the 3:1 figures, so compare the 3:1 figures there.",
-            ]
+            lines += [f"The transistors' IM3 slopes were {slopes['hg']:.2f} in HG and"
+                      f" {slopes['lg']:.2f} in LG."]
             unfit = [MODE_NAMES[mode] for mode in MODES if values[mode][0][0] is None]
             if unfit:
                 verb = "has" if len(unfit) == 1 else "have"
                 lines += [
-                    f"The post script gives no slope-corrected intercept for a slope outside"
+                    "The post script gives no slope-corrected intercept for a slope outside"
                     f" {fit.INTERMOD_SLOPE[0]:g} to {fit.INTERMOD_SLOPE[1]:g},",
-                    f"so {spoken_list(unfit)} {verb} none here.",
+                    f"so {spoken_list(unfit)} {verb} none here. A slope this far from 3, ten dB or",
+                    "more below the 1 dB point, points to a transient too coarse for the products",
+                    "rather than to the amplifier, so the transistor figures of",
+                    f"{spoken_list(unfit)} are not compared with the model.",
+                ]
+            else:
+                lines += [
+                    "Where the intermodulation slope departs from 3, the slope-corrected figure",
+                    "moves far from the 3:1 figures, so compare the 3:1 figures there.",
                 ]
             lines += [""]
         recorded = folder / "work_tree.txt"
