@@ -204,9 +204,9 @@ def write_document(config, records, anchor):
         "In high gain (HG) both stages are active. Stage 2 sees the full gain of stage 1 and",
         "its degenerated cascode limits first, so it sets the HG intercept. In low gain (LG)",
         "stage 2 is off, its output switch is open and the attenuator after stage 1 is passive,",
-        "so the LG intercept is that of stage 1 alone. Stage 1 expands by a few tenths of a dB",
-        "near -20 dBm before it compresses, so its third-order products stay small and the LG",
-        "intercept lies well above the HG one.",
+        "so the LG intercept is that of stage 1 alone. Stage 1 stays within a few tenths of a",
+        "dB of its small-signal gain up to about -20 dBm before it compresses, so its",
+        "third-order products stay small and the LG intercept lies well above the HG one.",
         "",
         "Every figure in the first two tables comes from the Verilog-A model (model/lna.va),",
         "fitted at each corner from block benches on the extracted lna_esd, lna_stage1,",
@@ -292,6 +292,10 @@ def write_document(config, records, anchor):
                 "them (xwire_e1 and xwire_e1_loop), so the fitted stage 1 has a little more gain",
                 "than the amplifier's in both modes.",
             ]
+        lines += [
+            "In LG the block benches also hold the attenuator's switch gates at the rails, where",
+            "the amplifier drives them through the gain driver.",
+        ]
         lines += [""]
 
     # list the failures
