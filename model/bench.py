@@ -35,6 +35,9 @@ IP_VALUES = {
     "wire_atten_in": ("xwire_atten_in", "c"),
     "wire_atten_s2": ("xwire_atten_s2", "c"),
     "wire_atten_out": ("xwire_atten_out", "c"),
+    "wire_e1": ("xwire_e1", "r"),
+    "wire_e1_tc1": ("xwire_e1", "TC1"),
+    "wire_e1_loop": ("xwire_e1_loop", "L"),
 }
 
 # Transistor staircases: stage 1 in available source power, stage 2 in tank amplitude

@@ -2,7 +2,8 @@
 
 * Coils, bus resistances and wiring come from the IP level as parameters (ip_values.spice).
 
-* Stage 1 with the pad, the ESD array, Lb, Le and the L1 tank, loaded by stage 2 and the attenuator
+* Stage 1 with the pad, the ESD array, Lb, Q1's emitter wiring, Le and the L1 tank, loaded by stage 2
+* and the attenuator
 .subckt stage1_block SRC TANK OUT S2_ON BYP_ON BYP_ONB VDD
 
 * source, pad model and bus
@@ -23,7 +24,9 @@ vsense_lb rfin_core lb_top dc 0
 xlb lb_top lbin lna_coil L={coil_lb}
 xs1 lbin TANK e1 feed1 vb1 vcas1 vdd_core vss_core lna_stage1
 vsense_le e1 le_top dc 0
-xle le_top 0 lna_coil L={coil_le}
+xwire_e1 le_top e1_loop Rparasitic r={wire_e1} TC1={wire_e1_tc1}
+xwire_e1_loop e1_loop e1_pin lna_coil L={wire_e1_loop}
+xle e1_pin 0 lna_coil L={coil_le}
 xl1 feed1 TANK lna_coil L={coil_l1}
 xwire_tank TANK vss_core cparasitic c={wire_tank}
 xwire_atten_in TANK 0 cparasitic c={wire_atten_in}
