@@ -1,6 +1,7 @@
 """Tests of the model fit"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -468,6 +469,20 @@ def test_ip_values_come_from_the_ip_netlist(tmp_path):
                                  if not line.lower().startswith("xle ")))
     with pytest.raises(bench.BenchError, match="coil_le"):
         bench.ip_values(damaged)
+
+
+def test_block_benches_carry_every_ip_value():
+    print("block benches use each value read from the IP level, Q1's emitter wiring included")
+    text = (bench.DECKS / "blocks.spice").read_text()
+    used = set(re.findall(r"\{(\w+)\}", text))
+    assert used == set(bench.IP_VALUES)
+
+    # find every coil and series wire of the IP level in the block benches
+    instances = {line.split()[0].lower() for line in text.splitlines() if line.strip()}
+    for line in bench.IP_NETLIST.read_text().splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("x") and {"rparasitic", "lna_coil"} & set(words):
+            assert words[0] in instances, words[0]
 
 
 def test_staircase_windows_hold_whole_cycles():
