@@ -43,7 +43,8 @@ set wr_singlescale
 set wr_vecnames
 save v(source_hg) v(out_hg) v(source_lg) v(out_lg)
 echo "twotone: transient to 215 ns, both modes"
-tran 15p 215.2n 0 15p
+* Step at 5 ps (82 points a cycle), because at 15 ps the IM3 slopes read 1.40 and 4.23, not 3
+tran 5p 215.2n 0 5p
 wrdata twotone.txt v(source_hg) v(out_hg) v(source_lg) v(out_lg)
 .endc
 .end
