@@ -185,12 +185,6 @@ def offset_range(values):
     return f"between {-low:.1f} dB below and {high:.1f} dB above"
 
 
-def emitter_loop_left_out():
-    """True while the IP level holds Q1's emitter wiring and the stage-1 block bench does not."""
-    blocks = (bench.DECKS / "blocks.spice").read_text()
-    return "xwire_e1" in bench.IP_NETLIST.read_text() and "xwire_e1" not in blocks
-
-
 def number(value, digits=1):
     return f"{value:.{digits}f}"
 
@@ -285,13 +279,6 @@ def write_document(config, records, anchor):
             f"Over these corners the model's S21 at 2.44 GHz lies {ranges['hg']} that of the",
             f"transistors in HG and {ranges['lg']} in LG.",
         ]
-        if emitter_loop_left_out():
-            lines += [
-                "The stage-1 block bench (model/decks/blocks.spice) takes Q1's emitter straight",
-                "to Le, without the emitter wiring and loop that design/lna.spice places between",
-                "them (xwire_e1 and xwire_e1_loop), so the fitted stage 1 has a little more gain",
-                "than the amplifier's in both modes.",
-            ]
         lines += [
             "In LG the block benches also hold the attenuator's switch gates at the rails, where",
             "the amplifier drives them through the gain driver.",
