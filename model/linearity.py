@@ -179,10 +179,10 @@ def spoken_list(words):
 def offset_range(values):
     low, high = min(values), max(values)
     if low >= 0:
-        return f"{low:.1f} to {high:.1f} dB above"
+        return f"{low:.2f} to {high:.2f} dB above"
     if high <= 0:
-        return f"{-high:.1f} to {-low:.1f} dB below"
-    return f"between {-low:.1f} dB below and {high:.1f} dB above"
+        return f"{-high:.2f} to {-low:.2f} dB below"
+    return f"between {-low:.2f} dB below and {high:.2f} dB above"
 
 
 def number(value, digits=1):
@@ -217,7 +217,7 @@ def write_document(config, records, anchor):
         f"(``signoff sim {config} model --corner CORNER``), then sweeps each fitted model",
         "more finely and rewrites this page. It takes about eleven minutes.",
         "``make twotone`` runs the whole amplifier on transistors at tt in both modes",
-        "(tb/twotone.sp on the extracted leaves, about eight minutes). Run it before",
+        "(tb/twotone.sp on the extracted leaves, about twelve minutes). Run it before",
         "``make linearity`` if you want the comparison at the end of this page refreshed.",
         "",
         "Results",
@@ -280,7 +280,7 @@ def write_document(config, records, anchor):
             f"transistors in HG and {ranges['lg']} in LG.",
         ]
         lines += [
-            "In LG the block benches also hold the attenuator's switch gates at the rails, where",
+            "In LG the block benches hold the attenuator's switch gates at the rails, where",
             "the amplifier drives them through the gain driver.",
         ]
         lines += [""]
