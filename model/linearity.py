@@ -141,11 +141,11 @@ def transistor_anchor(config, parameters, osdi):
     return pairs, folder
 
 
-def anchor_slopes(config):
+def anchor_slopes(config, kind="intermod"):
     post_log = run_folder(config, "twotone", "tt") / "post.log"
     figures = figures_of(post_log.read_text()) if post_log.is_file() else {}
-    if all(f"intermod_slope_{mode}" in figures for mode in MODES):
-        return {mode: figures[f"intermod_slope_{mode}"] for mode in MODES}
+    if all(f"{kind}_slope_{mode}" in figures for mode in MODES):
+        return {mode: figures[f"{kind}_slope_{mode}"] for mode in MODES}
     return None
 
 
@@ -176,13 +176,17 @@ def spoken_list(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def offset_range(values):
+def offset_range(values, digits=2):
     low, high = min(values), max(values)
     if low >= 0:
-        return f"{low:.2f} to {high:.2f} dB above"
+        return f"{low:.{digits}f} to {high:.{digits}f} dB above"
     if high <= 0:
-        return f"{-high:.2f} to {-low:.2f} dB below"
-    return f"between {-low:.2f} dB below and {high:.2f} dB above"
+        return f"{-high:.{digits}f} to {-low:.{digits}f} dB below"
+    return f"between {-low:.{digits}f} dB below and {high:.{digits}f} dB above"
+
+
+def offset(value):
+    return f"{abs(value):.1f} dB {'below' if value < 0 else 'above'}"
 
 
 def number(value, digits=1):
@@ -349,9 +353,14 @@ def write_document(config, records, anchor):
         lines += [table(["Mode", "IIP3", "Transistors (dBm)", "Model (dBm)",
                          "Model - transistors (dB)"], rows), ""]
         slopes = anchor_slopes(config)
+        fundamental = anchor_slopes(config, "fundamental")
         if slopes:
-            lines += [f"The transistors' IM3 slopes were {slopes['hg']:.2f} in HG and"
-                      f" {slopes['lg']:.2f} in LG."]
+            text = (f"The transistors' IM3 slopes were {slopes['hg']:.2f} in HG and"
+                    f" {slopes['lg']:.2f} in LG")
+            if fundamental:
+                text += (f",\nand their fundamental slopes {fundamental['hg']:.2f} and"
+                         f" {fundamental['lg']:.2f}")
+            lines += [text + "."]
             unfit = [MODE_NAMES[mode] for mode in MODES if values[mode][0][0] is None]
             if unfit:
                 verb = "has" if len(unfit) == 1 else "have"
@@ -364,9 +373,20 @@ def write_document(config, records, anchor):
                     f"{spoken_list(unfit)} are not compared with the model.",
                 ]
             else:
+                # judge the model by the 3:1 figures, which rest on no fitted slope
+                spread = {mode: values[mode][0][0] - (values[mode][1][0] + values[mode][2][0]) / 2
+                          for mode in MODES}
+                differences = {mode: [model - transistor for transistor, model in values[mode][1:]]
+                               for mode in MODES}
+                step = TRANSISTOR_LEVELS_DBM["hg"][1] - TRANSISTOR_LEVELS_DBM["hg"][0]
                 lines += [
-                    "Where the intermodulation slope departs from 3, the slope-corrected figure",
-                    "moves far from the 3:1 figures, so compare the 3:1 figures there.",
+                    f"The transistors' slope-corrected intercept rests on slopes taken over only {step:g} dB,",
+                    "so small errors in them move it a long way. It lies"
+                    f" {offset(spread['hg'])} the mean of the 3:1 figures",
+                    f"in HG and {offset(spread['lg'])} in LG. The 3:1 figures are the firmer"
+                    " comparison, and by them",
+                    f"the model lies {offset_range(differences['hg'], 1)} the transistors in HG"
+                    f" and {offset_range(differences['lg'], 1)} in LG.",
                 ]
             lines += [""]
         recorded = folder / "work_tree.txt"
