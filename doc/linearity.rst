@@ -23,15 +23,15 @@ Running the sweeps
 (``signoff sim signoff/lna.toml model --corner CORNER``), then sweeps each fitted model
 more finely and rewrites this page. It takes about eleven minutes.
 ``make twotone`` runs the whole amplifier on transistors at tt in both modes
-(tb/twotone.sp on the extracted leaves, about eight minutes). Run it before
+(tb/twotone.sp on the extracted leaves, about twelve minutes). Run it before
 ``make linearity`` if you want the comparison at the end of this page refreshed.
 
 Results
 -------
 
 These figures come from the model, fitted and swept in the ``make linearity`` run of
-2026-12-21 13:47 UTC with the work tree at
-commit 10958fd.
+2026-12-21 14:43 UTC with the work tree at
+commit fb0b7d2.
 The table holds the model bench's own figures at each corner. The IIP3 is the
 slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB
 compression point, and S21 error is the difference between the model and the
@@ -40,25 +40,21 @@ whole amplifier on transistors in HG at 2.44 GHz.
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 | Corner | IIP3 HG (dBm) | IIP3 LG (dBm) | P1dB HG (dBm) | P1dB LG (dBm) | S21 error (dB) | Run time (s) |
 +========+===============+===============+===============+===============+================+==============+
-| tt     | -18.4         | -5.6          | -27.4         | -14.7         | 0.39           | 76           |
+| tt     | -18.0         | -5.3          | -27.1         | -14.4         | 0.04           | 95           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| slow   | -16.0         | -6.2          | -25.1         | -15.3         | 0.29           | 95           |
+| slow   | -15.7         | -5.9          | -24.8         | -15.0         | 0.04           | 129          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| fast   | -19.4         | -4.5          | -28.4         | -13.7         | 0.50           | 95           |
+| fast   | -18.9         | -2.6          | -27.9         | -12.6         | 0.03           | 129          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| cold   | -19.4         | -6.5          | -28.5         | -15.6         | 0.38           | 99           |
+| cold   | -19.0         | -6.2          | -28.1         | -15.3         | 0.03           | 109          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 
 The HG stretch row (IIP3 at least -20 dBm) is met at every corner run.
 The LG stretch row (IIP3 at least -8 dBm) is met at every corner run.
 
-Over these corners the model's S21 at 2.44 GHz lies 0.3 to 0.5 dB above that of the
-transistors in HG and 0.5 to 0.6 dB above in LG.
-The stage-1 block bench (model/decks/blocks.spice) takes Q1's emitter straight
-to Le, without the emitter wiring and loop that design/lna.spice places between
-them (xwire_e1 and xwire_e1_loop), so the fitted stage 1 has a little more gain
-than the amplifier's in both modes.
-In LG the block benches also hold the attenuator's switch gates at the rails, where
+Over these corners the model's S21 at 2.44 GHz lies 0.03 to 0.04 dB above that of the
+transistors in HG and 0.08 to 0.30 dB above in LG.
+In LG the block benches hold the attenuator's switch gates at the rails, where
 the amplifier drives them through the gain driver.
 
 Finer sweeps
@@ -73,21 +69,21 @@ compression.
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 | Corner | Mode | P1dB (dBm) | IIP3 at -30 dB | IIP3 at -25 dB | IIP3 at -20 dB | IIP3 at -15 dB | IIP3 at -10 dB |
 +========+======+============+================+================+================+================+================+
-| tt     | HG   | -27.42     | -18.4          | -18.4          | -18.4          | -18.4          | -18.2          |
+| tt     | HG   | -27.07     | -18.0          | -18.0          | -18.0          | -18.0          | -17.9          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| tt     | LG   | -14.69     | -5.6           | -5.7           | -5.7           | -5.6           | -5.5           |
+| tt     | LG   | -14.38     | -5.3           | -5.4           | -5.4           | -5.3           | -5.2           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | HG   | -25.05     | -15.9          | -16.0          | -16.0          | -16.0          | -15.8          |
+| slow   | HG   | -24.80     | -15.6          | -15.7          | -15.8          | -15.7          | -15.6          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | LG   | -15.25     | -6.1           | -6.2           | -6.2           | -6.2           | -6.1           |
+| slow   | LG   | -15.01     | -5.9           | -6.0           | -6.0           | -6.0           | -5.8           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | HG   | -28.42     | -19.4          | -19.5          | -19.4          | -19.4          | -19.3          |
+| fast   | HG   | -27.91     | -18.9          | -18.9          | -18.9          | -18.9          | -18.8          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | LG   | -13.69     | -4.5           | -4.5           | -4.5           | -4.5           | -4.4           |
+| fast   | LG   | -12.61     | -2.1           | -2.1           | -2.2           | -2.4           | -2.8           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | HG   | -28.44     | -19.3          | -19.4          | -19.4          | -19.4          | -19.3          |
+| cold   | HG   | -28.09     | -18.9          | -19.0          | -19.1          | -19.0          | -18.9          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | LG   | -15.57     | -6.4           | -6.5           | -6.5           | -6.5           | -6.4           |
+| cold   | LG   | -15.27     | -6.1           | -6.2           | -6.2           | -6.2           | -6.1           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 
 Model against transistors
@@ -102,27 +98,27 @@ two levels and the 3:1 intercept of each level on its own.
 +------+----------------------------------+-------------------+-------------+--------------------------+
 | Mode | IIP3                             | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |
 +======+==================================+===================+=============+==========================+
-| HG   | slope-corrected, -45 and -40 dBm | none              | -18.0       |                          |
+| HG   | slope-corrected, -45 and -40 dBm | -19.4             | -17.7       | 1.7                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -45 dBm                   | -21.5             | -18.4       |                          |
+| HG   | 3:1 at -45 dBm                   | -18.7             | -18.0       | 0.7                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -40 dBm                   | -17.6             | -18.3       |                          |
+| HG   | 3:1 at -40 dBm                   | -18.8             | -18.0       | 0.9                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | slope-corrected, -30 and -25 dBm | none              | -5.0        |                          |
+| LG   | slope-corrected, -30 and -25 dBm | -6.4              | -4.8        | 1.6                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -30 dBm                   | -1.2              | -5.6        |                          |
+| LG   | 3:1 at -30 dBm                   | -4.8              | -5.3        | -0.5                     |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -25 dBm                   | -4.3              | -5.5        |                          |
+| LG   | 3:1 at -25 dBm                   | -5.1              | -5.2        | -0.1                     |
 +------+----------------------------------+-------------------+-------------+--------------------------+
 
-The transistors' IM3 slopes were 1.40 in HG and 4.23 in LG.
-The post script gives no slope-corrected intercept for a slope outside 2.2 to 3.8,
-so HG and LG have none here. A slope this far from 3, ten dB or
-more below the 1 dB point, points to a transient too coarse for the products
-rather than to the amplifier, so the transistor figures of
-HG and LG are not compared with the model.
+The transistors' IM3 slopes were 3.03 in HG and 3.11 in LG,
+and their fundamental slopes 0.97 and 0.97.
+The transistors' slope-corrected intercept rests on slopes taken over only 5 dB,
+so small errors in them move it a long way. It lies 0.6 dB below the mean of the 3:1 figures
+in HG and 1.4 dB below in LG. The 3:1 figures are the firmer comparison, and by them
+the model lies 0.7 to 0.9 dB above the transistors in HG and 0.1 to 0.5 dB below in LG.
 
 The transistor figures are from ``signoff sim signoff/lna.toml twotone --corner tt``
-(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 13:16 UTC,
-at commit 59f374b, post script model/twotone.py), and the model figures from the
+(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 14:15 UTC,
+at commit c53eca6, post script model/twotone.py), and the model figures from the
 tt model card of the same ``make linearity`` run.
