@@ -3,10 +3,10 @@ Linearity
 
 In high gain (HG) both stages are active. Stage 2 sees the full gain of stage 1 and
 its degenerated cascode limits first, so it sets the HG intercept. In low gain (LG)
-stage 2 is off and the attenuator after stage 1 is passive, so the LG intercept is
-that of stage 1 alone. Stage 1 expands by up to about 1 dB before it compresses near
--10 dBm, so its third-order products stay small and the LG intercept lies well above
-the HG one.
+stage 2 is off, its output switch is open and the attenuator after stage 1 is passive,
+so the LG intercept is that of stage 1 alone. Stage 1 stays within a few tenths of a
+dB of its small-signal gain up to about -20 dBm before it compresses, so its
+third-order products stay small and the LG intercept lies well above the HG one.
 
 Every figure in the first two tables comes from the Verilog-A model (model/lna.va),
 fitted at each corner from block benches on the extracted lna_esd, lna_stage1,
@@ -23,14 +23,15 @@ Running the sweeps
 (``signoff sim signoff/lna.toml model --corner CORNER``), then sweeps each fitted model
 more finely and rewrites this page. It takes about eleven minutes.
 ``make twotone`` runs the whole amplifier on transistors at tt in both modes
-(tb/twotone.sp on the extracted leaves, about eight minutes). Run it before
+(tb/twotone.sp on the extracted leaves, about twelve minutes). Run it before
 ``make linearity`` if you want the comparison at the end of this page refreshed.
 
 Results
 -------
 
-These figures come from the ``make linearity`` run of 2026-12-21 02:01 UTC,
-with the work tree at commit 3fd4ec3.
+These figures come from the model, fitted and swept in the ``make linearity`` run of
+2026-12-21 14:43 UTC with the work tree at
+commit fb0b7d2.
 The table holds the model bench's own figures at each corner. The IIP3 is the
 slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB
 compression point, and S21 error is the difference between the model and the
@@ -39,23 +40,22 @@ whole amplifier on transistors in HG at 2.44 GHz.
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 | Corner | IIP3 HG (dBm) | IIP3 LG (dBm) | P1dB HG (dBm) | P1dB LG (dBm) | S21 error (dB) | Run time (s) |
 +========+===============+===============+===============+===============+================+==============+
-| tt     | -20.6         | -4.0          | -29.6         | -8.9          | 0.04           | 93           |
+| tt     | -18.0         | -5.3          | -27.1         | -14.4         | 0.04           | 95           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| slow   | -19.1         | 3.8           | -27.7         | -10.1         | 0.04           | 82           |
+| slow   | -15.7         | -5.9          | -24.8         | -15.0         | 0.04           | 129          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| fast   | -20.3         | -6.8          | -29.4         | -8.5          | 0.03           | 87           |
+| fast   | -18.9         | -2.6          | -27.9         | -12.6         | 0.03           | 129          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| cold   | -21.9         | -4.0          | -30.7         | -9.7          | 0.03           | 97           |
+| cold   | -19.0         | -6.2          | -28.1         | -15.3         | 0.03           | 109          |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 
-The HG stretch row (IIP3 at least -20 dBm) is met at slow and missed at tt, fast and cold.
+The HG stretch row (IIP3 at least -20 dBm) is met at every corner run.
 The LG stretch row (IIP3 at least -8 dBm) is met at every corner run.
 
-The model's LG S21 lies 0.7 to 1.0 dB below that of the
-transistors over these corners. The block benches hold the attenuator's switch
-gates at the rails, while in the amplifier the gain driver's output resistance
-lets them follow the signal. Input-referred figures move far less, because the
-tank voltage differs by only about 0.2 dB (tt).
+Over these corners the model's S21 at 2.44 GHz lies 0.03 to 0.04 dB above that of the
+transistors in HG and 0.08 to 0.30 dB above in LG.
+In LG the block benches hold the attenuator's switch gates at the rails, where
+the amplifier drives them through the gain driver.
 
 Finer sweeps
 ------------
@@ -69,21 +69,21 @@ compression.
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 | Corner | Mode | P1dB (dBm) | IIP3 at -30 dB | IIP3 at -25 dB | IIP3 at -20 dB | IIP3 at -15 dB | IIP3 at -10 dB |
 +========+======+============+================+================+================+================+================+
-| tt     | HG   | -29.57     | -20.5          | -20.6          | -20.6          | -20.5          | -20.4          |
+| tt     | HG   | -27.07     | -18.0          | -18.0          | -18.0          | -18.0          | -17.9          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| tt     | LG   | -8.95      | -6.2           | -6.1           | -5.8           | -4.5           | 3.5            |
+| tt     | LG   | -14.38     | -5.3           | -5.4           | -5.4           | -5.3           | -5.2           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | HG   | -27.72     | -18.4          | -18.6          | -18.6          | -18.6          | -18.5          |
+| slow   | HG   | -24.80     | -15.6          | -15.7          | -15.8          | -15.7          | -15.6          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | LG   | -10.12     | -1.3           | -0.9           | -0.3           | 1.6            | 4.6            |
+| slow   | LG   | -15.01     | -5.9           | -6.0           | -6.0           | -6.0           | -5.8           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | HG   | -29.37     | -20.4          | -20.4          | -20.4          | -20.3          | -20.2          |
+| fast   | HG   | -27.91     | -18.9          | -18.9          | -18.9          | -18.9          | -18.8          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | LG   | -8.51      | -8.9           | -8.8           | -8.4           | -7.1           | 1.1            |
+| fast   | LG   | -12.61     | -2.1           | -2.1           | -2.2           | -2.4           | -2.8           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | HG   | -30.66     | -21.5          | -21.6          | -21.6          | -21.6          | -21.5          |
+| cold   | HG   | -28.09     | -18.9          | -19.0          | -19.1          | -19.0          | -18.9          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | LG   | -9.72      | -6.4           | -6.3           | -5.9           | -4.7           | 3.7            |
+| cold   | LG   | -15.27     | -6.1           | -6.2           | -6.2           | -6.2           | -6.1           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 
 Model against transistors
@@ -98,24 +98,27 @@ two levels and the 3:1 intercept of each level on its own.
 +------+----------------------------------+-------------------+-------------+--------------------------+
 | Mode | IIP3                             | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |
 +======+==================================+===================+=============+==========================+
-| HG   | slope-corrected, -45 and -40 dBm | -23.2             | -20.0       | 3.3                      |
+| HG   | slope-corrected, -45 and -40 dBm | -19.4             | -17.7       | 1.7                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -45 dBm                   | -21.4             | -20.5       | 0.9                      |
+| HG   | 3:1 at -45 dBm                   | -18.7             | -18.0       | 0.7                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -40 dBm                   | -21.8             | -20.4       | 1.4                      |
+| HG   | 3:1 at -40 dBm                   | -18.8             | -18.0       | 0.9                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | slope-corrected, -30 and -25 dBm | 5.5               | -0.3        | -5.8                     |
+| LG   | slope-corrected, -30 and -25 dBm | -6.4              | -4.8        | 1.6                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -30 dBm                   | -4.3              | -5.9        | -1.6                     |
+| LG   | 3:1 at -30 dBm                   | -4.8              | -5.3        | -0.5                     |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -25 dBm                   | -2.9              | -4.9        | -2.0                     |
+| LG   | 3:1 at -25 dBm                   | -5.1              | -5.2        | -0.1                     |
 +------+----------------------------------+-------------------+-------------+--------------------------+
 
-Where the intermodulation slope departs from 3, the slope-corrected figure moves
-far from the 3:1 figures, so compare the 3:1 figures there. The transistors'
-IM3 slopes were 3.12 in HG and 2.45 in LG.
+The transistors' IM3 slopes were 3.03 in HG and 3.11 in LG,
+and their fundamental slopes 0.97 and 0.97.
+The transistors' slope-corrected intercept rests on slopes taken over only 5 dB,
+so small errors in them move it a long way. It lies 0.6 dB below the mean of the 3:1 figures
+in HG and 1.4 dB below in LG. The 3:1 figures are the firmer comparison, and by them
+the model lies 0.7 to 0.9 dB above the transistors in HG and 0.1 to 0.5 dB below in LG.
 
 The transistor figures are from ``signoff sim signoff/lna.toml twotone --corner tt``
-(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 00:18 UTC, post script
-model/twotone.py), and the
-model figures from the tt model card of the same ``make linearity`` run.
+(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 14:15 UTC,
+at commit c53eca6, post script model/twotone.py), and the model figures from the
+tt model card of the same ``make linearity`` run.
