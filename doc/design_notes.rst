@@ -545,7 +545,32 @@ Low-gain S21 of the model 0.7 to 1.0 dB low
   The LG block bench holds the attenuator's switch gates at the rails, while in the amplifier
   the gain driver's output resistance lets them follow the signal. At cold, driving them through
   3 kohm moved the block's gain to within 0.25 dB of the amplifier. The benches keep the rails,
-  because they must set the enables themselves, and no row reads LG S21 of the model.
+  because they must set the enables themselves, and no row reads LG S21 of the model. Most of
+  the offset was the missing emitter loop of the next entry: with it the LG offset is 0.08 to
+  0.30 dB.
+
+Model S21 0.3 to 0.5 dB above the amplifier in HG
+  When Q1's emitter wiring (xwire_e1, 0.076 ohm) and the drawn loop (xwire_e1_loop, 0.04 nH)
+  moved into design/lna.spice, the stage-1 block bench kept ending Q1's emitter at the Le coil
+  alone. Its Q1 then had less degeneration than in the amplifier, and by .ac at 2.44 GHz its HG
+  S21 lay 0.36, 0.26, 0.46 and 0.36 dB above the whole amplifier's at tt, slow, fast and cold,
+  of which the loop inductance took 0.24 to 0.41 dB. model_s21_agreement read 0.29 to 0.50 dB.
+  The output switch, the tank pull, the DC block, the bus resistances and the gate drive
+  together moved it 0.01 dB or less. The bench now holds both parts and reads their values from
+  design/lna.spice like the coils, and a test checks that every wire and coil of the IP level is
+  in the block decks. The model bench then reads 0.039, 0.038, 0.032 and 0.028 dB (signoff sim,
+  2026-12-21 14:03 UTC). The extra degeneration raises the model's IIP3 and P1dB by 0.3 to
+  0.5 dB, and at fast the fitted stage-1 third-order term rose from 86 to 249 mA/V3, so LG IIP3
+  there rose from -4.5 to -2.6 dBm.
+
+Two-tone IM3 slopes of 1.40 and 4.23
+  tb/twotone.sp stepped its transient at 15 ps, 27 points a cycle at 2.45 GHz, and the IM3
+  slopes read 1.40 in HG and 4.23 in LG, so no slope-corrected intercept could be taken. The
+  deck now steps at 5 ps. The run of 2026-12-21 14:03 UTC read slopes of 3.03 and 3.11 and 3:1
+  intercepts of -18.7 and -18.8 dBm in HG and -4.8 and -5.1 dBm in LG, and took about 12
+  minutes. The two levels are only 5 dB apart, so the slope-corrected figures (-19.4 and
+  -6.4 dBm) move far from the 3:1 ones, and doc/linearity.rst compares the model by the 3:1
+  figures.
 
 One-tone run stalled at slow after the resize
   With Q1 at eight devices and Q3 at six, the stage-2 staircase at slow ended only 1.0 dB into
