@@ -12,9 +12,9 @@ strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every n
 
 * Timing: the tone ramps in from t_on, each state is held under the tone for hold, and the
 * bias is watched for watch after the stop. Under -5 dBm in low gain at fast, the bias nodes
-* that set an npn13G2's voltage (VCAS1, the stage-1 base, mid node and tank) settle to 2 % of
-* their shift within 17 ns, so each state is held six times that.
-.param t_on=1n t_ramp=4n hold=100n watch=200n
+* that carry the shift of Q2's voltage (VCAS1, the stage-1 mid node and the tank) settle to 2 %
+* of it within 17 ns, so each state is held three and a half times that.
+.param t_on=1n t_ramp=4n hold=60n watch=150n
 .param t_change={t_on + t_ramp + hold}
 .param t_stop_wanted={t_change + has_change*hold}
 .param freq=2.44g
