@@ -118,9 +118,15 @@ flow:
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
+# The core's sign-off is short and needs few cores, so it runs beside the amplifier's and its
+# log is printed after it
 check: test all
-	signoff run signoff/lna.toml
-	signoff run signoff/lna_core.toml
+	@mkdir -p build
+	@signoff run signoff/lna_core.toml > build/lna_core.check.log 2>&1 & core=$$!; \
+	  echo "signoff run signoff/lna.toml"; signoff run signoff/lna.toml; amplifier=$$?; \
+	  wait $$core; core_status=$$?; \
+	  echo "signoff run signoff/lna_core.toml"; cat build/lna_core.check.log; \
+	  [ $$amplifier = 0 ] && [ $$core_status = 0 ]
 
 # Every bench at the crossing corners, run outside CI
 JOBS ?= 2
