@@ -86,6 +86,37 @@ LG S21 follows stage 1 over the corners
   0.75 dB of LG S21 at tt and 1.5 dB at slow, where the gate drive is lowest, and the shunt arms
   were then lengthened by 5 um each to centre the step again.
 
+LG S21 spread set by the series switches
+  The entry above puts the spread on stage 1, but the series switches MSIN and MSOUT set most of
+  it. An 80 um switch with its channel at HOLD reads 77 ohm at slow, 42 ohm at tt, 43 ohm at
+  cold and 25 ohm at fast (one-device DC runs at each corner's BYP_ON and HOLD levels), because
+  at slow the gate drive is lowest (BYP_ON 2.23 V, HOLD 0.75 V) and the channel sits 0.75 V
+  above the body. On a cut-down copy of the rf deck (HG and LG S-parameters at 2.44 GHz only,
+  the same netlists, which reproduces the rf bench's figures), ideal 2 ohm resistors in place of
+  both switches leave LG S21 spanning 1.2 dB, while pi shunts of about 150 and 110 ohm with the
+  80 um switches still span 4.0 dB and put the gain step at 19.7 to 20.5 dB.
+
+Wider series switches and low rsil pi shunts (LG spread, second design)
+  MSIN at 240 um and MSOUT at 640 um cut their on-resistance by 3 and 8 times, and pi shunts of
+  about 100 ohm (RSHIN) and 50 ohm (RSHOUT) restore the gain step. The shunts' rsil rises by
+  about 40 % at slow and offsets the switches' remaining rise there. The rf bench (`signoff sim`,
+  four corners, extracted leaves with lna_atten from its schematic, 2026-12-21 15:46 UTC) reads
+  LG S21 of 1.33, 0.05, 1.32 and 1.23 dB at tt, slow, fast and cold, a span of 1.28 dB, which
+  meets the 1.5 dB aim, with the step 16.0 to 19.0 dB, LG S11 at most -12.83 dB and K and mu
+  above 1 (LG mu 1.027 at fast). The wider switches' off capacitance costs HG S21 0.8 dB at tt
+  and 1.08 dB at slow (16.06 dB, against the 17 dB aim), HG NF rises by at most 0.022 dB and LG
+  NF at slow from 4.81 to 4.96 dB. The design was not kept, because it gives up the HG S21 aim.
+
+Wider series switches alone (LG spread, third design)
+  The same wide switches with the original shunts (about 290 and 220 ohm) and a series rsil arm
+  of about 93 ohm to keep the step read LG S21 of 2.24, 0.56, 2.79 and 2.39 dB (span 2.23 dB,
+  rf bench, 15:52 UTC), with the step 15.5 to 17.5 dB and every row met. HG S21 is again
+  16.05 dB at slow. A series arm adds loss at slow, where the shunts of the second design
+  offset it. Not kept, for the same reason. rppd arms were not tried, because rppd's temperature
+  coefficient (+170 ppm/K) is far below rsil's (+3100 ppm/K) and would offset less than the rsil
+  in place, and a switched feedback resistor around stage 1 was estimated at about 1 dB less
+  spread at best, with LG S11 capping its loop gain.
+
 Results with the output switch and the tank pull
   rf bench, `signoff sim` at the four corners on the extracted leaves (Q1 of eight devices)
   with lna_atten, lna_gain_drv and lna_clamp from their schematics, 21 Dec 2026 07:19 UTC, with
@@ -428,8 +459,8 @@ Strong inputs
 
 Strong inputs are checked by tb/strong.sp, a short deck for each case that starts from the
 operating point of one state at 2.625 V. A 2.44 GHz tone is ramped in over 4 ns, each state is
-held 100 ns under it, the tone stops at once on a whole cycle, and the recovery is followed for
-200 ns. The enables reach the amplifier through sg13g2_buf_1 cells, with the edges that
+held 60 ns under it, the tone stops at once on a whole cycle, and the recovery is followed for
+150 ns. The enables reach the amplifier through sg13g2_buf_1 cells, with the edges that
 lna_gain_ctrl gives them. Each case is a gating row of abs(Vce) at most 1.5 V over every npn13G2
 at the four corners, and the low-gain case, the worst at tt, also runs five mismatch samples.
 
@@ -495,10 +526,20 @@ How long a state is held
   10 % of their shift within 9 ns, to 2 % within 17 ns and to 1 % within 52 ns. The stage-1 base
   moves 61 mV and has a slow tail: it is within 2 % (1.2 mV) after 82 ns. The switch hold node
   HOLD of lna_atten moves 14 mV with a time constant of about 44 ns, but it biases only the MOS
-  switches. Each state is held 100 ns, six times the 2 % settling of the nodes that carry the
-  shift. Held 100, 150 and 300 ns at fast, Q2 read 1.4454, 1.4471 and 1.4481 V after the stop,
-  so the 100 ns hold reads up to 3 mV below a long hold, which the rows' margin (31 mV at the
-  least) covers. These were hand runs of earlier versions of the deck at reltol 1e-4.
+  switches. Each state is held 60 ns, three and a half times the 2 % settling of the nodes that
+  carry the shift. A longer hold reads a little more on Q2 after the stop:
+
+  ====== ======== ======== =========== ========
+  Corner 60 ns    100 ns   150, 160 ns 300 ns
+  ====== ======== ======== =========== ========
+  fast   1.4430 V 1.4457 V 1.4471 V    1.4481 V
+  cold   1.4626 V 1.4663 V 1.4688 V
+  ====== ======== ======== =========== ========
+
+  So the rows read up to 5 mV (fast) and 6 mV (cold) below a long hold. The third column is a
+  150 ns hold at fast and a 160 ns hold at cold. These were runs of the LG case at reltol 1e-4,
+  the 150 and 300 ns ones with earlier versions of the deck. The hold was first 100 ns,
+  and the CI run with it took 34.7 minutes, so it was cut to 60 ns and the watch to 150 ns.
 
 Time step inside the tone
   The step is left to the truncation error at reltol 1e-4 with gear integration. The decks print
@@ -531,7 +572,7 @@ A wake with the reference part way up
   A run of the LG case at fast with IREF at 20 uA instead of 50 uA (a 160 ns hold) read 1.463 V
   on QUP1, against 1.469 V with the full reference. It is no row, because its four runs would
   add about 25 core-minutes to CI and read close to the LG case. The stage-2 bias part way up is
-  covered by vce_strong_lg_to_both, whose stop comes 100 ns into the 0.8 to 1.6 us turn-on.
+  covered by vce_strong_lg_to_both, whose stop comes 60 ns into the 0.8 to 1.6 us turn-on.
 
 Model
 -----

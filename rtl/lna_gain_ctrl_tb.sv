@@ -218,6 +218,19 @@ module lna_gain_ctrl_tb;
         RST_N = 1'b1;
     endtask
 
+    // Toggle GAIN a number of times while reset is held
+    task automatic toggle_in_reset(input int toggles);
+        @(posedge CLK);
+        #(PERIOD / 4);
+        RST_N = 1'b0;
+        repeat (toggles) begin
+            #(1.7 * PERIOD);
+            GAIN = ~GAIN;
+        end
+        #(PERIOD);
+        RST_N = 1'b1;
+    endtask
+
     task automatic settle();
         wait_cycles(SETTLE_CYCLES + 8);
     endtask
@@ -362,25 +375,9 @@ module lna_gain_ctrl_tb;
         end_case("reset during the synchroniser delay");
 
         begin_case();
-        @(posedge CLK);
-        #(PERIOD / 4);
-        RST_N = 1'b0;
-        repeat (6) begin
-            #(1.7 * PERIOD);
-            GAIN = ~GAIN;
-        end
-        #(PERIOD);
-        RST_N = 1'b1;
+        toggle_in_reset(6);
         settle();
-        @(posedge CLK);
-        #(PERIOD / 4);
-        RST_N = 1'b0;
-        repeat (5) begin
-            #(1.7 * PERIOD);
-            GAIN = ~GAIN;
-        end
-        #(PERIOD);
-        RST_N = 1'b1;
+        toggle_in_reset(5);
         settle();
         end_case("GAIN moving in reset");
 
