@@ -218,6 +218,16 @@ def test_ordinals(datasheet):
         ["1st", "2nd", "3rd", "11th", "12th", "13th", "21st", "48th"]
 
 
+def test_deck_times(tmp_path, datasheet, monkeypatch):
+    deck = tmp_path / "strong.sp"
+    deck.write_text("* title\n.param t_on=1n t_ramp=4n hold=60n watch=150n\n")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    assert datasheet.deck_times_ns("strong.sp", ("t_ramp", "hold", "watch")) == {"t_ramp": 4.0, "hold": 60.0, "watch": 150.0}
+    with pytest.raises(datasheet.DatasheetError, match="sets no hold"):
+        deck.write_text(".param watch=150n\n")
+        datasheet.deck_times_ns("strong.sp", ("hold",))
+
+
 def test_strong_cases(datasheet):
     specs = [
         {"name": "vce_strong_lg", "figure": "strong.vce_max_v", "max": 1.5, "at": {"vdd": 2.625, "state": 2, "level": -5}},

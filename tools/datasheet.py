@@ -24,6 +24,7 @@ LIMITS = Path("signoff/lna.limits.toml")
 CORE_CONFIGURATION = Path("signoff/lna_core.toml")
 PENDING = Path("signoff/pending")
 RTL = Path("rtl/lna_gain_ctrl.sv")
+STRONG_DECK = Path("tb/strong.sp")
 MODEL = Path("model/lna.va")
 MODE_CHANGE = Path("doc/mode_change.csv")
 LAYOUT_PICTURE = Path("doc/lna_core_layout.png")
@@ -508,6 +509,18 @@ def read_mode_change(path):
     return comments, rows
 
 
+def deck_times_ns(path, names):
+    """Values in ns of the deck's .param entries such as hold=60n."""
+    text = (ROOT / path).read_text()
+    times = {}
+    for name in names:
+        match = re.search(rf"^\.param\b.*\b{name}=([0-9.]+)n\b", text, re.M)
+        if not match:
+            raise DatasheetError(f"{path} sets no {name} in ns on a .param line")
+        times[name] = float(match.group(1))
+    return times
+
+
 def strong_cases(specs):
     """Gating rows of the strong-input bench, each with its level in dBm from its 'at' table."""
     cases = []
@@ -736,17 +749,20 @@ def section_largest_input(run, corners, specs):
             return "not in this run"
         return f"{number(summary.greatest)} V ({corner_of(summary.greatest_where)})"
 
+    times = deck_times_ns(STRONG_DECK, ("t_ramp", "hold", "watch"))
     lines = [
         "## Largest input", "",
-        "Each strong input below is a 2.44 GHz tone ramped in over 4 ns from the operating point of "
-        "its state, held 100 ns in each state, stopped at once on a whole cycle and followed for "
-        "200 ns, with VDD at 2.625 V at every corner. The enables are driven as lna_gain_ctrl drives "
-        "them. The figure is the largest abs(Vce) of any npn13G2 over the whole run:", "",
+        f"Each strong input below is a 2.44 GHz tone ramped in over {number(times['t_ramp'])} ns from "
+        f"the operating point of its state, held {number(times['hold'])} ns in each state, stopped at "
+        f"once on a whole cycle and followed for {number(times['watch'])} ns, with VDD at 2.625 V at "
+        "every corner. The enables are driven as lna_gain_ctrl drives them. The figure is the "
+        "largest abs(Vce) of any npn13G2 over the whole run:", "",
         "| Case | Input | Largest abs(Vce), worst corner | Limit |",
         "|---|---|---|---|",
     ]
     for spec, level in strong_cases(specs):
-        lines.append(f"| {spec.get('about', spec['name'])} | {number(level)} dBm | {worst(spec['name'])} "
+        case = spec.get("about", spec["name"]).removeprefix("Largest npn13G2 abs(Vce), ")
+        lines.append(f"| {case[:1].upper() + case[1:]} | {number(level)} dBm | {worst(spec['name'])} "
                      f"| {limit_text(spec)} |")
     lines += [
         "",
