@@ -477,37 +477,67 @@ at the four corners, and the low-gain case, the worst at tt, also runs five mism
    * - vce_strong_hg_to_lg
      - HG, then S2_EN falls on the edge on which BYP_EN rises
      - -20 dBm
-     - 1.360 V (Q4)
-     - 1.388 V (Q4)
+     - 1.358 V (Q4)
+     - 1.386 V (Q4)
      - 1.357 V (Q4)
-     - 1.375 V (Q4)
+     - 1.373 V (Q4)
    * - vce_strong_lg
      - LG, the state that a reset holds
      - -5 dBm
-     - 1.463 V (Q2)
+     - 1.461 V (Q2)
      - 1.439 V (QUP1)
      - 1.469 V (QUP1)
-     - 1.466 V (Q2)
+     - 1.463 V (Q2)
    * - vce_strong_both_to_hg
      - both enables high, then BYP_EN falls
      - -15 dBm
-     - 1.445 V (Q4)
-     - 1.442 V (Q4)
-     - 1.407 V (Q4)
-     - 1.441 V (Q4)
+     - 1.438 V (Q4)
+     - 1.440 V (Q4)
+     - 1.410 V (Q4)
+     - 1.440 V (Q4)
    * - vce_strong_lg_to_both
      - LG, then S2_EN rises
      - -15 dBm
-     - 1.375 V (Q4)
-     - 1.372 V (Q4)
-     - 1.381 V (Q4)
+     - 1.354 V (Q3)
+     - 1.371 V (Q3)
+     - 1.359 V (Q4)
      - 1.357 V (Q4)
 
-The figures are from ``signoff sim signoff/lna.toml strong --corner tt,slow,fast,cold
---samples 0`` (2026-12-21 14:17 UTC, at the commit that set the 100 ns hold), on the extracted
-leaves with their wiring. Q2 peaks about 2 ns after the stop, when the rectified base bias has
-left stage 1 starved, and QUP1 peaks once the tone reaches full level. Q4 peaks within 4 ns of
-each change of the enables.
+Over five mismatch samples at tt the LG case reads 1.459 to 1.463 V. The figures are from the
+CI run of .ci/run on a clean clone of commit e33b464 (2026-12-21, started 15:57 UTC), on the
+extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp from their
+schematics. Q2 peaks about 2 ns after the stop, when the rectified base bias has left stage 1
+starved, and QUP1 peaks once the tone reaches full level. Q4 peaks within 4 ns of each change of
+the enables. After the fall of BYP_EN the tank pull lets go slowly, and stage 1's mid node still
+moves 6 to 13 mV over the last 40 ns before the stop, while Q2 reads 1.25 to 1.40 V. The other
+cases move it less than 2 mV there.
+
+Sign-off time
+  The CI run above took 22 min 50 s on 8 cores with nothing else running. The checks of
+  signoff/lna.toml took 923 s (spec) and 371 s (faults), and signoff/lna_core.toml, which now
+  runs beside it, took about 40 s. The runs of each bench in the spec check, with their
+  seconds of one thread each:
+
+  ========== ==== ======= =============
+  Bench      Runs Seconds Longest run
+  ========== ==== ======= =============
+  strong     21   4739    359 (case 3, fast)
+  rf         14   794     127 (slow)
+  powerup    9    381     49
+  pulse_ps   4    146     38
+  pulse_nd   4    126     34
+  power      1    77      77
+  leak       4    11      3
+  esd_cap    4    2       under 1
+  clamp_ramp 4    1       under 1
+  ========== ==== ======= =============
+
+  The model, logic and flow commands ran beside these and are not in the table. The faults
+  check reruns the rows of the six planted faults on patched copies, and signoff gives each
+  fault an equal share of the cores, so the model bench under the gain-driver fault runs its
+  four corners two at a time and sets most of the 371 s. A first run with a 100 ns hold and a
+  200 ns watch took 34.7 minutes (spec 1509 s with strong at 8268 s), and one with the 60 ns
+  hold took 29.3 minutes while two other simulations shared the machine.
 
 Powerup held the CI run past 30 minutes
   The powerup bench stepped a strong burst through each mode inside its 54 us transient. It ran

@@ -15,12 +15,15 @@ netlists. The
 attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
 an output switch in lna_atten disconnects stage 2 and a pull holds the stage-1 tank down, so LG
 takes inputs up to -5 dBm. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
-modes make before break and runs in the loop of the power-up bench through ngspice's d_cosim.
+modes and never turns stage 2 on while LG is the target. It runs in the loop of the power-up
+bench through ngspice's d_cosim. Strong inputs are checked from the operating point of each
+state by short held-tone benches.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
 records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
 `make datasheet` in the clone of the CI run named under Results, from its build/signoff
-folders, with the datasheet generator of the commit that follows it (two fixes to how the
-generator reads the run, which its first line records as local changes).
+folders, with the datasheet generator and signoff/pending of the commits that follow it (the
+strong-input timing read from the deck, and the new text of two pending rows), which its first
+line records as local changes.
 
 ## Block diagram
 
@@ -53,11 +56,11 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit bc73f1a (2026-12-21, started 08:07 UTC), with lna_esd, lna_stage1,
+clean clone of commit e33b464 (2026-12-21, started 15:57 UTC), with lna_esd, lna_stage1,
 lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three split at
 their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
 corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
-2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The last row is from
+2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The core row is from
 `signoff run signoff/lna_core.toml` in the same CI run, with the whole core extracted flat
 (without the wiring split).
 
@@ -77,34 +80,58 @@ corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and c
 | Stage-1 base current, PS pulse | <= 2 mA | 1.36 mA | 1.52 mA | slow |
 | Stage-1 base current, ND pulse | <= 2 mA | 0.35 mA | 0.38 mA | cold |
 | Supply power, HG | <= 20 mW at tt | 18.1 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, both modes, largest inputs | <= 1.5 V | 1.45 V | 1.47 V | fast |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, late IREF and mode changes, no input | <= 1.5 V | 1.353 V | 1.359 V | fast |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
 | HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 19.2 dB | sample 5 |
 | Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.9 / 18.0 dB | samples 5 / 4 |
-| abs(Vce) over mismatch (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.45 V | sample 5 |
-| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.39 dB | 0.50 dB | fast |
-| Stage-2 current when BYP_EN falls, controller in the loop (project row) | >= 90 % | 99.5 % | 99.4 % | slow, cold |
+| abs(Vce) over mismatch, powerup (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.356 V | sample 1 |
+| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.039 dB | 0.039 dB | tt |
 | Controller testbench failures (Icarus) | 0 | 0 | | |
 | Controller unknown outputs in the reset cases (Icarus) | 0 | 0 | | |
 | Controller flow: routing and DRC violations | 0 | 0 | | |
-| Controller flow: setup slack, slow library, 5 % derate | >= 0 ns | 48.94 ns | | |
+| Controller flow: setup slack, slow library, 5 % derate | >= 0 ns | 49.08 ns | | |
 | Controller flow: hold slack, fast library, 5 % derate | >= 0 ns | 0.13 ns | | |
 | HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 19.6 dB | 16.8 dB | slow |
 
-The largest abs(Vce) is on QUP1, the pad-side up diode of the ESD stack, with -5 dBm in LG.
-Stretch rows and records from the model in the same run: HG IIP3 is -18.4 dBm at tt and
--19.4 dBm worst (fast), which meets the -20 dBm stretch row at every corner. LG IIP3 is
--5.6 dBm at tt and -6.5 dBm worst (cold), which meets the -8 dBm stretch row. The input 1 dB
-compression point is -27.4 dBm in HG and -14.7 dBm in LG at tt (-28.5 and -15.6 dBm worst, at
-cold). LG compresses well below its largest input, because Q1 of eight devices with 0.38 nH of
-emitter inductance has less degeneration than before; the -5 dBm level is the level at which
-every npn13G2 stays within 1.5 V, not a linear range.
+Rows of the project's own in the same run, at 2.625 V. The strong-input rows hold a 2.44 GHz tone
+from the operating point of one state, 60 ns in each state, and stop it at once on a whole
+cycle (section "Benches"):
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Stage-2 current when BYP_EN falls, controller in the loop | >= 90 % | 99.4 % | 99.2 % | cold |
+| abs(Vce), -20 dBm in HG, then the change to LG | <= 1.5 V | 1.358 V | 1.386 V | slow (Q4) |
+| abs(Vce), -5 dBm in LG (also a reset) | <= 1.5 V | 1.461 V | 1.469 V | fast (QUP1) |
+| abs(Vce), -15 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.438 V | 1.440 V | slow (Q4) |
+| abs(Vce), -15 dBm in LG, then S2_EN rises | <= 1.5 V | 1.354 V | 1.371 V | slow (Q3) |
+| abs(Vce), -5 dBm in LG over mismatch (5 samples, tt) | <= 1.5 V | | 1.463 V | sample 3 |
+
+Each mode's VDD current at 2.625 V, records of the same run (settled from the powerup bench,
+under the largest input from the strong-input bench):
+
+| Mode | Settled, tt | Settled, corners | Largest input | Under it, tt | Under it, corners |
+|---|---|---|---|---|---|
+| HG | 7.27 mA | 7.17 to 7.31 mA | -20 dBm | 9.38 mA | 8.10 to 11.40 mA |
+| LG | 8.39 mA | 6.94 to 10.58 mA | -5 dBm | 11.75 mA | 8.58 to 17.29 mA |
+
+LG draws more than HG at tt, fast and cold (8.39 against 7.27 mA at tt, 10.58 against 7.17 mA
+at fast), because the tank pull sinks current from VDD through the stage-1 drop resistor while
+stage 1 keeps its own current. Only at slow does LG draw less. Making LG draw no more than HG is
+left to the next step.
+
+The largest abs(Vce) under a strong input is on QUP1, the pad-side up diode of the ESD stack
+(1.469 V at fast), and on Q2 of stage 1 just after the stop (1.463 V at cold), both with -5 dBm
+in LG. Stretch rows and records from the model in the same run: HG IIP3 is -18.0 dBm at tt and -19.0 dBm worst (cold), which meets the
+-20 dBm stretch row at every corner. LG IIP3 is -5.3 dBm at tt and -6.2 dBm worst (cold), which
+meets the -8 dBm stretch row. The input 1 dB compression point is -27.1 dBm in HG and -14.4 dBm
+in LG at tt (-28.1 and -15.3 dBm worst, at cold). LG compresses well below its largest input, so
+the -5 dBm level is the level at which every npn13G2 stays within 1.5 V, not a linear range.
 
 Records from the same run, at tt unless a corner is named: LG S21 2.27 dB (-0.65 dB at slow to
 3.55 dB at fast), LG NF 3.24 dB (4.81 dB at slow), ESD capacitance at the pad 283 fF (251 to
 320 fF over the corners, with the drawn pads and bars), pad leakage 0.017 nA at 2.625 V and
 105 C, stage-1 reverse Vbe under ND 0.65 V (0.73 V at cold), Ic1 3.92 mA and Ic3 3.02 mA. With
-both enables high (the mode change) K is at least 306 and mu at least 1.063 over the four
+both enables high (the change to HG) K is at least 306 and mu at least 1.063 over the four
 corners, because the output switch is open while BYP_EN is high. lna_core is 907 um by 307 um
 (278,450 um2).
 
@@ -119,15 +146,19 @@ diode rows (0.33 ohm to the up diodes, 0.07 ohm to the down diodes), which Magic
 extract.
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors,
-and the two design review cases) were rerun on the extracted leaves with their wiring
-(`make crossings JOBS=8`, 2026-12-21 07:43 UTC, commit ca4c7cd, the same circuit as the CI run):
-74 runs, no row missed. doc/crossings.rst holds the figures.
+and the two design review cases) were run on the extracted leaves with their wiring
+(`make crossings JOBS=8`, 2026-12-21 07:43 UTC, commit ca4c7cd): 74 runs, no row missed.
+doc/crossings.rst holds the figures. They predate the strong-input bench, the powerup bench
+without RF and the new controller sequence, and were not rerun for them.
 
-The mode-change record (doc/mode_change.csv, `make mode`) and the transistor two-tone run
-(`make twotone`) and model sweeps of doc/linearity.rst (`make linearity`) were made before this
-step, on the earlier circuit without the output switch, the tank pull and the resized stages,
-and were not rerun. With the output switch, stage 2 is off the output while BYP_EN is high, so
-the mode-change dips of that record no longer describe this circuit.
+The mode-change record (doc/mode_change.csv, `make mode`, 2026-12-21 12:54 UTC, at the commit
+that brought the new controller sequence) runs each change with a -40 dBm tone. A reset in LG
+shows no dip. Each change shows a notch 0.8 to 2.9 ns long where the paths swap, 4.6 to
+11.8 dB deep from HG to LG and 6.6 to 19.5 dB deep from LG to HG. The linearity records in
+doc/linearity.rst are from `make twotone` (2026-12-21 14:03 UTC) and `make linearity`
+(14:32 UTC) on this circuit, with the model's stage-1 block bench holding Q1's emitter wiring
+and loop. On transistors at tt the 3:1 intercepts are -18.7 and -18.8 dBm in HG and -4.8 and
+-5.1 dBm in LG, so the model lies 0.7 to 0.9 dB above in HG and 0.1 to 0.5 dB below in LG.
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
 
@@ -165,9 +196,10 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
 HG and -5 dBm in LG. In LG a pull in lna_atten holds the stage-1 tank down, because after a
 strong input Q1's rectified base bias leaves stage 1 starved for a few nanoseconds and the tank
-would otherwise rise towards VDD across Q2. The level is then set by the pad-side up diode of
-the ESD stack (QUP1), which reads about 1.45 V at -5 dBm and 2.625 V and reaches the 1.5 V Vce
-limit near 0 dBm, because the pad swing adds to the half supply that it holds in reverse.
+would otherwise rise towards VDD across Q2. The level is then set by two devices. The pad-side
+up diode of the ESD stack (QUP1) holds half the supply in reverse plus the pad swing, and Q2 of
+stage 1 peaks about 2 ns after a strong input stops, while the rectified base bias recovers.
+With -5 dBm held and stopped at once at 2.625 V both come within 31 mV of the 1.5 V Vce limit.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
@@ -248,23 +280,24 @@ their currents.
 
 | Bench | Prints | Run time at tt |
 |---|---|---|
-| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 72 s |
+| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 42 s |
 | esd_cap | ESD capacitance and conductance at the pad | 3 s |
-| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 62 and 66 s |
-| power | HG and LG supply power | 139 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF, both modes and the largest inputs, with lna_gain_ctrl in the loop; stage-2 current at each fall of BYP_EN | 727 s (926 s at 2.625 V) |
-| clamp_ramp | clamp current on a 10 us ramp | 2 s |
-| leak | pad leakage | 8 s |
+| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 35 and 33 s |
+| power | HG and LG supply power | 77 s |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 36 s |
+| strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 156 s (HG to LG), 204 s (LG), 302 s (both to HG), 264 s (LG to both) |
+| clamp_ramp | clamp current on a 10 us ramp | 1 s |
+| leak | pad leakage | 3 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
-| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 93 to 105 s |
+| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 83 s |
 | logic (command, rtl/run_logic.sh) | failures of the controller's self-checking testbench, unknown outputs in its reset cases | 2 s |
-| flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 119 s |
+| flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 112 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
-| twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 8 min; 20 to 40 min a run |
+| twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 12 min; 10 to 26 min a run |
 
 Times are wall-clock times of one run at tt in the CI run named under Results, taken from its
-run folders, while seven other runs shared the 8 cores. The model, logic and flow times are from
-earlier `signoff sim` runs.
+run folders, while seven other runs shared the 8 cores. The core_rf and logic times are from
+earlier runs.
 
 Bench conditions: the 50 ohm source and load are noiseless, and NF is F = 1 + S_out /
 (4 k 290 K 50 ohm abs(H)^2) with H the gain from the source EMF, so it is referred to 290 K at
@@ -272,9 +305,14 @@ every corner. The pad model is 80 fF in series with 2 ohm to VSS. IREF is a 50 u
 S2_EN and BYP_EN are driven through sg13g2_inv_1 cells on VDDD. The powerup bench ramps VDD and
 VDDD in 10 us and brings IREF 20 us later. lna_gain_ctrl runs in Icarus through d_cosim, clocked
 at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD. Its reset is
-released 1 us after IREF is up, GAIN goes from HG to LG and back, and the largest input of each
-mode is applied as a burst that steps up and back down in levels of 25 ns (-30, -20, -30 dBm in
-HG, and -15, -10, -5, -10, -15 dBm in LG).
+released 1 us after IREF is up, and GAIN goes from HG to LG and back. The strong-input bench
+(tb/strong.sp) starts from the operating point of one state with VDD at 2.625 V, ramps a
+2.44 GHz tone in over 4 ns, holds each state 100 ns, stops the tone at once on a whole cycle and
+follows the recovery for 200 ns. Its four cases are HG at -20 dBm through the change to LG, LG at
+-5 dBm (the state that a reset holds), both enables high at -15 dBm through the fall of BYP_EN,
+and LG at -15 dBm through the rise of S2_EN. The enables come through sg13g2_buf_1 cells with the
+edges that lna_gain_ctrl gives them. The hold is six times the 2 % settling of the stage-1 bias
+under -5 dBm at fast (design notes, section "Strong inputs").
 
 ## Planted faults
 
@@ -285,7 +323,7 @@ corners in the CI run named under Results.
 | Fault | Slip | Caught by |
 |---|---|---|
 | clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.2 to 6.1 V) |
-| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.1 to -33.8 dB), and model_s21_agreement (52.8 to 58.0 dB) because the model's block benches set S2_ON themselves |
+| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.1 to -33.8 dB), and model_s21_agreement (52.5 to 57.7 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to HG the controller drops BYP_EN on the edge on which S2_EN rises | logic_failures (24863) |
 | ctrl_reset_both_on | reset loads both enables high and READY low instead of LG | logic_failures (1052) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
@@ -297,7 +335,7 @@ corners in the CI run named under Results.
 |---|---|
 | design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice (the four leaves, also the LVS netlist of the core), lna.spice (the IP, with the drawn bus resistances and wiring) |
 | layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, the KLayout script that makes the kit's devices, and wiring.py, which splits the leaves' RF nets at their drawn wiring |
-| tb/ | benches, the rf post script, the device finder and the crossing runs |
+| tb/ | benches (vce.inc is the Vce list that powerup and strong share), the rf post script, the device finder and the crossing runs |
 | rtl/ | lna_gain_ctrl.sv, its self-checking testbench and the script that runs it |
 | flow/ | the controller's OpenROAD-flow-scripts configuration, constraints and run script |
 | model/ | lna.va, the fit and its bench (bench.py, fit.py, decks/), the linearity sweeps and the two-tone post script |
@@ -310,20 +348,24 @@ corners in the CI run named under Results.
 
 Both configurations end in SIGNOFF PASS in the CI run named under Results. Every row of the
 specification is built, and every binding row is met at every corner and over mismatch on the
-extracted leaves with their drawn RF wiring. The five planted faults are caught.
-signoff/pending, which `signoff run` prints, holds four rows of the project's own:
+extracted leaves with their drawn RF wiring. Every strong-input row of the project's own is met
+at every corner at 2.625 V and over mismatch. The six planted faults are caught.
+signoff/pending, which `signoff run` prints, holds three rows of the project's own:
 
 | Item | State |
 |---|---|
 | scr_clamp | the SCR-based rail clamp, which the specification leaves to later work; the MOS clamp stands |
-| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed; the pad-side ESD diode QUP1 reaches 1.5 V near 0 dBm (three recorded attempts) |
-| lg_s21_spread | LG S21 spans 4.2 dB over the corners, not the 1.5 dB aimed, because stage 1 sets most of it |
-| wiring_port_nets | tool: signoff keeps a leaf's port names, so the wiring of a port net is split with the devices on a node of their own, and the Q1 emitter wiring sits in design/lna.spice |
+| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed; the pad-side ESD diode QUP1 and Q2 of stage 1 come within 31 mV of the 1.5 V limit at -5 dBm (three recorded attempts) |
+| lg_s21_spread | LG S21 spans 4.2 dB over the corners, not the 1.5 dB aimed. The series switches' on-resistance at slow sets most of it, and the best of three recorded designs (1.28 dB, with wider switches) costs 1.1 dB of HG S21 at slow, below the 17 dB aim |
 
 The project's own aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
 and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
 stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
 -20 dBm stretch row at every corner.
+
+HG is rated to -20 dBm. A blocker that arrives in HG above that level is not covered by any run
+yet. Holding LG's largest input in HG until the controller reaches LG, LG at 0 dBm and LG drawing
+no more than HG are the next step.
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
@@ -333,8 +375,9 @@ QREF1, the stage-1 reference device in lna_bias, sits beside the third of the ei
 the same orientation, not beside the middle row, so that the replica resistor chain stays
 beside RB (design notes, section "RF wiring of the drawn leaves").
 
-The whole CI run (.ci/run on a clean clone of bc73f1a with an empty HOME) took 44 min 31 s on 8
-cores, over the 30 minute aim, with nothing else running. The sign-off of signoff/lna.toml took
-36 min of it, most of that the 13 powerup runs (12 to 15 min each, eight at a time), which now
-step a strong burst through each mode. The commits after bc73f1a change only the powerup bench's
-settling measurement (a record no row reads) and documents.
+The whole CI run (.ci/run on a clean clone of e33b464 with an empty HOME) took 22 min 50 s on
+8 cores with nothing else running. The checks of signoff/lna.toml took 923 s (spec) and 371 s
+(planted faults), and the 21 strong-input runs 4739 s of one thread each (design notes, section
+"Strong inputs"). The commits after e33b464 change the controller's testbench (one task in place
+of two repeated blocks, with the same cases and counts), the design notes, the pending list and
+the documents built from that run.
