@@ -574,10 +574,9 @@ How long a state is held
 Time step inside the tone
   The step is left to the truncation error at reltol 1e-4 with gear integration. The decks print
   the points a cycle between the end of the ramp and the stop: 38 to 41 in the HG-to-LG case at
-  -20 dBm, 44 to 92 in the two cases at -15 dBm and 97 to 166 in LG at -5 dBm, the most at fast.
-  A run costs about 7 ms a time point, most of it in the device models, so a run takes 3.5 to
-  10 minutes while seven others share the cores (the run set above: 132 core-minutes with the
-  five mismatch samples).
+  -20 dBm, 44 to 92 in the two cases at -15 dBm and 97 to 165 in LG at -5 dBm, the most at fast.
+  A run costs about 7 ms a time point, most of it in the device models, so a run takes 105 to
+  359 s while seven others share the cores (79 core-minutes for the 21 runs in the CI run).
 
 Strong inputs at reltol 1e-3 read Q2 17 mV low
   To save time the LG case at fast was run at reltol 1e-3. It took 58 points a cycle instead of

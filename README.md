@@ -307,12 +307,13 @@ VDDD in 10 us and brings IREF 20 us later. lna_gain_ctrl runs in Icarus through 
 at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD. Its reset is
 released 1 us after IREF is up, and GAIN goes from HG to LG and back. The strong-input bench
 (tb/strong.sp) starts from the operating point of one state with VDD at 2.625 V, ramps a
-2.44 GHz tone in over 4 ns, holds each state 100 ns, stops the tone at once on a whole cycle and
-follows the recovery for 200 ns. Its four cases are HG at -20 dBm through the change to LG, LG at
+2.44 GHz tone in over 4 ns, holds each state 60 ns, stops the tone at once on a whole cycle and
+follows the recovery for 150 ns. Its four cases are HG at -20 dBm through the change to LG, LG at
 -5 dBm (the state that a reset holds), both enables high at -15 dBm through the fall of BYP_EN,
 and LG at -15 dBm through the rise of S2_EN. The enables come through sg13g2_buf_1 cells with the
-edges that lna_gain_ctrl gives them. The hold is six times the 2 % settling of the stage-1 bias
-under -5 dBm at fast (design notes, section "Strong inputs").
+edges that lna_gain_ctrl gives them. The hold is three and a half times the 2 % settling of the
+stage-1 bias under -5 dBm at fast, and reads up to 6 mV below a long hold (design notes, section
+"Strong inputs").
 
 ## Planted faults
 
