@@ -380,5 +380,6 @@ The whole CI run (.ci/run on a clean clone of e33b464 with an empty HOME) took 2
 8 cores with nothing else running. The checks of signoff/lna.toml took 923 s (spec) and 371 s
 (planted faults), and the 21 strong-input runs 4739 s of one thread each (design notes, section
 "Strong inputs"). The commits after e33b464 change the controller's testbench (one task in place
-of two repeated blocks, with the same cases and counts), the design notes, the pending list and
-the documents built from that run.
+of two repeated blocks, with the same cases and counts), the datasheet generator, the design
+notes, the pending list and the documents built from that run. A clean clone of a5d5750 then
+passed .ci/run in 24 min 19 s with the same figures in every row.
