@@ -597,6 +597,23 @@ The low-gain case raised S2_EN at the stop
   The LG case now keeps both enables, and the hold and step studies above used decks with fixed
   enables.
 
+A row's parameters must appear in braces
+  The first strong-input deck took its case and level as plain .param names, and signoff stopped
+  with "the deck of bench strong never uses {level}", because it checks that every parameter a
+  row sets appears in the deck as {name}. The deck now takes them as ``case={state}`` and
+  ``tone_dbm={level}``.
+
+Datasheet quoted a stale hold
+  The first datasheet of the strong-input rows wrote the hold and watch times as fixed text, and
+  after the hold was cut to 60 ns it still said 100 ns. The generator now reads t_ramp, hold and
+  watch from tb/strong.sp, with a test.
+
+A failed operating point would pass silently
+  ngspice can take a failed operating point as a transient start, and the strong-input bench
+  would then judge a tone applied to a circuit still settling. The deck now fails the run unless
+  the VDD current and stage 1's mid node stand still before the tone (within 0.1 % and 1 mV over
+  the first nanosecond).
+
 A wake with the reference part way up
   A run of the LG case at fast with IREF at 20 uA instead of 50 uA (a 160 ns hold) read 1.463 V
   on QUP1, against 1.469 V with the full reference. It is no row, because its four runs would

@@ -63,6 +63,21 @@ if mark_end > -0.999
 end
 meas tran t_stop_at when v(mark)=0.5 fall=1
 
+* Fail the run if it did not start from the operating point: before the tone the supply
+* current and stage 1's mid node must stand still, which a failed operating point, taken
+* silently as a transient start, would not give
+meas tran idd_start find i(vdd) at=0
+meas tran idd_on find i(vdd) at=1n
+meas tran mid_start find v(xlna.xcore.xs1.mid) at=0
+meas tran mid_on find v(xlna.xcore.xs1.mid) at=1n
+let idd_step = abs(idd_on - idd_start)/abs(idd_start)
+let mid_step = abs(mid_on - mid_start)
+if idd_step > 1e-3 or mid_step > 1e-3
+  echo "strong: the run did not start from the operating point"
+  quit 1
+end
+print idd_step mid_step
+
 * Collector-emitter voltage of every npn13G2
 .include vce.inc
 
