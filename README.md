@@ -381,5 +381,6 @@ The whole CI run (.ci/run on a clean clone of e33b464 with an empty HOME) took 2
 (planted faults), and the 21 strong-input runs 4739 s of one thread each (design notes, section
 "Strong inputs"). The commits after e33b464 change the controller's testbench (one task in place
 of two repeated blocks, with the same cases and counts), the datasheet generator, the design
-notes, the pending list and the documents built from that run. A clean clone of a5d5750 then
-passed .ci/run in 24 min 19 s with the same figures in every row.
+notes, the pending list, the documents built from that run and a check in tb/strong.sp that
+fails a run which did not start from its operating point. A clean clone of 122d4df, which holds
+all of these, then passed .ci/run in 24 min 39 s with the same figures in every row.
