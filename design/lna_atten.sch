@@ -40,22 +40,22 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 3 0 {name=CIN model=cap_cmim w=36.5e-6 l=36.5e-6 
 T {2 pF: 33 ohm at 2.44 GHz,
 small against the path} -60 -70 0 0 0.15 0.15 {}
 N 30 0 270 0 {lab=inner}
-N -190 0 -190 30 {lab=IN}
-C {sg13g2_pr/rsil.sym} -190 60 0 0 {name=RPULL w=1e-6 l=48e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-N -190 90 -190 120 {lab=pull}
-C {lab_wire.sym} -190 110 0 0 {name=l15 lab=pull}
-C {sg13g2_pr/sg13_hv_nmos.sym} -210 150 0 0 {name=MPULL l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N -260 150 -230 150 {lab=gatep}
-C {lab_wire.sym} -250 150 0 0 {name=l18 lab=gatep}
-C {sg13g2_pr/rppd.sym} -290 150 1 0 {name=RGATEP w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -320 150 0 0 {name=l16 lab=BYP_ON}
-T {20 kohm gate feed} -360 175 0 0 0.15 0.15 {}
-C {lab_pin.sym} -190 150 0 1 {name=l17 lab=VSS}
-N -190 180 -190 240 {lab=VSS}
-T {Tank pull, about 400 ohm to VSS in low gain:
-it holds the tank and Q2's collector down
-while stage 1 recovers from a strong burst,
-and it de-Qs the tank} -620 20 0 0 0.15 0.15 {}
+N -190 0 -190 20 {lab=IN}
+C {sg13g2_pr/cap_cmim.sym} -190 50 0 0 {name=CPULL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF: the pull
+draws no DC} -150 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} -190 110 0 0 {name=RPULL w=1e-6 l=48e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -210 170 0 0 {name=MPULL l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -260 170 -230 170 {lab=gatep}
+C {lab_wire.sym} -250 170 0 0 {name=l18 lab=gatep}
+C {sg13g2_pr/rppd.sym} -290 170 1 0 {name=RGATEP w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -320 170 0 0 {name=l16 lab=BYP_ON}
+T {20 kohm gate feed} -360 195 0 0 0.15 0.15 {}
+C {lab_pin.sym} -190 170 0 1 {name=l17 lab=VSS}
+N -190 200 -190 240 {lab=VSS}
+T {Tank pull, about 400 ohm at RF to VSS in
+low gain: it de-Qs the tank, so that Q2 and
+stage 2 see less swing under a blocker} -620 20 0 0 0.15 0.15 {}
 
 C {lab_wire.sym} 220 0 0 0 {name=l1 lab=inner}
 

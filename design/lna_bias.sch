@@ -20,7 +20,7 @@ C {iopin.sym} 6800 330 0 0 {name=p5 lab=VCAS1}
 C {iopin.sym} 6800 250 0 0 {name=p6 lab=VCAS2}
 C {iopin.sym} -400 0 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -400 1200 0 1 {name=p8 lab=VSS}
-N -400 0 6140 0 {lab=VDD}
+N -400 0 6560 0 {lab=VDD}
 N -400 1200 6460 1200 {lab=VSS}
 T {IREF mirror and helper turn-on} -300 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MDIODE l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -363,7 +363,8 @@ N 6100 190 6100 320 {lab=VCAS2}
 T {12.9 kohm, as RTOP1} 6250 135 0 0 0.2 0.2 {}
 N 6100 250 6440 250 {lab=VCAS2}
 N 6440 250 6440 370 {lab=VCAS2}
-N 6440 250 6800 250 {lab=VCAS2}
+N 6440 250 6560 250 {lab=VCAS2}
+N 6560 250 6800 250 {lab=VCAS2}
 C {sg13g2_pr/rppd.sym} 6100 350 0 0 {name=RMID2 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 6100 380 6100 500 {lab=DIV2A}
 C {lab_pin.sym} 6100 440 0 1 {name=l42 lab=DIV2A}
@@ -388,3 +389,34 @@ C {sg13g2_pr/cap_cmim.sym} 6440 400 0 0 {name=CCAS2 model=cap_cmim w=51.6e-6 l=5
 N 6440 430 6440 1200 {lab=VSS}
 T {4 pF, RF ground at
 the Q4 bases} 6540 375 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 5840 190 0 0 {name=QCLAMP1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+N 5860 0 5860 130 {lab=VDD}
+N 5860 130 5860 160 {lab=VDD}
+N 5800 130 5860 130 {lab=VDD}
+N 5800 130 5800 190 {lab=VDD}
+N 5800 190 5820 190 {lab=VDD}
+N 5860 190 5900 190 {lab=VSS}
+C {lab_pin.sym} 5900 190 0 1 {name=l45 lab=VSS}
+N 5860 220 5860 250 {lab=VCAS1}
+N 5740 250 5860 250 {lab=VCAS1}
+T {holds VCAS1 when Q2's base
+draws mA under a blocker} 5920 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6540 70 0 0 {name=MCLAMP2 l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 6560 0 6560 40 {lab=VDD}
+N 6560 70 6600 70 {lab=VDD}
+C {lab_pin.sym} 6600 70 0 1 {name=l46 lab=VDD}
+N 6480 70 6520 70 {lab=S2_OFF}
+C {lab_pin.sym} 6480 70 0 0 {name=l47 lab=S2_OFF}
+N 6560 100 6560 130 {lab=CLAMP2}
+C {sg13g2_pr/npn13G2.sym} 6540 190 0 0 {name=QCLAMP2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+N 6560 130 6560 160 {lab=CLAMP2}
+N 6500 130 6560 130 {lab=CLAMP2}
+N 6500 130 6500 190 {lab=CLAMP2}
+N 6500 190 6520 190 {lab=CLAMP2}
+C {lab_wire.sym} 6530 130 0 0 {name=l48 lab=CLAMP2}
+N 6560 190 6600 190 {lab=VSS}
+C {lab_pin.sym} 6600 190 0 1 {name=l49 lab=VSS}
+N 6560 220 6560 250 {lab=VCAS2}
+T {as QCLAMP1, for Q4, and off
+with stage 2: in LG it would lift
+VCAS2 and Q3's collector at 105 C} 6620 100 0 0 0.2 0.2 {}

@@ -32,6 +32,7 @@ DEVICES = [
     ("pmos_w20_l1_ng4", "pmosHV", {"w": "20u", "l": "1u", "ng": "4"}),
     ("pmos_w80_l0p5_ng16", "pmosHV", {"w": "80u", "l": "0.5u", "ng": "16"}),
     ("pmos_w10_l0p4_ng2", "pmosHV", {"w": "10u", "l": "0.4u", "ng": "2"}),
+    ("pmos_w40_l0p4_ng8", "pmosHV", {"w": "40u", "l": "0.4u", "ng": "8"}),
     ("pmos_w4_l0p4", "pmosHV", {"w": "4u", "l": "0.4u", "ng": "1"}),
     ("pmos_w2_l0p4", "pmosHV", {"w": "2u", "l": "0.4u", "ng": "1"}),
     ("pmos_w1_l0p4", "pmosHV", {"w": "1u", "l": "0.4u", "ng": "1"}),

@@ -9,7 +9,7 @@ foreach net {VSS VDD} {
     set y [expr {$y + 3}]
 }
 foreach net {IREF S2_ON VB1 VB2 VCAS1 VCAS2 FEED1 MIR2 FEED2 S2_OFF SUP1 HGATE SUP2 HGATE2
-             COLL1 BASE1 HELP1 COLL2 BASE2 EMIT2 HELP2 S2_BUF HPASS2 DIV1A DIV1B DIV2A DIV2B} {
+             COLL1 BASE1 HELP1 COLL2 BASE2 EMIT2 HELP2 S2_BUF HPASS2 DIV1A DIV1B DIV2A DIV2B CLAMP2} {
     track $net $y
     set y [expr {$y + 1.3}]
 }
@@ -129,6 +129,7 @@ next_tie ptap VSS
 puts "device row ends at $at"
 
 # Place the capacitor row above the channel
+set tabs {}
 set y [expr {$channel_top + 12}]
 set x 2
 foreach {cell w top bottom} {
@@ -148,9 +149,43 @@ foreach {cell w top bottom} {
         set x [expr {$x + 0.5}]
     }
     capacitor $cell $x $y $w $top $bottom
+    lappend tabs [list $x [expr {$x + $w}]]
     set x [expr {$x + $w + 6}]
 }
 puts "capacitor row ends at $x"
+
+# Put the cascode clamps between the capacitors, below the plates
+# Each one slides right until its columns reach their tracks clear of the others.
+set clamp_y [expr {$channel_top + 5}]
+set x 4
+foreach {anode emitter} {VDD VCAS1 VDD VCAS1 VDD VCAS1 VDD VCAS1 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2} {
+    while {1} {
+        set free [expr {[clear $anode [expr {$x - 1.65}] [expr {$clamp_y - 2.3}] 0.4 0.6 1] && [clear $anode [expr {$x - 0.25}] [expr {$clamp_y - 1.7}] 0.5 0.6 1] && [clear $emitter [expr {$x + 1.15}] [expr {$clamp_y - 0.77}] 0.4 0.6 1]}]
+        foreach tab $tabs {
+            if {$x + 2.5 > [lindex $tab 0] && $x - 2.5 < [lindex $tab 1]} { set free 0 }
+        }
+        if {$free} { break }
+        set x [expr {$x + 0.5}]
+    }
+    npn1_down $x $clamp_y $anode $anode $emitter
+    puts "clamp on $emitter at $x"
+    lappend tabs [list [expr {$x - 4.6}] [expr {$x + 4.6}]]
+    set x [expr {$x + 9.2}]
+}
+
+# Put the VCAS2 clamp's switch past the last capacitor, in its own well
+set x [expr {max($x, 408)}]
+set y $clamp_y
+while {1} {
+    set xs [expr {$x + 0.07 + 8 * 0.78 + 0.66}]
+    set xd [expr {$xs + 0.9}]
+    if {[clear VDD $xs [expr {$y - 1.3}] 0.5 0.6 1] && [clear CLAMP2 $xd [expr {$y + 5.9}] 0.5 0.6 1] && [clear S2_OFF [expr {$x - 1.1}] [expr {$y + 6.1}] 0.5 0.6 1]} { break }
+    set x [expr {$x + 0.5}]
+}
+mos pmos_w40_l0p4_ng8 $x $y 8 0.78 0.4 5 CLAMP2 S2_OFF VDD
+tie ntap [expr {$xd + 1.5}] [expr {$y + 1}] VDD
+rect nwell [expr {$x - 2.2}] [expr {$y - 3.5}] [expr {$xd + 3.5}] [expr {$y + 8.5}]
+puts "clamp switch at $x"
 
 # Label the ports at the left end of their tracks
 set spans {}

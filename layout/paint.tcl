@@ -140,6 +140,20 @@ proc npn1 {x y collector base emitter} {
     drop $emitter [expr {$x + 1.15}] [expr {$y - 0.785}] 0.4
 }
 
+# Place an npn13G2 of Nx = 1 upside down at x y, for a device above its tracks
+proc npn1_down {x y collector base emitter} {
+    place npn_nx1 $x $y v
+    rect metal1 [expr {$x - 1.65}] [expr {$y + 1.02}] [expr {$x - 0.9}] [expr {$y + 1.26}]
+    rect metal1 [expr {$x - 1.65}] [expr {$y - 2.3}] [expr {$x - 1.25}] [expr {$y + 1.26}]
+    stack 1 2 [expr {$x - 1.65}] [expr {$y - 2.3}] [expr {$x - 1.25}] [expr {$y - 1.8}]
+    drop $base [expr {$x - 1.65}] [expr {$y - 2.3}] 0.4
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 1.7}] [expr {$x + 0.25}] [expr {$y - 1.01}]
+    stack 1 2 [expr {$x - 0.25}] [expr {$y - 1.7}] [expr {$x + 0.25}] [expr {$y - 1.2}]
+    drop $collector [expr {$x - 0.25}] [expr {$y - 1.7}]
+    rect metal2 [expr {$x + 0.9}] [expr {$y - 0.77}] [expr {$x + 1.55}] [expr {$y + 0.785}]
+    drop $emitter [expr {$x + 1.15}] [expr {$y - 0.77}] 0.4
+}
+
 # Place a poly resistor of width w and length l at x y, with its top and bottom nets (either may be empty)
 proc resistor {cell x y w l top bottom} {
     place $cell $x $y

@@ -45,7 +45,7 @@ rload rfout 0 50
 
 .control
 * Keep only the nets of the Vce list
-save v(rfin) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(s2_en) v(byp_en) v(ready) v(rst_n) v(gain) v(vddd) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid) i(vdd)
+save v(rfin) v(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.vcas1) v(xlna.xcore.vcas2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(s2_en) v(byp_en) v(ready) v(rst_n) v(gain) v(vddd) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid) i(vdd)
 tran 2p 54u 0 20n
 
 * Check that the run reached its end

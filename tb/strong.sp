@@ -7,6 +7,8 @@ strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every n
 *   3  both enables high, then BYP_EN falls at the end of the change to high gain
 *   4  low gain, then S2_EN rises at the start of the change to high gain, with stage 2's
 *      bias part way up when the tone stops
+*   5  high gain, a blocker arriving before the controller reacts
+*   6  as 5, held for the controller's reaction time with margin (run outside CI)
 .param case={state} tone_dbm={level}
 .param has_change={case == 1 || case == 3 || case == 4 ? 1 : 0}
 
@@ -14,7 +16,8 @@ strong: 2.44 GHz tone held from one state's operating point, abs(Vce) of every n
 * bias is watched for watch after the stop. Under -5 dBm in low gain at fast, the bias nodes
 * that carry the shift of Q2's voltage (VCAS1, the stage-1 mid node and the tank) settle to 2 %
 * of it within 17 ns, so each state is held three and a half times that.
-.param t_on=1n t_ramp=4n hold=60n watch=150n
+.param t_on=1n t_ramp=4n hold_state=60n hold_reaction=400n watch=150n
+.param hold={case == 6 ? hold_reaction : hold_state}
 .param t_change={t_on + t_ramp + hold}
 .param t_stop_wanted={t_change + has_change*hold}
 .param freq=2.44g
@@ -26,9 +29,9 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd_dig}
 iref iref 0 dc 50u
 .param s2_before={case == 2 || case == 4 ? 0 : vdd_dig}
-.param s2_after={case == 3 || case == 4 ? vdd_dig : 0}
-.param byp_before={case == 1 ? 0 : vdd_dig}
-.param byp_after={case == 3 ? 0 : vdd_dig}
+.param s2_after={case >= 3 ? vdd_dig : 0}
+.param byp_before={case == 1 || case >= 5 ? 0 : vdd_dig}
+.param byp_after={case == 3 || case >= 5 ? 0 : vdd_dig}
 vs2 s2_core 0 pwl(0 {s2_before} {t_change} {s2_before} {t_change+0.1n} {s2_after})
 vbyp byp_core 0 pwl(0 {byp_before} {t_change} {byp_before} {t_change+0.1n} {byp_after})
 xbuf_s2 s2_en s2_core vddd 0 sg13g2_buf_1
@@ -52,7 +55,7 @@ rload rfout 0 50
 .tran 50p {t_end}
 
 .control
-save v(rfin) v(vdd) v(mark) v(change) v(s2_en) v(byp_en) i(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.vcas1) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
+save v(rfin) v(vdd) v(mark) v(change) v(s2_en) v(byp_en) i(vdd) v(xlna.rfin_core) v(xlna.vdd_core) v(xlna.vss_core) v(xlna.e1) v(xlna.tank1) v(xlna.xcore.vb1) v(xlna.xcore.vb2) v(xlna.xcore.vcas1) v(xlna.xcore.vcas2) v(xlna.xcore.xbias.coll1) v(xlna.xcore.xbias.coll2) v(xlna.xcore.xbias.div1a) v(xlna.xcore.xbias.div1b) v(xlna.xcore.xbias.div2a) v(xlna.xcore.xbias.div2b) v(xlna.xcore.xbias.emit2) v(xlna.xcore.xbias.feed1) v(xlna.xcore.xbias.feed2) v(xlna.xcore.xbias.help1) v(xlna.xcore.xbias.help2) v(xlna.xcore.xbias.sup1) v(xlna.xcore.xbias.sup2) v(xlna.xcore.xesd.down_mid) v(xlna.xcore.xesd.up_mid) v(xlna.xcore.xs1.base) v(xlna.xcore.xs1.mid) v(xlna.xcore.xs2.collector) v(xlna.xcore.xs2.emitter) v(xlna.xcore.xs2.mid)
 run
 
 * Check that the run reached its end, where the marker reaches -1

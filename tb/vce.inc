@@ -20,6 +20,7 @@ let vce_qcas1a = abs(v(xlna.xcore.xbias.div1a) - v(xlna.xcore.xbias.div1b))
 let vce_qcas1b = abs(v(xlna.xcore.xbias.div1b) - v(xlna.vss_core))
 let vce_qcas2a = abs(v(xlna.xcore.xbias.div2a) - v(xlna.xcore.xbias.div2b))
 let vce_qcas2b = abs(v(xlna.xcore.xbias.div2b) - v(xlna.vss_core))
+let vce_qclamp1 = abs(v(xlna.vdd_core) - v(xlna.xcore.vcas1))
 meas tran vce_q1_v max vce_q1
 meas tran vce_q2_v max vce_q2
 meas tran vce_qd_v max vce_qd
@@ -41,6 +42,7 @@ meas tran vce_qcas1a_v max vce_qcas1a
 meas tran vce_qcas1b_v max vce_qcas1b
 meas tran vce_qcas2a_v max vce_qcas2a
 meas tran vce_qcas2b_v max vce_qcas2b
+meas tran vce_qclamp1_v max vce_qclamp1
 
 * Largest of them
 let vce_max_v = vce_q1_v
@@ -64,4 +66,5 @@ let vce_max_v = max(vce_max_v, vce_qcas1a_v)
 let vce_max_v = max(vce_max_v, vce_qcas1b_v)
 let vce_max_v = max(vce_max_v, vce_qcas2a_v)
 let vce_max_v = max(vce_max_v, vce_qcas2b_v)
+let vce_max_v = max(vce_max_v, vce_qclamp1_v)
 print vce_max_v
