@@ -28,13 +28,15 @@ foreach bar {0 2 4} net {VDD PAD VSS} {
     pin $net metal6 $x $top [expr {$x + 6.5}] [expr {$top + 8}]
 }
 
-# Chain divider R1 from VDD and R2 to VSS, six rhigh segments each
-proc chain {x0 first last} {
+# Chain divider R1 from VDD and R2 to VSS, six rhigh segments each. R1's segments are longer
+# than R2's, so both chains share the top row and each bottom row sits at its own length.
+proc chain {x0 first last cell length} {
+    set bottom [expr {-10 - $length}]
     for {set k 0} {$k < 6} {incr k} {
         set x [expr {$x0 + $k * 2.0}]
-        place rhigh_l70 $x -80
+        place $cell $x $bottom
         if {$k % 2 == 0} {
-            rect metal1 $x -80.5 [expr {$x + 2.5}] -80.05
+            rect metal1 $x [expr {$bottom - 0.5}] [expr {$x + 2.5}] [expr {$bottom - 0.05}]
         } elseif {$k < 5} {
             rect metal1 $x -9.95 [expr {$x + 2.5}] -9.4
         }
@@ -45,9 +47,9 @@ proc chain {x0 first last} {
 }
 rect metal1 19.5 -10 26 -2
 rect metal1 103.5 -10 110 -2
-chain -8 -2 19.6
+chain -8 -2 19.6 rhigh_l72p9 72.9
 rect metal1 26 -9.95 30.5 -9.4
-chain 30 -9.4 103.6
+chain 30 -9.4 103.6 rhigh_l67p1 67.1
 foreach x {105 107.5} {
     place ptap $x -8
 }
