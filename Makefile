@@ -35,7 +35,7 @@ AROUND   := lna_atten lna_gain_drv lna_clamp
 SUBCKTS  := $(AROUND:%=build/netlist/sub/%.spice)
 RFDIR    := build/signoff/lna.sim.rf/spec/rf
 
-.PHONY: all netlists rtl venv tb pulse mode logic flow model linearity twotone plots datasheet check test crossings layout wiring extract clean
+.PHONY: all netlists rtl venv tb pulse mode blocker logic flow model linearity twotone plots datasheet check test crossings layout wiring extract clean
 
 # Everything the sign-off configurations read, so that a bare signoff run finds it
 all: netlists venv layout wiring rtl
@@ -105,6 +105,13 @@ mode:
 	@$(MAKE) --no-print-directory netlists venv layout wiring rtl
 	signoff sim signoff/lna.toml mode --corner $(MODE_RUN_CORNERS) --at scenario=1,2,3 --samples 0 -j 6 --out build/signoff/lna.mode
 	$(PYTHON) tools/record_mode.py
+
+# High gain holding LG's largest input for the controller's reaction time (400 ns), outside CI:
+# every corner, or the one given as CORNER. One run takes about 25 minutes on one core.
+blocker:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make blocker: CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@$(MAKE) --no-print-directory netlists layout wiring
+	signoff sim signoff/lna.toml strong --corner $(MODE_RUN_CORNERS) --at vdd=2.625 --at state=6 --at level=-5 --samples 0 -j 4 --out build/signoff/lna.blocker
 
 # Gain controller testbench in Icarus
 logic:

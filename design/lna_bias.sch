@@ -390,17 +390,23 @@ N 6440 430 6440 1200 {lab=VSS}
 T {4 pF, RF ground at
 the Q4 bases} 6540 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5840 190 0 0 {name=QCLAMP1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-N 5860 0 5860 130 {lab=VDD}
-N 5860 130 5860 160 {lab=VDD}
-N 5800 130 5860 130 {lab=VDD}
-N 5800 130 5800 190 {lab=VDD}
-N 5800 190 5820 190 {lab=VDD}
+N 5860 0 5860 20 {lab=VDD}
+C {sg13g2_pr/rsil.sym} 5860 50 0 0 {name=RCLAMP1 w=2e-6 l=3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 5860 80 5860 130 {lab=CLAMP1}
+N 5860 130 5860 160 {lab=CLAMP1}
+N 5800 130 5860 130 {lab=CLAMP1}
+N 5800 130 5800 190 {lab=CLAMP1}
+N 5800 190 5820 190 {lab=CLAMP1}
+C {lab_wire.sym} 5830 130 0 0 {name=l50 lab=CLAMP1}
 N 5860 190 5900 190 {lab=VSS}
 C {lab_pin.sym} 5900 190 0 1 {name=l45 lab=VSS}
 N 5860 220 5860 250 {lab=VCAS1}
 N 5740 250 5860 250 {lab=VCAS1}
 T {holds VCAS1 when Q2's base
-draws mA under a blocker} 5920 40 0 0 0.2 0.2 {}
+draws mA under a blocker} 5920 120 0 0 0.2 0.2 {}
+T {10 ohm: without it the
+operating point fails to
+converge in mismatch runs} 5920 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6540 70 0 0 {name=MCLAMP2 l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 6560 0 6560 40 {lab=VDD}
 N 6560 70 6600 70 {lab=VDD}

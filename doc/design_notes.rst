@@ -620,6 +620,86 @@ A wake with the reference part way up
   add about 25 core-minutes to CI and read close to the LG case. The stage-2 bias part way up is
   covered by vce_strong_lg_to_both, whose stop comes 60 ns into the 0.8 to 1.6 us turn-on.
 
+Blockers in every state
+-----------------------
+
+The runs in this section are hand-run copies of the strong-input deck (2.625 V, gear at reltol
+1e-4, the run folders of `signoff sim` with the cells edited as netlist lines, 21 Dec 2026
+between 19:57 and 21:05 UTC), unless a row name is given. A clamp written there as one npn13G2
+of Nx = 4 is drawn as four of Nx = 1. Each held case ramps -5 dBm in over 4 ns from the state's
+operating point, holds it 60 ns unless said otherwise and stops it at once.
+
+A blocker in high gain pulled the cascode bases down
+  Held at -5 dBm in high gain, Q2 of stage 1 read 2.242 V and Q4 1.702 V at tt (100 ns hold).
+  Q2 saturates in the troughs of the tank swing and its forward-biased base draws milliamperes
+  from VCAS1, whose divider has about 5 kohm of source resistance. VCAS1 fell from 1.945 V to
+  1.08 V and stage 1's mid node to 0.31 V, so the whole tank swing landed on Q2. With VCAS1 and
+  VCAS2 held by ideal sources at their operating points the same run read 1.376 V on Q1,
+  1.362 V on Q2 and 1.411 V on Q4, and with the sources at 1.78 V Q2 read 1.553 V. A low
+  source impedance is therefore enough, provided it holds the bases within about 0.1 V. An
+  npn13G2 follower cannot hold 1.95 V from a 2.625 V supply, and a regulator loop is too slow
+  for a sag that starts within a nanosecond, so each attempt clamps the base to VDD with
+  diode-connected npn13G2. Forcing MPULL on in high gain, as a tank detector would, read
+  1.694 V on Q2, because VCAS1 still fell to 1.06 V.
+
+  The three attempts:
+
+  ====================================== ======== ======== ======== ======== ===================
+  Attempt                                tt       slow     fast     cold     Failed case
+  ====================================== ======== ======== ======== ======== ===================
+  1. Nx = 4 diode from VDD to VCAS1      1.453 V  1.442 V  1.492 V  1.472 V  LG -5 dBm at slow:
+     and to VCAS2                        (QUP1)   (QUP1)   (Q1)     (Q2)     Q3 1.532 V
+  2. VCAS1 clamp only                    1.532 V  1.618 V  1.491 V  1.642 V  HG: Q4
+                                         (Q4)     (Q4)     (Q1)     (Q4)
+  3. VCAS1 clamp, and the VCAS2 clamp    1.453 V  1.442 V  1.491 V  1.474 V  none
+     fed through a 40 um PMOS that opens (QUP1)   (QUP1)   (Q1)     (Q2)
+     with stage 2 (S2_OFF at its gate)
+  ====================================== ======== ======== ======== ======== ===================
+
+  The figures are the largest abs(Vce) of the high-gain case, the first attempt's slow figure
+  from the run without the PMOS. The first attempt failed in low gain. At 105 C a diode from VDD
+  conducts at 0.63 V, so it lifted VCAS2 from 1.82 to 2.00 V, and with stage 2 off Q3's
+  collector sat at 1.46 V with no input. The third attempt keeps the clamp on VCAS2 only while
+  stage 2 runs. In low gain the PMOS is open, its drain floats near VCAS2, and no npn13G2 sees
+  reverse bias. The rows vcas1_loaded and vcas2_loaded hold each base at 1 mA drawn (cascode
+  bench), and the planted fault bias_clamp2_gate, the switch's gate on S2_ON, fails the second.
+
+Held for the controller's reaction time
+  The controller needs 2 to 3 edges of its 16 MHz clock (125 to 190 ns) from GAIN to the tank
+  pull, plus the time of the detector that drives GAIN, so the design time is 400 ns. With the
+  first attempt's clamps (the same on stage 1 as the third), 400 ns at -5 dBm read 1.453 V at tt
+  (QUP1) and 1.487 V at fast (Q1), against 1.453 V and 1.491 V with the 60 ns hold, and the mid
+  node moved less than 0.6 mV over the last 40 ns. So the 60 ns hold of the row vce_strong_hg
+  reads the same peak as the full time. One 400 ns run took 26 minutes while nine other
+  simulations shared the cores, longer than the whole CI budget, so the 400 ns case runs as
+  ``make blocker`` outside CI (figures in "Results of the blocker run" below).
+
+Low gain drew more than high gain
+  The tank pull lowered the stage-1 tank in low gain by drawing about 3.5 mA from VDD through
+  RDROP, so LG drew 8.39 mA against 7.27 mA in HG at tt. Without the pull, with the clamps of the
+  first attempt above, LG at -5 dBm read 1.451 V at tt (QUP1) and 1.473 V at fast (QUP1) but
+  1.505 V at cold (Q2) and 1.532 V at slow (Q3), because the tank swung more. The pull is now
+  AC-coupled through CPULL, a 2 pF cmim (33 ohm at 2.44 GHz against RPULL's 345 ohm), so it
+  still de-Qs the tank in low gain but draws no DC. With the VCAS1 clamp, LG at -5 dBm then read
+  1.441 V at slow (QUP1) and 1.490 V at cold (Q2). The first attempt (no pull) and the second
+  (AC-coupled) are the two recorded.
+
+Low gain at 0 dBm, the up stack's mid node set from the measured split
+  This attempt ran on the stage 1 before the clamps. With R1 and R2 equal, 0 dBm held in LG at
+  2.625 V read 1.5256 V on QUP1 and 1.4387 V on QUP2 at tt, 1.5246 and 1.4434 V at slow, 1.5670
+  and 1.4564 V at fast, and 1.5406 and 1.4528 V at cold. Lowering up_mid moves each device by the
+  same amount in opposite directions, so the shift was set to half the split at fast, the worst
+  corner for both. R1 is now six rhigh segments of 72.9 um and R2 six of 67.1 um (R1/R2 = 1.086,
+  the same 840 um in total), which puts up_mid at 1.258 V, 54 mV below half the supply. The same
+  runs then read 1.4711 and 1.4931 V at tt, 1.4701 and 1.4979 V at slow, 1.5126 and 1.5108 V at
+  fast, and 1.4861 and 1.5073 V at cold. Q2 of stage 1 read 1.426 to 1.440 V whatever the
+  divider. At fast the two devices hold 3.023 V between them, the supply plus the pad's negative
+  peak, so no ratio brings both under 1.5 V there, and 0 dBm misses at fast and cold. Five
+  mismatch samples at tt read 1.494 to 1.503 V, all on QUP2. The divider is kept because it lowers
+  the -5 dBm figure at fast from 1.469 V (QUP1) to 1.456 V (QUP2). Pad leakage at 105 C
+  (0.0149 to 0.0183 nA), esd_cap (251 to 321 fF) and the pulse figures are unchanged, and the
+  powerup figure moves from 1.353 to 1.359 V (Q4) to 1.375 to 1.382 V (QUP2).
+
 Model
 -----
 

@@ -9,6 +9,7 @@ DEVICES = [
     ("rhigh_l30p3", "rhigh", {"w": "0.5u", "l": "30.3u"}),
     ("rsil_w4_l10p17", "rsil", {"w": "4u", "l": "10.17u"}),
     ("rsil_w2_l34p77", "rsil", {"w": "2u", "l": "34.77u"}),
+    ("rsil_w2_l3", "rsil", {"w": "2u", "l": "3u"}),
     ("rsil_w0p5_l9p07", "rsil", {"w": "0.5u", "l": "9.07u"}),
     ("cmim_18p2", "cmim", {"w": "18.2u", "l": "18.2u"}),
     ("cmim_21p5", "cmim", {"w": "21.5u", "l": "21.5u"}),

@@ -9,7 +9,7 @@ foreach net {VSS VDD} {
     set y [expr {$y + 3}]
 }
 foreach net {IREF S2_ON VB1 VB2 VCAS1 VCAS2 FEED1 MIR2 FEED2 S2_OFF SUP1 HGATE SUP2 HGATE2
-             COLL1 BASE1 HELP1 COLL2 BASE2 EMIT2 HELP2 S2_BUF HPASS2 DIV1A DIV1B DIV2A DIV2B CLAMP2} {
+             COLL1 BASE1 HELP1 COLL2 BASE2 EMIT2 HELP2 S2_BUF HPASS2 DIV1A DIV1B DIV2A DIV2B CLAMP1 CLAMP2} {
     track $net $y
     set y [expr {$y + 1.3}]
 }
@@ -158,7 +158,7 @@ puts "capacitor row ends at $x"
 # Each one slides right until its columns reach their tracks clear of the others.
 set clamp_y [expr {$channel_top + 5}]
 set x 4
-foreach {anode emitter} {VDD VCAS1 VDD VCAS1 VDD VCAS1 VDD VCAS1 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2} {
+foreach {anode emitter} {CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2} {
     while {1} {
         set free [expr {[clear $anode [expr {$x - 1.65}] [expr {$clamp_y - 2.3}] 0.4 0.6 1] && [clear $anode [expr {$x - 0.25}] [expr {$clamp_y - 1.7}] 0.5 0.6 1] && [clear $emitter [expr {$x + 1.15}] [expr {$clamp_y - 0.77}] 0.4 0.6 1]}]
         foreach tab $tabs {
@@ -173,8 +173,15 @@ foreach {anode emitter} {VDD VCAS1 VDD VCAS1 VDD VCAS1 VDD VCAS1 CLAMP2 VCAS2 CL
     set x [expr {$x + 9.2}]
 }
 
+# Feed the VCAS1 clamp through its 10 ohm, past the last capacitor
+set x [expr {max($x, 406)}]
+while {![clear VDD $x [expr {$clamp_y + 3.05}] 0.5 0.6 1] || ![clear CLAMP1 [expr {$x + 2.5}] [expr {$clamp_y - 0.5}] 0.5 0.6 1]} {
+    set x [expr {$x + 0.5}]
+}
+resistor rsil_w2_l3 $x $clamp_y 2 3 VDD CLAMP1
+set x [expr {$x + 6}]
+
 # Put the VCAS2 clamp's switch past the last capacitor, in its own well
-set x [expr {max($x, 408)}]
 set y $clamp_y
 while {1} {
     set xs [expr {$x + 0.07 + 8 * 0.78 + 0.66}]

@@ -749,11 +749,11 @@ def section_largest_input(run, corners, specs):
             return "not in this run"
         return f"{number(summary.greatest)} V ({corner_of(summary.greatest_where)})"
 
-    times = deck_times_ns(STRONG_DECK, ("t_ramp", "hold", "watch"))
+    times = deck_times_ns(STRONG_DECK, ("t_ramp", "hold_state", "hold_reaction", "watch"))
     lines = [
         "## Largest input", "",
         f"Each strong input below is a 2.44 GHz tone ramped in over {number(times['t_ramp'])} ns from "
-        f"the operating point of its state, held {number(times['hold'])} ns in each state, stopped at "
+        f"the operating point of its state, held {number(times['hold_state'])} ns in each state, stopped at "
         f"once on a whole cycle and followed for {number(times['watch'])} ns, with VDD at 2.625 V at "
         "every corner. The enables are driven as lna_gain_ctrl drives them. The figure is the "
         "largest abs(Vce) of any npn13G2 over the whole run:", "",
@@ -766,9 +766,14 @@ def section_largest_input(run, corners, specs):
                      f"| {limit_text(spec)} |")
     lines += [
         "",
-        "Keep your input at or below the level of the state the amplifier is in, because larger "
-        "inputs are not covered by any run, and answer a blocker that appears in high gain with a "
-        "change to low gain. Both modes are compressed well before these levels:", "",
+        f"High gain holds LG's largest input until the controller has changed to low gain. The "
+        f"sign-off rows hold it {number(times['hold_state'])} ns, and `make blocker` holds it "
+        f"{number(times['hold_reaction'])} ns at every corner, more than twice the controller's "
+        "reaction of 2 to 3 clock edges at 16 MHz (125 to 190 ns) plus the detector's own time "
+        "(figures in the design notes, section \"Blockers in every state\"). Keep your input at or "
+        "below -5 dBm in both modes, because larger inputs are not covered by any run, and answer a "
+        "blocker that appears in high gain with a change to low gain within that time. Both modes "
+        "are compressed well before these levels:", "",
         "| Mode | Input 1 dB compression (model) |",
         "|---|---|",
         f"| HG | {span('p1db_hg', 'dBm')} |",
