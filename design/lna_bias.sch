@@ -389,7 +389,7 @@ C {sg13g2_pr/cap_cmim.sym} 6440 400 0 0 {name=CCAS2 model=cap_cmim w=51.6e-6 l=5
 N 6440 430 6440 1200 {lab=VSS}
 T {4 pF, RF ground at
 the Q4 bases} 6540 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 5840 190 0 0 {name=QCLAMP1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 5840 190 0 0 {name=QCLAMP1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 N 5860 0 5860 20 {lab=VDD}
 C {sg13g2_pr/rsil.sym} 5860 50 0 0 {name=RCLAMP1 w=2e-6 l=3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 5860 80 5860 130 {lab=CLAMP1}

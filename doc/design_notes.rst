@@ -664,6 +664,14 @@ A blocker in high gain pulled the cascode bases down
   reverse bias. The rows vcas1_loaded and vcas2_loaded hold each base at 1 mA drawn (cascode
   bench), and the planted fault bias_clamp2_gate, the switch's gate on S2_ON, fails the second.
 
+Mismatch runs did not converge with the VCAS1 clamp
+  With the four clamp diodes straight from VDD to VCAS1, the rf bench converged at the four
+  corners but its mismatch samples at tt did not: gmin and source stepping failed, and the
+  transient operating point ran for more than 15 minutes. The same sample converged with the
+  VCAS1 clamp left out, and with 10 or 50 ohm between VDD and the clamp's anodes. RCLAMP1, a
+  10 ohm rsil, now feeds the clamp (a net CLAMP1 of its own), which adds about 15 mV of sag at
+  1 mA. The VCAS2 clamp already had its switch in series and converged.
+
 Held for the controller's reaction time
   The controller needs 2 to 3 edges of its 16 MHz clock (125 to 190 ns) from GAIN to the tank
   pull, plus the time of the detector that drives GAIN, so the design time is 400 ns. With the

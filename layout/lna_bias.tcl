@@ -158,7 +158,7 @@ puts "capacitor row ends at $x"
 # Each one slides right until its columns reach their tracks clear of the others.
 set clamp_y [expr {$channel_top + 5}]
 set x 4
-foreach {anode emitter} {CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2} {
+foreach {anode emitter} {CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP1 VCAS1 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2 CLAMP2 VCAS2} {
     while {1} {
         set free [expr {[clear $anode [expr {$x - 1.65}] [expr {$clamp_y - 2.3}] 0.4 0.6 1] && [clear $anode [expr {$x - 0.25}] [expr {$clamp_y - 1.7}] 0.5 0.6 1] && [clear $emitter [expr {$x + 1.15}] [expr {$clamp_y - 0.77}] 0.4 0.6 1]}]
         foreach tab $tabs {
