@@ -657,7 +657,9 @@ A blocker in high gain pulled the cascode bases down
   ====================================== ======== ======== ======== ======== ===================
 
   The figures are the largest abs(Vce) of the high-gain case, the first attempt's slow figure
-  from the run without the PMOS. The first attempt failed in low gain. At 105 C a diode from VDD
+  from the run without the PMOS. The third attempt is the design, drawn with eight diodes on
+  VCAS1 fed through RCLAMP1 (next entry) and four on VCAS2, and its figures on the drawn bias
+  are in the table of section "Strong inputs" (row vce_strong_hg). The first attempt failed in low gain. At 105 C a diode from VDD
   conducts at 0.63 V, so it lifted VCAS2 from 1.82 to 2.00 V, and with stage 2 off Q3's
   collector sat at 1.46 V with no input. The third attempt keeps the clamp on VCAS2 only while
   stage 2 runs. In low gain the PMOS is open, its drain floats near VCAS2, and no npn13G2 sees
@@ -668,9 +670,13 @@ Mismatch runs did not converge with the VCAS1 clamp
   With the four clamp diodes straight from VDD to VCAS1, the rf bench converged at the four
   corners but its mismatch samples at tt did not: gmin and source stepping failed, and the
   transient operating point ran for more than 15 minutes. The same sample converged with the
-  VCAS1 clamp left out, and with 10 or 50 ohm between VDD and the clamp's anodes. RCLAMP1, a
-  10 ohm rsil, now feeds the clamp (a net CLAMP1 of its own), which adds about 15 mV of sag at
-  1 mA. The VCAS2 clamp already had its switch in series and converged.
+  VCAS1 clamp left out, and with 1, 2, 10 or 50 ohm between VDD and the clamp's anodes, but
+  not with 3 ohm, so the resistor only moves the iteration off a bad path. RCLAMP1, a 10 ohm
+  rsil, now feeds the clamp (a net CLAMP1 of its own). With it every mismatch sample of the
+  sign-off run converged (ten of rf, five of the strong LG case). It cost Q2 30 mV in high gain
+  at cold (1.505 V against 1.475 V without it, VCAS1 1.78 V against 1.82 V under the tone), so the
+  clamp was doubled to eight diodes, which read 1.483 V there. The VCAS2 clamp already had its
+  switch in series and converged.
 
 Held for the controller's reaction time
   The controller needs 2 to 3 edges of its 16 MHz clock (125 to 190 ns) from GAIN to the tank
@@ -746,6 +752,14 @@ Two-tone IM3 slopes of 1.40 and 4.23
   minutes. The two levels are only 5 dB apart, so the slope-corrected figures (-19.4 and
   -6.4 dBm) move far from the 3:1 ones, and doc/linearity.rst compares the model by the 3:1
   figures.
+
+Model two-tone slope at slow after the clamps
+  With the cascode clamps and the AC-coupled tank pull, the model bench at slow stopped with
+  "intermodulation slope 2.12 is not near 3" in the first sign-off run of that design
+  (2026-12-21, 21:38 UTC): the model's two tones at 20 and 25 dB below its 1 dB compression point
+  were no longer in the third-order region there. The tones now sit 25 and 30 dB below it. At
+  slow the slopes then read 0.999 and 2.992 in HG and 1.000 and 2.841 in LG, and at tt 0.999
+  and 3.000 and 1.003 and 2.958 (signoff sim, 22:07 UTC).
 
 One-tone run stalled at slow after the resize
   With Q1 at eight devices and Q3 at six, the stage-2 staircase at slow ended only 1.0 dB into

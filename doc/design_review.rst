@@ -276,9 +276,16 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - A blocker that arrives in HG drives Q2 to 1.71 V at -10 dBm within 7 to 9 ns, long before
        the controller reaches LG.
      - high
-     - Belongs to the next step (HG that holds a blocker for the controller's reaction time),
-       which is not built yet. HG is rated to -20 dBm and covered there.
-     - not run yet: the HG blocker case of the next step.
+     - lna_bias clamps VCAS1 to VDD with eight diode-connected npn13G2 through 10 ohm, and
+       VCAS2 with four through a PMOS that is on only with stage 2, so the cascode bases hold
+       under the saturated cascodes' base current. HG holds -5 dBm, the LG level, in the sign-off
+       row for 60 ns and in ``make blocker`` for 400 ns, the controller's 125 to 190 ns plus the
+       detector with margin. Three recorded attempts (design notes, section "Blockers in every
+       state"). The 400 ns case and the HG ceiling are not CI rows (signoff/pending,
+       hg_blocker_reaction_row and hg_blocker_ceiling_row), because one 400 ns run takes about
+       25 minutes.
+     - vce_strong_hg at every corner; vcas1_loaded and vcas2_loaded (cascode bench); the planted
+       fault bias_clamp2_gate (vcas2_loaded); ``make blocker`` at every corner, outside CI.
    * - V3
      - Power-down as planned leaves the tank pull and the HOLD divider on.
      - high
@@ -312,16 +319,22 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        stated.
      - low
      - Each mode's VDD current is a record row at every corner at 2.625 V, settled (powerup)
-       and under the largest input (strong). Making LG draw no more than HG belongs to the next
-       step.
-     - idd_hg, idd_lg, idd_hg_largest_input and idd_lg_largest_input.
+       and under the largest input (strong). The tank pull is AC-coupled through a 2 pF cmim, so
+       it still de-Qs the tank in LG but draws no DC, and LG now draws about 3 mA less than HG.
+       Removing the pull altogether failed LG at -5 dBm at slow (Q3) and cold (Q2).
+     - idd_hg, idd_lg, idd_hg_largest_input, idd_hg_blocker and idd_lg_largest_input.
    * - V8
      - LG at 0 dBm was called out of reach before the up stack's mid-node divider was set from
        the measured split.
      - medium
-     - Belongs to the next step, which is not built yet. lg_largest_input stays in
-       signoff/pending.
-     - not run yet: the LG 0 dBm attempt of the next step.
+     - The attempt was made: R1/R2 = 1.086 puts up_mid 54 mV below half the supply, equalising
+       QUP1 and QUP2 at fast. 0 dBm then reads 1.513 V at fast and 1.507 V at cold, because the
+       two devices hold the supply plus the pad's negative peak (3.023 V at fast) between them,
+       so no ratio reaches 0 dBm with the specified ESD stack. The divider is kept because it
+       lowers the -5 dBm figure at fast. lg_largest_input stays in signoff/pending with four
+       recorded attempts.
+     - the strong-input bench in LG at 0 dBm at every corner and five mismatch samples (hand
+       runs, design notes); vce_strong_lg and its mismatch row at -5 dBm.
    * - V9
      - signoff/pending held a row marked as a limit of the sign-off command although nothing in it
        was unmet, and the mode-change, two-tone and linearity records described the circuit

@@ -785,7 +785,7 @@ def section_largest_input(run, corners, specs):
         "from the strong-input bench, averaged over the last 20 ns of the held tone:", "",
         "| Mode | Settled, no input | Under the largest input |",
         "|---|---|---|",
-        f"| HG | {span('idd_hg', 'mA')} | {span('idd_hg_largest_input', 'mA')} |",
+        f"| HG | {span('idd_hg', 'mA')} | {span('idd_hg_blocker', 'mA')} |",
         f"| LG | {span('idd_lg', 'mA')} | {span('idd_lg_largest_input', 'mA')} |",
         "",
     ]

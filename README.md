@@ -13,8 +13,10 @@ splits every RF net on an npn13G2 at its drawn wiring and inserts the resistance
 the drawn widths and lengths, and every row of signoff/lna.toml is signed off on those
 netlists. The
 attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
-an output switch in lna_atten disconnects stage 2 and a pull holds the stage-1 tank down, so LG
-takes inputs up to -5 dBm. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
+an output switch in lna_atten disconnects stage 2 and an AC-coupled pull de-Qs the stage-1 tank,
+so LG takes inputs up to -5 dBm and draws less than HG. Diode clamps from VDD hold the cascode
+bases (VCAS1 always, VCAS2 while stage 2 runs) when a blocker saturates the cascodes, so HG
+holds -5 dBm as well until the controller has changed to LG. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
 modes and never turns stage 2 on while LG is the target. It runs in the loop of the power-up
 bench through ngspice's d_cosim. Strong inputs are checked from the operating point of each
 state by short held-tone benches.
@@ -38,11 +40,12 @@ RFIN --+--[Lb 9.8 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv N
     lna_esd              0.73 pF DC   +--switched rsil pi-+
   2 + 2 stacked           block       |   LG
   diodes, 6 x Nx=10         |       tank pull    lna_atten holds MS2, the pi, the tank
-                        [Le 0.38 nH]  (LG)      pull and the 8 pF output coupling
+                        [Le 0.38 nH]  (LG, AC)  pull and the 8 pF output coupling
                           |                                  ^ BYP_ON, BYP_ONB
                          VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                                                | S2_ON
-IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off)
+IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off; diode clamps
+                      from VDD hold VCAS1, and VCAS2 while stage 2 runs)
 ```
 
 The coils are lumped models (design/lna_coil.spice): L with a fixed series R for Q = 10 at
@@ -193,13 +196,17 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 | S2_EN | in | 1.2 V, stage 2 on (HG) |
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
-HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -20 dBm in
-HG and -5 dBm in LG. In LG a pull in lna_atten holds the stage-1 tank down, because after a
-strong input Q1's rectified base bias leaves stage 1 starved for a few nanoseconds and the tank
-would otherwise rise towards VDD across Q2. The level is then set by two devices. The pad-side
-up diode of the ESD stack (QUP1) holds half the supply in reverse plus the pad swing, and Q2 of
-stage 1 peaks about 2 ns after a strong input stops, while the rectified base bias recovers.
-With -5 dBm held and stopped at once at 2.625 V both come within 31 mV of the 1.5 V Vce limit.
+HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -5 dBm in
+both modes. In HG that level is held until the controller has changed to LG: the controller
+needs 2 to 3 edges of its clock (125 to 190 ns) plus the time of the detector that drives GAIN,
+and `make blocker` holds -5 dBm in HG for 400 ns at every corner. Under a blocker the cascodes
+saturate in the troughs of the swing and their bases draw milliamperes, which the cascode
+dividers cannot source. Diode clamps from VDD (eight npn13G2 on VCAS1 through 10 ohm, four on
+VCAS2 through a PMOS that is on only with stage 2) hold the bases within about 0.25 V of their
+settled values. In LG an AC-coupled pull in lna_atten de-Qs the stage-1 tank, so Q2 and stage 2
+see less swing, without drawing current from VDD. The level is set by Q2 of stage 1, which peaks
+about 2 ns after a strong input stops while the rectified base bias recovers, and by the ESD
+up diodes, which hold the supply plus the pad's negative peak between them.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
