@@ -19,7 +19,7 @@ OUT = Path("build/crossings")
 PI_SHORT = OUT / "pi_short"
 
 BENCHES = ("rf", "esd_cap", "pulse_ps", "pulse_nd", "clamp_ramp", "leak",
-           "bias", "gain_drv", "power", "powerup")
+           "bias", "gain_drv", "power", "powerup", "cascode")
 
 # ngspice runs at a time, each on one core, unless --jobs says otherwise
 WORKERS = 2

@@ -147,9 +147,11 @@ extract.
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors,
 and the two design review cases) were run on the extracted leaves with their wiring
-(`make crossings JOBS=8`, 2026-12-21 07:43 UTC, commit ca4c7cd): 74 runs, no row missed.
-doc/crossings.rst holds the figures. They predate the strong-input bench, the powerup bench
-without RF and the new controller sequence, and were not rerun for them.
+(`make crossings JOBS=4`, 2026-12-21 22:15 UTC, commit f0642ab with the cascode bench added to
+the crossings): 81 runs, none failed, no row of the limits file missed. The cascode rows, stated
+at 2.625 V, were run only at each crossing's own supply, where VCAS1 and VCAS2 with 1 mA drawn
+fall below their limits at several crossings. doc/crossings.rst holds the figures. The
+strong-input bench is not run at the crossings.
 
 The mode-change record (doc/mode_change.csv, `make mode`, 2026-12-21 12:54 UTC, at the commit
 that brought the new controller sequence) runs each change with a -40 dBm tone. A reset in LG
