@@ -688,6 +688,32 @@ Held for the controller's reaction time
   simulations shared the cores, longer than the whole CI budget, so the 400 ns case runs as
   ``make blocker`` outside CI (figures in "Results of the blocker run" below).
 
+Results of the blocker run
+  ``make blocker`` (2026-12-21, started 22:14 UTC at commit f0642ab, extracted leaves with
+  their wiring, lna_atten, lna_gain_drv and lna_clamp from their schematics) held -5 dBm in high
+  gain for 400 ns at 2.625 V and stopped it at once:
+
+  ====== ============ ============= ========== ===============
+  Corner Largest Vce  Device        Mid drift  Run time
+  ====== ============ ============= ========== ===============
+  tt     1.449 V      QUP2          -0.06 mV   29 min
+  slow   1.446 V      QUP2          0.12 mV    22 min
+  fast   1.463 V      Q1            0.45 mV    31 min
+  cold   1.468 V      Q2            0.13 mV    29 min
+  ====== ============ ============= ========== ===============
+
+  The mid drift is the change of stage 1's mid node between the last two 20 ns windows before
+  the stop. The four runs shared the 8 cores with the crossing runs. The highest HG input held
+  was found from two runs of the held high-gain case (60 ns) at -3 dBm: 1.472 V at tt (QUP2)
+  and 1.574 V at fast (Q1), so high gain holds -3 dBm at tt but only -5 dBm at every corner.
+
+The VCAS1 clamp raised Q1 at power-up when hot
+  At 105 C a diode from VDD conducts at about 0.63 V, so the VCAS1 clamp holds VCAS1 near
+  2.0 V at 2.625 V where the divider alone gave 1.80 V. Stage 1's mid node follows it, and when
+  IREF arrives Q1 peaks at 1.471 V in the powerup bench at slow (it read 1.355 V before the
+  clamp), and at 1.496 V at the crossing fast_hot_low with VDD at 2.625 V (doc/crossings.rst).
+  Both meet the 1.5 V row, the second by 4 mV. It was not mended in this step.
+
 Low gain drew more than high gain
   The tank pull lowered the stage-1 tank in low gain by drawing about 3.5 mA from VDD through
   RDROP, so LG drew 8.39 mA against 7.27 mA in HG at tt. Without the pull, with the clamps of the

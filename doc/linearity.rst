@@ -30,23 +30,23 @@ Results
 -------
 
 These figures come from the model, fitted and swept in the ``make linearity`` run of
-2026-12-21 14:43 UTC with the work tree at
-commit fb0b7d2.
+2026-12-21 22:57 UTC with the work tree at
+commit 98bfbfb + local changes.
 The table holds the model bench's own figures at each corner. The IIP3 is the
-slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB
+slope-corrected intercept of two-tone runs 30 and 25 dB below the one-tone 1 dB
 compression point, and S21 error is the difference between the model and the
 whole amplifier on transistors in HG at 2.44 GHz.
 
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 | Corner | IIP3 HG (dBm) | IIP3 LG (dBm) | P1dB HG (dBm) | P1dB LG (dBm) | S21 error (dB) | Run time (s) |
 +========+===============+===============+===============+===============+================+==============+
-| tt     | -18.0         | -5.3          | -27.1         | -14.4         | 0.04           | 95           |
+| tt     | -17.6         | -3.4          | -26.7         | -10.2         | 0.04           | 80           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| slow   | -15.7         | -5.9          | -24.8         | -15.0         | 0.04           | 129          |
+| slow   | -15.2         | 8.8           | -24.3         | -12.3         | 0.04           | 75           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| fast   | -18.9         | -2.6          | -27.9         | -12.6         | 0.03           | 129          |
+| fast   | -18.6         | -6.0          | -27.6         | -8.7          | 0.03           | 76           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
-| cold   | -19.0         | -6.2          | -28.1         | -15.3         | 0.03           | 109          |
+| cold   | -18.7         | -1.8          | -27.8         | -10.4         | 0.03           | 69           |
 +--------+---------------+---------------+---------------+---------------+----------------+--------------+
 
 The HG stretch row (IIP3 at least -20 dBm) is met at every corner run.
@@ -69,21 +69,21 @@ compression.
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 | Corner | Mode | P1dB (dBm) | IIP3 at -30 dB | IIP3 at -25 dB | IIP3 at -20 dB | IIP3 at -15 dB | IIP3 at -10 dB |
 +========+======+============+================+================+================+================+================+
-| tt     | HG   | -27.07     | -18.0          | -18.0          | -18.0          | -18.0          | -17.9          |
+| tt     | HG   | -26.65     | -17.6          | -17.6          | -17.6          | -17.6          | -17.4          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| tt     | LG   | -14.38     | -5.3           | -5.4           | -5.4           | -5.3           | -5.2           |
+| tt     | LG   | -10.22     | -4.3           | -4.1           | -3.7           | -2.4           | 23.4           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | HG   | -24.80     | -15.6          | -15.7          | -15.8          | -15.7          | -15.6          |
+| slow   | HG   | -24.30     | -15.1          | -15.2          | -15.2          | -15.2          | -15.1          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| slow   | LG   | -15.01     | -5.9           | -6.0           | -6.0           | -6.0           | -5.8           |
+| slow   | LG   | -12.26     | 3.9            | 4.8            | 6.8            | 8.9            | -0.3           |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | HG   | -27.91     | -18.9          | -18.9          | -18.9          | -18.9          | -18.8          |
+| fast   | HG   | -27.56     | -18.7          | -18.6          | -18.6          | -18.5          | -18.4          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| fast   | LG   | -12.61     | -2.1           | -2.1           | -2.2           | -2.4           | -2.8           |
+| fast   | LG   | -8.66      | -6.7           | -6.6           | -6.3           | -5.0           | 4.0            |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | HG   | -28.09     | -18.9          | -19.0          | -19.1          | -19.0          | -18.9          |
+| cold   | HG   | -27.75     | -18.6          | -18.7          | -18.7          | -18.7          | -18.6          |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
-| cold   | LG   | -15.27     | -6.1           | -6.2           | -6.2           | -6.2           | -6.1           |
+| cold   | LG   | -10.34     | -2.9           | -2.7           | -2.3           | -0.7           | 7.1            |
 +--------+------+------------+----------------+----------------+----------------+----------------+----------------+
 
 Model against transistors
@@ -98,27 +98,27 @@ two levels and the 3:1 intercept of each level on its own.
 +------+----------------------------------+-------------------+-------------+--------------------------+
 | Mode | IIP3                             | Transistors (dBm) | Model (dBm) | Model - transistors (dB) |
 +======+==================================+===================+=============+==========================+
-| HG   | slope-corrected, -45 and -40 dBm | -19.4             | -17.7       | 1.7                      |
+| HG   | slope-corrected, -45 and -40 dBm | -19.4             | -17.3       | 2.1                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -45 dBm                   | -18.7             | -18.0       | 0.7                      |
+| HG   | 3:1 at -45 dBm                   | -18.7             | -17.6       | 1.1                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| HG   | 3:1 at -40 dBm                   | -18.8             | -18.0       | 0.9                      |
+| HG   | 3:1 at -40 dBm                   | -18.8             | -17.5       | 1.3                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | slope-corrected, -30 and -25 dBm | -6.4              | -4.8        | 1.6                      |
+| LG   | slope-corrected, -30 and -25 dBm | -4.1              | 6.9         | 11.0                     |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -30 dBm                   | -4.8              | -5.3        | -0.5                     |
+| LG   | 3:1 at -30 dBm                   | -4.7              | -3.7        | 1.0                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
-| LG   | 3:1 at -25 dBm                   | -5.1              | -5.2        | -0.1                     |
+| LG   | 3:1 at -25 dBm                   | -4.6              | -2.3        | 2.3                      |
 +------+----------------------------------+-------------------+-------------+--------------------------+
 
-The transistors' IM3 slopes were 3.03 in HG and 3.11 in LG,
-and their fundamental slopes 0.97 and 0.97.
+The transistors' IM3 slopes were 3.03 in HG and 2.93 in LG,
+and their fundamental slopes 0.97 and 0.98.
 The transistors' slope-corrected intercept rests on slopes taken over only 5 dB,
 so small errors in them move it a long way. It lies 0.6 dB below the mean of the 3:1 figures
-in HG and 1.4 dB below in LG. The 3:1 figures are the firmer comparison, and by them
-the model lies 0.7 to 0.9 dB above the transistors in HG and 0.1 to 0.5 dB below in LG.
+in HG and 0.5 dB above in LG. The 3:1 figures are the firmer comparison, and by them
+the model lies 1.1 to 1.3 dB above the transistors in HG and 1.0 to 2.3 dB above in LG.
 
 The transistor figures are from ``signoff sim signoff/lna.toml twotone --corner tt``
-(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 14:15 UTC,
-at commit c53eca6, post script model/twotone.py), and the model figures from the
+(run folder build/signoff/lna.sim.twotone/spec/twotone/tt of 2026-12-21 22:46 UTC,
+at commit 98bfbfb, post script model/twotone.py), and the model figures from the
 tt model card of the same ``make linearity`` run.

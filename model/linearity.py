@@ -231,7 +231,8 @@ def write_document(config, records, anchor):
         f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC with the work tree at",
         f"{twotone.work_tree(ROOT)}.",
         "The table holds the model bench's own figures at each corner. The IIP3 is the",
-        "slope-corrected intercept of two-tone runs 25 and 20 dB below the one-tone 1 dB",
+        "slope-corrected intercept of two-tone runs "
+        f"{bench.TWO_TONE_BACKOFF_DB[0]:g} and {bench.TWO_TONE_BACKOFF_DB[1]:g} dB below the one-tone 1 dB",
         "compression point, and S21 error is the difference between the model and the",
         "whole amplifier on transistors in HG at 2.44 GHz.",
         "",

@@ -295,6 +295,7 @@ their currents.
 | power | HG and LG supply power | 77 s |
 | powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 36 s |
 | strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 156 s (HG to LG), 204 s (LG), 302 s (both to HG), 264 s (LG to both) |
+| cascode | VCAS1 and VCAS2 unloaded and with 1 mA drawn from each in HG, and VCAS2 in LG, on lna_bias alone | 5 s |
 | clamp_ramp | clamp current on a 10 us ramp | 1 s |
 | leak | pad leakage | 3 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
@@ -303,6 +304,7 @@ their currents.
 | flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 112 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
 | twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 12 min; 10 to 26 min a run |
+| strong, case 6 | -5 dBm held 400 ns in HG, outside CI (`make blocker`) | 22 to 31 min a run |
 
 Times are wall-clock times of one run at tt in the CI run named under Results, taken from its
 run folders, while seven other runs shared the 8 cores. The core_rf and logic times are from
@@ -317,12 +319,17 @@ at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD
 released 1 us after IREF is up, and GAIN goes from HG to LG and back. The strong-input bench
 (tb/strong.sp) starts from the operating point of one state with VDD at 2.625 V, ramps a
 2.44 GHz tone in over 4 ns, holds each state 60 ns, stops the tone at once on a whole cycle and
-follows the recovery for 150 ns. Its four cases are HG at -20 dBm through the change to LG, LG at
--5 dBm (the state that a reset holds), both enables high at -15 dBm through the fall of BYP_EN,
-and LG at -15 dBm through the rise of S2_EN. The enables come through sg13g2_buf_1 cells with the
-edges that lna_gain_ctrl gives them. The hold is three and a half times the 2 % settling of the
-stage-1 bias under -5 dBm at fast, and reads up to 6 mV below a long hold (design notes, section
-"Strong inputs").
+follows the recovery for 150 ns. Its five cases in CI are HG at -5 dBm (a blocker before the
+controller reacts), HG at -20 dBm through the change to LG, LG at -5 dBm (the state that a reset
+holds), both enables high at -15 dBm through the fall of BYP_EN, and LG at -15 dBm through the
+rise of S2_EN. A sixth case, run by `make blocker`, holds -5 dBm in HG for 400 ns. The enables
+come through sg13g2_buf_1 cells with the edges that lna_gain_ctrl gives them. The hold is three
+and a half times the 2 % settling of the stage-1 bias under -5 dBm at fast, reads up to 6 mV
+below a long hold in LG (design notes, section "Strong inputs"), and read the same peak as the
+400 ns hold in HG at tt and fast (section "Blockers in every state"). The cascode bench loads
+VCAS1 and VCAS2 with 1 mA with IREF at 50 uA and S2_ON high, a point on the clamps' curve that
+the dividers alone cannot reach. Under -5 dBm the VCAS1 clamp carries a few milliamperes (about
+3.6 mA at cold, from the drop across its 10 ohm).
 
 ## Planted faults
 
@@ -338,6 +345,7 @@ corners in the CI run named under Results.
 | ctrl_reset_both_on | reset loads both enables high and READY low instead of LG | logic_failures (1052) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
 | atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.9 to 2.0 dB) |
+| bias_clamp2_gate | the gate of MCLAMP2, the switch of the VCAS2 clamp, on S2_ON instead of S2_OFF in the schematic and the layout, so the clamp is open in HG | vcas2_loaded (FIGURE) |
 
 ## Files
 
