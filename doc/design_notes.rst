@@ -583,7 +583,12 @@ Strong inputs at reltol 1e-3 read Q2 17 mV low
   166 and 225 s instead of 549 s, but Q2 read 1.430 V after the stop against 1.447 V at 1e-4,
   and the tank averaged 30 mV lower under the tone. Damped trap at 1e-4 (107 points a cycle) read
   1.436 V. The decks keep the sign-off options, gear at reltol 1e-4. KLU gave the same figures
-  as the default solver and was 10 % faster, too little to change the solver for noise decks.
+  as the default solver and was 10 % faster. With the held high-gain case the CI run grew to
+  32 minutes, so tb/strong.sp now selects KLU itself: on the held high-gain case at tt it took
+  249 s against 299 s and read every Vce within 0.15 mV. The rf deck keeps the default solver,
+  because ngspice has no noise analysis with KLU. It now takes the gain's magnitude from the
+  ratio of output to input-referred noise instead of an ac run, which saves one of its six
+  operating points and reads the same NF (2.225 and 3.243 dB at tt).
 
 A 1 ps step argument forced 410 points a cycle
   The first deck ran ``.tran 1p`` and no maximum step. ngspice then limits the step to the step

@@ -90,12 +90,15 @@ wrdata sp_lg_band.txt S_3_3 S_4_3 S_3_4 S_4_4
 wrdata sp_both_band.txt S_5_5 S_6_5 S_5_6 S_6_6
 
 * Output noise and gain from the source EMF at 2.44 GHz
+* The gain's magnitude is the ratio of output to input-referred noise, which spares an ac run
+* and its operating point; NF needs only the magnitude.
 noise v(out_hgn) vsrc_hg lin 1 2.44G 2.44G
 wrdata noise_hg.txt onoise_spectrum
+let gain_hg = onoise_spectrum/inoise_spectrum + j(0)
+wrdata gain_hg.txt gain_hg
 noise v(out_lgn) vsrc_lg lin 1 2.44G 2.44G
 wrdata noise_lg.txt onoise_spectrum
-ac lin 1 2.44G 2.44G
-wrdata gain_hg.txt v(out_hgn)
-wrdata gain_lg.txt v(out_lgn)
+let gain_lg = onoise_spectrum/inoise_spectrum + j(0)
+wrdata gain_lg.txt gain_lg
 .endc
 .end
