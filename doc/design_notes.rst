@@ -462,7 +462,7 @@ operating point of one state at 2.625 V. A 2.44 GHz tone is ramped in over 4 ns,
 held 60 ns under it, the tone stops at once on a whole cycle, and the recovery is followed for
 150 ns. The enables reach the amplifier through sg13g2_buf_1 cells, with the edges that
 lna_gain_ctrl gives them. Each case is a gating row of abs(Vce) at most 1.5 V over every npn13G2
-at the four corners, and the low-gain case, the worst at tt, also runs five mismatch samples.
+at the four corners, and the low-gain case also runs five mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -474,46 +474,57 @@ at the four corners, and the low-gain case, the worst at tt, also runs five mism
      - slow
      - fast
      - cold
+   * - vce_strong_hg
+     - HG, a blocker before the controller reacts
+     - -5 dBm
+     - 1.449 V
+     - 1.446 V
+     - 1.471 V
+     - 1.483 V (Q2)
    * - vce_strong_hg_to_lg
      - HG, then S2_EN falls on the edge on which BYP_EN rises
      - -20 dBm
-     - 1.358 V (Q4)
-     - 1.386 V (Q4)
-     - 1.357 V (Q4)
-     - 1.373 V (Q4)
+     - 1.388 V
+     - 1.403 V
+     - 1.392 V
+     - 1.408 V (Q4)
    * - vce_strong_lg
      - LG, the state that a reset holds
      - -5 dBm
-     - 1.461 V (Q2)
-     - 1.439 V (QUP1)
-     - 1.469 V (QUP1)
-     - 1.463 V (Q2)
+     - 1.448 V
+     - 1.445 V
+     - 1.457 V
+     - 1.485 V (Q2)
    * - vce_strong_both_to_hg
      - both enables high, then BYP_EN falls
      - -15 dBm
-     - 1.438 V (Q4)
-     - 1.440 V (Q4)
-     - 1.410 V (Q4)
-     - 1.440 V (Q4)
+     - 1.421 V
+     - 1.390 V
+     - 1.411 V
+     - 1.441 V (Q4)
    * - vce_strong_lg_to_both
      - LG, then S2_EN rises
      - -15 dBm
-     - 1.354 V (Q3)
-     - 1.371 V (Q3)
-     - 1.359 V (Q4)
-     - 1.357 V (Q4)
+     - 1.390 V
+     - 1.489 V (Q3)
+     - 1.392 V
+     - 1.392 V
 
-Over five mismatch samples at tt the LG case reads 1.459 to 1.463 V. The figures are from the
-CI run of .ci/run on a clean clone of commit e33b464 (2026-12-21, started 15:57 UTC), on the
+Over five mismatch samples at tt the LG case reads 1.449 to 1.455 V. The figures are from the
+CI run of .ci/run on a clean clone of commit 94f073c (2026-12-21, started 23:43 UTC), on the
 extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp from their
 schematics. Q2 peaks about 2 ns after the stop, when the rectified base bias has left stage 1
-starved, and QUP1 peaks once the tone reaches full level. Q4 peaks within 4 ns of each change of
-the enables. After the fall of BYP_EN the tank pull lets go slowly, and stage 1's mid node still
-moves 6 to 13 mV over the last 40 ns before the stop, while Q2 reads 1.25 to 1.40 V. The other
-cases move it less than 2 mV there.
+starved. Q3 peaks at slow while stage 2 wakes with the tone present, because the VCAS2 clamp,
+switched on with stage 2, lifts VCAS2 at 105 C. The figures of the design before the cascode
+clamps are in the README of its commit e33b464.
 
 Sign-off time
-  The CI run above took 22 min 50 s on 8 cores with nothing else running. The checks of
+  The CI run of 94f073c took 27 min 20 s on 8 cores with nothing else running, with the spec
+  check at 1211 s, the planted faults at 334 s and the 25 strong-input runs at 5890 s of one
+  thread each. The one before it, at cd4432b without KLU in the strong deck and with the ac run
+  in the rf deck, took 32 min. The figures and the table below are those of e33b464.
+
+  The CI run of e33b464 took 22 min 50 s on 8 cores with nothing else running. The checks of
   signoff/lna.toml took 923 s (spec) and 371 s (faults), and signoff/lna_core.toml, which now
   runs beside it, took about 40 s. The runs of each bench in the spec check, with their
   seconds of one thread each:

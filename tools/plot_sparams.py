@@ -83,21 +83,21 @@ def plot_sparams(run, label, netlist, output):
 # Rerun the noise part of the rf deck over a sweep
 
 def noise_deck(source):
-    """The run's rf deck with its control block cut down to the noise and gain runs, swept."""
+    """The run's rf deck with its control block cut down to the noise runs and their gains, swept."""
     lines = source.read_text().splitlines()
     if ".control" not in lines or ".endc" not in lines:
         stop(f"{datasheet.shown(source)} has no control block")
     start, end = lines.index(".control"), lines.index(".endc")
     kept = [line for line in lines[start + 1:end]
-            if line.startswith(("set ", "noise ", "ac ", "wrdata noise_", "wrdata gain_"))]
+            if line.startswith(("set ", "noise ", "wrdata noise_", "let gain_", "wrdata gain_"))]
     swept = []
     for line in kept:
         # Step back to the spectrum, because a swept noise run leaves the integrated noise plot current
         if line.startswith("wrdata noise_"):
             swept.append("setplot previous")
         swept.append(re.sub(r"lin 1 2\.44G 2\.44G", NOISE_SWEEP, line, flags=re.IGNORECASE))
-    if sum(NOISE_SWEEP in line for line in swept) != 3:
-        stop(f"{datasheet.shown(source)}: expected two noise runs and one ac run at 2.44 GHz")
+    if sum(NOISE_SWEEP in line for line in swept) != 2:
+        stop(f"{datasheet.shown(source)}: expected two noise runs at 2.44 GHz")
     return "\n".join(lines[:start + 1] + swept + lines[end:]) + "\n"
 
 

@@ -23,9 +23,9 @@ state by short held-tone benches.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
 records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
 `make datasheet` in the clone of the CI run named under Results, from its build/signoff
-folders, with the datasheet generator and signoff/pending of the commits that follow it (the
-strong-input timing read from the deck, and the new text of two pending rows), which its first
-line records as local changes.
+folders, with the plot script of the commit that follows it (for the rf deck without its ac
+run), which the datasheet's first line records as local changes. The layout picture was drawn
+from the same layout.
 
 ## Block diagram
 
@@ -59,7 +59,7 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit e33b464 (2026-12-21, started 15:57 UTC), with lna_esd, lna_stage1,
+clean clone of commit 94f073c (2026-12-21, started 23:43 UTC), with lna_esd, lna_stage1,
 lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three split at
 their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
 corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
@@ -71,23 +71,23 @@ corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and c
 |---|---|---|---|---|
 | HG S21 at 2.44 GHz | >= 14 dB | 19.7 dB | 17.1 dB | slow |
 | HG NF with ESD, 290 K | <= 4.5 dB | 2.22 dB | 3.14 dB | slow |
-| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -23.7 dB | -13.0 dB | slow |
-| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -25.2 dB | -12.9 dB | fast |
-| Gain step HG - LG | 14 to 20 dB | 17.5 dB | 17.4 / 18.2 dB | fast / cold |
-| HG K, 0.1 to 20 GHz | > 1 | 98 | 90 | fast |
+| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -23.7 dB | -13.1 dB | slow |
+| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -25.3 dB | -12.9 dB | fast |
+| Gain step HG - LG | 14 to 20 dB | 17.4 dB | 17.4 / 18.2 dB | fast / cold |
+| HG K, 0.1 to 20 GHz | > 1 | 97 | 89 | fast |
 | HG mu, 0.1 to 20 GHz | > 1 | 1.031 | 1.022 | fast |
-| LG K, 0.1 to 20 GHz | > 1 | 560 | 549 | slow |
-| LG mu, 0.1 to 20 GHz | > 1 | 1.103 | 1.063 | fast |
+| LG K, 0.1 to 20 GHz | > 1 | 615 | 615 | tt |
+| LG mu, 0.1 to 20 GHz | > 1 | 1.103 | 1.064 | fast |
 | Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.84 V | 4.10 V | slow |
 | Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.70 V | 3.94 V | cold |
-| Stage-1 base current, PS pulse | <= 2 mA | 1.36 mA | 1.52 mA | slow |
-| Stage-1 base current, ND pulse | <= 2 mA | 0.35 mA | 0.38 mA | cold |
+| Stage-1 base current, PS pulse | <= 2 mA | 1.02 mA | 1.17 mA | cold |
+| Stage-1 base current, ND pulse | <= 2 mA | 0.33 mA | 0.38 mA | cold |
 | Supply power, HG | <= 20 mW at tt | 18.1 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, late IREF and mode changes, no input | <= 1.5 V | 1.353 V | 1.359 V | fast |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, late IREF and mode changes, no input | <= 1.5 V | 1.377 V | 1.489 V | slow (Q1) |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
-| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 19.2 dB | sample 5 |
-| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 16.9 / 18.0 dB | samples 5 / 4 |
-| abs(Vce) over mismatch, powerup (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.356 V | sample 1 |
+| HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 19.4 dB | sample 5 |
+| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 17.3 / 18.0 dB | samples 5 / 10 |
+| abs(Vce) over mismatch, powerup (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.382 V | sample 5 |
 | Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.039 dB | 0.039 dB | tt |
 | Controller testbench failures (Icarus) | 0 | 0 | | |
 | Controller unknown outputs in the reset cases (Icarus) | 0 | 0 | | |
@@ -103,38 +103,43 @@ cycle (section "Benches"):
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Stage-2 current when BYP_EN falls, controller in the loop | >= 90 % | 99.4 % | 99.2 % | cold |
-| abs(Vce), -20 dBm in HG, then the change to LG | <= 1.5 V | 1.358 V | 1.386 V | slow (Q4) |
-| abs(Vce), -5 dBm in LG (also a reset) | <= 1.5 V | 1.461 V | 1.469 V | fast (QUP1) |
-| abs(Vce), -15 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.438 V | 1.440 V | slow (Q4) |
-| abs(Vce), -15 dBm in LG, then S2_EN rises | <= 1.5 V | 1.354 V | 1.371 V | slow (Q3) |
-| abs(Vce), -5 dBm in LG over mismatch (5 samples, tt) | <= 1.5 V | | 1.463 V | sample 3 |
+| abs(Vce), -5 dBm in HG, a blocker before the controller reacts | <= 1.5 V | 1.449 V | 1.483 V | cold (Q2) |
+| abs(Vce), -20 dBm in HG, then the change to LG | <= 1.5 V | 1.388 V | 1.408 V | cold (Q4) |
+| abs(Vce), -5 dBm in LG (also a reset) | <= 1.5 V | 1.448 V | 1.485 V | cold (Q2) |
+| abs(Vce), -15 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.421 V | 1.441 V | cold (Q4) |
+| abs(Vce), -15 dBm in LG, then S2_EN rises | <= 1.5 V | 1.390 V | 1.489 V | slow (Q3) |
+| abs(Vce), -5 dBm in LG over mismatch (5 samples, tt) | <= 1.5 V | | 1.455 V | sample 5 |
+| VCAS1 with 1 mA drawn, HG | >= 1.7 V | 1.815 V | 1.748 V | cold |
+| VCAS2 with 1 mA drawn, HG | >= 1.55 V | 1.674 V | 1.595 V | cold |
 
 Each mode's VDD current at 2.625 V, records of the same run (settled from the powerup bench,
 under the largest input from the strong-input bench):
 
 | Mode | Settled, tt | Settled, corners | Largest input | Under it, tt | Under it, corners |
 |---|---|---|---|---|---|
-| HG | 7.27 mA | 7.17 to 7.31 mA | -20 dBm | 9.38 mA | 8.10 to 11.40 mA |
-| LG | 8.39 mA | 6.94 to 10.58 mA | -5 dBm | 11.75 mA | 8.58 to 17.29 mA |
+| HG | 7.29 mA | 7.17 to 7.52 mA | -5 dBm | 19.5 mA | 12.9 to 25.7 mA |
+| LG | 4.30 mA | 4.20 to 4.49 mA | -5 dBm | 10.5 mA | 7.0 to 16.2 mA |
 
-LG draws more than HG at tt, fast and cold (8.39 against 7.27 mA at tt, 10.58 against 7.17 mA
-at fast), because the tank pull sinks current from VDD through the stage-1 drop resistor while
-stage 1 keeps its own current. Only at slow does LG draw less. Making LG draw no more than HG is
-left to the next step.
+LG draws about 3 mA less than HG at every corner, because stage 2 is off and the tank pull is
+AC-coupled, so it draws no DC. Under a blocker both modes draw more, because Q1 rectifies the
+tone and the cascode clamps source the saturated cascodes' base current.
 
-The largest abs(Vce) under a strong input is on QUP1, the pad-side up diode of the ESD stack
-(1.469 V at fast), and on Q2 of stage 1 just after the stop (1.463 V at cold), both with -5 dBm
-in LG. Stretch rows and records from the model in the same run: HG IIP3 is -18.0 dBm at tt and -19.0 dBm worst (cold), which meets the
--20 dBm stretch row at every corner. LG IIP3 is -5.3 dBm at tt and -6.2 dBm worst (cold), which
-meets the -8 dBm stretch row. The input 1 dB compression point is -27.1 dBm in HG and -14.4 dBm
-in LG at tt (-28.1 and -15.3 dBm worst, at cold). LG compresses well below its largest input, so
+The largest abs(Vce) under a strong input is on Q2 of stage 1 just after the stop at cold, in
+both modes (1.483 V in HG and 1.485 V in LG at -5 dBm), and on Q3 at slow while stage 2 wakes
+with -15 dBm present (1.489 V). With no input the powerup bench reads 1.489 V on Q1 at slow when
+IREF arrives, because the VCAS1 clamp holds VCAS1 near 2.0 V at 105 C (design notes, section
+"Blockers in every state"). Stretch rows and records from the model in the same run: HG IIP3 is
+-17.6 dBm at tt and -18.7 dBm worst (cold), which meets the -20 dBm stretch row at every corner.
+LG IIP3 is -3.4 dBm at tt and -6.0 dBm worst (fast), which meets the -8 dBm stretch row. The
+input 1 dB compression point is -26.7 dBm in HG and -10.2 dBm in LG at tt (-27.8 dBm in HG at
+cold and -12.3 dBm in LG at slow, the worst). LG compresses well below its largest input, so
 the -5 dBm level is the level at which every npn13G2 stays within 1.5 V, not a linear range.
 
-Records from the same run, at tt unless a corner is named: LG S21 2.27 dB (-0.65 dB at slow to
-3.55 dB at fast), LG NF 3.24 dB (4.81 dB at slow), ESD capacitance at the pad 283 fF (251 to
+Records from the same run, at tt unless a corner is named: LG S21 2.27 dB (-0.54 dB at slow to
+3.51 dB at fast), LG NF 3.24 dB (4.77 dB at slow), ESD capacitance at the pad 283 fF (251 to
 320 fF over the corners, with the drawn pads and bars), pad leakage 0.017 nA at 2.625 V and
-105 C, stage-1 reverse Vbe under ND 0.65 V (0.73 V at cold), Ic1 3.92 mA and Ic3 3.02 mA. With
-both enables high (the change to HG) K is at least 306 and mu at least 1.063 over the four
+105 C, stage-1 reverse Vbe under ND 0.64 V (0.72 V at cold), Ic1 3.92 mA and Ic3 3.02 mA. With
+both enables high (the change to HG) K is at least 329 and mu at least 1.064 over the four
 corners, because the output switch is open while BYP_EN is high. lna_core is 907 um by 307 um
 (278,450 um2).
 
@@ -159,11 +164,12 @@ strong-input bench is not run at the crossings.
 The mode-change record (doc/mode_change.csv, `make mode`, 2026-12-21 12:54 UTC, at the commit
 that brought the new controller sequence) runs each change with a -40 dBm tone. A reset in LG
 shows no dip. Each change shows a notch 0.8 to 2.9 ns long where the paths swap, 4.6 to
-11.8 dB deep from HG to LG and 6.6 to 19.5 dB deep from LG to HG. The linearity records in
-doc/linearity.rst are from `make twotone` (2026-12-21 14:03 UTC) and `make linearity`
-(14:32 UTC) on this circuit, with the model's stage-1 block bench holding Q1's emitter wiring
-and loop. On transistors at tt the 3:1 intercepts are -18.7 and -18.8 dBm in HG and -4.8 and
--5.1 dBm in LG, so the model lies 0.7 to 0.9 dB above in HG and 0.1 to 0.5 dB below in LG.
+11.8 dB deep from HG to LG and 6.6 to 19.5 dB deep from LG to HG. It predates the cascode
+clamps and the AC-coupled tank pull and was not rerun for them. The linearity records in
+doc/linearity.rst are from `make twotone` (2026-12-21 22:36 UTC) and `make linearity`
+(22:50 UTC) on this circuit. On transistors at tt the 3:1 intercepts are -18.7 and -18.8 dBm in
+HG and -4.7 and -4.6 dBm in LG, so the model lies 1.1 to 1.3 dB above in HG and 1.0 to 2.3 dB
+above in LG.
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
 
@@ -289,12 +295,12 @@ their currents.
 
 | Bench | Prints | Run time at tt |
 |---|---|---|
-| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 42 s |
+| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 101 s |
 | esd_cap | ESD capacitance and conductance at the pad | 3 s |
 | pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 35 and 33 s |
 | power | HG and LG supply power | 77 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 36 s |
-| strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 156 s (HG to LG), 204 s (LG), 302 s (both to HG), 264 s (LG to both) |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 52 s |
+| strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 332 s (HG), 149 s (HG to LG), 299 s (LG), 263 s (both to HG), 217 s (LG to both) |
 | cascode | VCAS1 and VCAS2 unloaded and with 1 mA drawn from each in HG, and VCAS2 in LG, on lna_bias alone | 5 s |
 | clamp_ramp | clamp current on a 10 us ramp | 1 s |
 | leak | pad leakage | 3 s |
@@ -307,7 +313,8 @@ their currents.
 | strong, case 6 | -5 dBm held 400 ns in HG, outside CI (`make blocker`) | 22 to 31 min a run |
 
 Times are wall-clock times of one run at tt in the CI run named under Results, taken from its
-run folders, while seven other runs shared the 8 cores. The core_rf and logic times are from
+run folders, while seven other runs shared the 8 cores. Each of the rf deck's five operating
+points needs gmin stepping and takes 12 to 15 s on its own. The core_rf and logic times are from
 earlier runs.
 
 Bench conditions: the 50 ohm source and load are noiseless, and NF is F = 1 + S_out /
@@ -345,7 +352,7 @@ corners in the CI run named under Results.
 | ctrl_reset_both_on | reset loads both enables high and READY low instead of LG | logic_failures (1052) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
 | atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.9 to 2.0 dB) |
-| bias_clamp2_gate | the gate of MCLAMP2, the switch of the VCAS2 clamp, on S2_ON instead of S2_OFF in the schematic and the layout, so the clamp is open in HG | vcas2_loaded (FIGURE) |
+| bias_clamp2_gate | the gate of MCLAMP2, the switch of the VCAS2 clamp, on S2_ON instead of S2_OFF in the schematic and the layout, so the clamp is open in HG | vcas2_loaded (-1.72 to -1.34 V) |
 
 ## Files
 
@@ -367,23 +374,27 @@ corners in the CI run named under Results.
 Both configurations end in SIGNOFF PASS in the CI run named under Results. Every row of the
 specification is built, and every binding row is met at every corner and over mismatch on the
 extracted leaves with their drawn RF wiring. Every strong-input row of the project's own is met
-at every corner at 2.625 V and over mismatch. The six planted faults are caught.
-signoff/pending, which `signoff run` prints, holds three rows of the project's own:
+at every corner at 2.625 V and over mismatch. The seven planted faults are caught.
+signoff/pending, which `signoff run` prints, holds five rows of the project's own:
 
 | Item | State |
 |---|---|
 | scr_clamp | the SCR-based rail clamp, which the specification leaves to later work; the MOS clamp stands |
-| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed; the pad-side ESD diode QUP1 and Q2 of stage 1 come within 31 mV of the 1.5 V limit at -5 dBm (three recorded attempts) |
-| lg_s21_spread | LG S21 spans 4.2 dB over the corners, not the 1.5 dB aimed. The series switches' on-resistance at slow sets most of it, and the best of three recorded designs (1.28 dB, with wider switches) costs 1.1 dB of HG S21 at slow, below the 17 dB aim |
+| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed. With the up stack's mid node set from the measured split (the fourth recorded attempt), 0 dBm reads 1.513 V at fast and 1.507 V at cold, because QUP1 and QUP2 hold the supply plus the pad's negative peak between them |
+| lg_s21_spread | LG S21 spans 4.1 dB over the corners, not the 1.5 dB aimed. The series switches' on-resistance at slow sets most of it, and the best of three recorded designs (1.28 dB, with wider switches) costs 1.1 dB of HG S21 at slow, below the 17 dB aim |
+| hg_blocker_reaction_row | HG holds -5 dBm for 400 ns at every corner in `make blocker` (1.446 to 1.468 V), but one such run takes 22 to 31 minutes, so the CI row holds 60 ns |
+| hg_blocker_ceiling_row | the highest HG input held is taken from hand runs (-3 dBm holds at tt, not at fast), not from a row |
 
 The project's own aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
 and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
 stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
--20 dBm stretch row at every corner.
+-20 dBm stretch row at every corner. HG holds LG's largest input (-5 dBm) until the controller
+has changed to LG, and LG draws less than HG at every corner.
 
-HG is rated to -20 dBm. A blocker that arrives in HG above that level is not covered by any run
-yet. Holding LG's largest input in HG until the controller reaches LG, LG at 0 dBm and LG drawing
-no more than HG are the next step.
+The tightest Vce figures are 1.483 to 1.489 V: Q2 after a -5 dBm stop at cold, Q3 while stage 2
+wakes at slow, and Q1 when IREF arrives at slow with no input. The last reads 1.496 V at the
+crossing fast_hot_low with VDD at 2.625 V (doc/crossings.rst), because the VCAS1 clamp lifts
+VCAS1 at 105 C. Power-down, the SCR clamp and the 2 kV figures are the next step.
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
@@ -393,11 +404,8 @@ QREF1, the stage-1 reference device in lna_bias, sits beside the third of the ei
 the same orientation, not beside the middle row, so that the replica resistor chain stays
 beside RB (design notes, section "RF wiring of the drawn leaves").
 
-The whole CI run (.ci/run on a clean clone of e33b464 with an empty HOME) took 22 min 50 s on
-8 cores with nothing else running. The checks of signoff/lna.toml took 923 s (spec) and 371 s
-(planted faults), and the 21 strong-input runs 4739 s of one thread each (design notes, section
-"Strong inputs"). The commits after e33b464 change the controller's testbench (one task in place
-of two repeated blocks, with the same cases and counts), the datasheet generator, the design
-notes, the pending list, the documents built from that run and a check in tb/strong.sp that
-fails a run which did not start from its operating point. A clean clone of 122d4df, which holds
-all of these, then passed .ci/run in 24 min 39 s with the same figures in every row.
+The whole CI run (.ci/run on a clean clone of 94f073c with an empty HOME) took 27 min 20 s on
+8 cores with nothing else running. The checks of signoff/lna.toml took 1211 s (spec) and 334 s
+(planted faults), and the 25 strong-input runs 5890 s of one thread each. The commits after
+94f073c hold the README, the datasheet and plots built from that run, a change to the plot
+script for the rf deck without its ac run, and the design notes.
