@@ -267,6 +267,7 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make linearity` | two-tone and compression sweeps of the fitted model in both modes at every corner, into doc/linearity.rst |
 | `make twotone` | two-tone run of the whole amplifier on transistors at tt in both modes, outside CI |
 | `make mode [CORNER=...]` | output dip of each gain change with the controller in the loop, at every corner or one, into doc/mode_change.csv; outside CI |
+| `make blocker [CORNER=...]` | the strong-input bench holding -5 dBm in HG for 400 ns, at every corner or one, into build/signoff/lna.blocker; outside CI, 22 to 31 min a run |
 | `make logic` | the controller's self-checking testbench in Icarus |
 | `make flow` | the controller through the kit's stock OpenROAD flow, in build/flow |
 | `make rtl` | the controller compiled for Icarus, which the powerup and mode benches load |
