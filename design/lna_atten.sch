@@ -42,8 +42,9 @@ small against the path} -60 -70 0 0 0.15 0.15 {}
 N 30 0 270 0 {lab=inner}
 N -190 0 -190 20 {lab=IN}
 C {sg13g2_pr/cap_cmim.sym} -190 50 0 0 {name=CPULL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF: the pull
-draws no DC} -150 35 0 0 0.15 0.15 {}
+T {2 pF: 33 ohm at 2.44 GHz
+against RPULL's 345 ohm,
+and the pull draws no DC} -150 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} -190 110 0 0 {name=RPULL w=1e-6 l=48e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -210 170 0 0 {name=MPULL l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -260 170 -230 170 {lab=gatep}

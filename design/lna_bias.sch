@@ -402,8 +402,9 @@ N 5860 190 5900 190 {lab=VSS}
 C {lab_pin.sym} 5900 190 0 1 {name=l45 lab=VSS}
 N 5860 220 5860 250 {lab=VCAS1}
 N 5740 250 5860 250 {lab=VCAS1}
-T {holds VCAS1 when Q2's base
-draws mA under a blocker} 5920 120 0 0 0.2 0.2 {}
+T {eight: hold VCAS1 when Q2's base
+draws mA under a blocker; four left
+Q2 at 1.505 V at cold, eight 1.483 V} 5920 120 0 0 0.2 0.2 {}
 T {10 ohm: without it the
 operating point fails to
 converge in mismatch runs} 5920 20 0 0 0.2 0.2 {}
@@ -423,6 +424,9 @@ C {lab_wire.sym} 6530 130 0 0 {name=l48 lab=CLAMP2}
 N 6560 190 6600 190 {lab=VSS}
 C {lab_pin.sym} 6600 190 0 1 {name=l49 lab=VSS}
 N 6560 220 6560 250 {lab=VCAS2}
-T {as QCLAMP1, for Q4, and off
-with stage 2: in LG it would lift
-VCAS2 and Q3's collector at 105 C} 6620 100 0 0 0.2 0.2 {}
+T {four for Q4, fewer than for Q2
+(two devices, not three); MCLAMP2
+40 um (about 140 ohm) keeps VCAS2
+at 1.6 V with 1 mA at cold, and
+is off with stage 2: in LG the clamp
+would lift VCAS2 and Q3 at 105 C} 6620 100 0 0 0.2 0.2 {}

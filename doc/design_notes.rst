@@ -730,6 +730,14 @@ The VCAS1 clamp raised Q1 at power-up when hot
   clamp), and at 1.496 V at the crossing fast_hot_low with VDD at 2.625 V (doc/crossings.rst).
   Both meet the 1.5 V row, the second by 4 mV. It was not mended in this step.
 
+Clamp current on the VCAS1 track is not counted
+  The eight VCAS1 clamp diodes sit between the capacitors of lna_bias, from 15 to 339 um along
+  the cell, and feed VCAS1 through its 0.6 um Metal3 track and the core's route to lna_stage1.
+  Under -5 dBm the clamp carries a few milliamperes (about 3.6 mA at cold). The extraction gives
+  that npn13G2 net no resistance and layout/wiring.py does not split it, so the sag across the
+  track (a few hundred squares of Metal3, of the order of 10 ohm) is not in what signoff
+  simulates. It was found on reading the change and is not counted or mended in this step.
+
 Low gain drew more than high gain
   The tank pull lowered the stage-1 tank in low gain by drawing about 3.5 mA from VDD through
   RDROP, so LG drew 8.39 mA against 7.27 mA in HG at tt. Without the pull, with the clamps of the
