@@ -576,7 +576,9 @@ def section_pins():
         "| RFIN | input | RF | Input pad with the ESD network. Drive it from a 50 ohm source at 0 V DC. |",
         "| RFOUT | output | RF | Output for a 50 ohm load, AC coupled. |",
         "| VDD | supply | 2.5 V | Analog supply. |",
-        "| VSS | supply | 0 V | Ground and substrate. |",
+        "| VSS | supply | 0 V | Ground and substrate. Every figure assumes that VSS is the same node as "
+        "the ground of the RF source and load. Inductance between them adds to the stage-1 emitter "
+        "coil, and no run covers it. |",
         "| VDDD | supply | 1.2 V | Logic supply of the level shifters in the gain driver. |",
         "| IREF | input | analog | Bias reference. Sink 50 uA from this pin. |",
         "| S2_EN | input | 1.2 V CMOS | High turns stage 2 on, as high gain needs. |",
@@ -724,7 +726,9 @@ def section_plots(current_run):
               "Pad voltage and stage-1 base current under the 0.5 A, 100 ns pulses from a 50 ohm "
               "line (PS with VSS grounded, ND with VDD grounded), with the chip unpowered. The "
               "figures run the npn13G2 compact model beyond its stated current range, so they are "
-              "compact-model estimates.", ""]
+              "compact-model estimates. The base current is the compact model's junction current of "
+              "Q1, without the current that charges its junction capacitances, so the current at "
+              "the base terminal is higher, most of all in ND.", ""]
     lines += plot_block("pulse", "Pad voltage and stage-1 base current under the pulses", current_run)
     return lines
 

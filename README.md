@@ -96,6 +96,10 @@ corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and c
 | Controller flow: hold slack, fast library, 5 % derate | >= 0 ns | 0.13 ns | | |
 | HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 19.6 dB | 16.8 dB | slow |
 
+The base current is the compact model's junction current of Q1, without the current that
+charges its junction capacitances, so the current at the base terminal is higher, most of all in
+ND.
+
 Rows of the project's own in the same run, at 2.625 V. The strong-input rows hold a 2.44 GHz tone
 from the operating point of one state, 60 ns in each state, and stop it at once on a whole
 cycle (section "Benches"):
@@ -198,7 +202,8 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 |---|---|---|
 | RFIN | in | RF input pad and ESD node, 0 V DC through the source |
 | RFOUT | out | RF output into 50 ohm, AC coupled |
-| VDD, VSS | supply | 2.5 V +-5 %, and ground |
+| VDD | supply | 2.5 V +-5 % |
+| VSS | supply | ground. Every figure assumes that VSS is the same node as the ground of the RF source and load. Inductance between them adds to the stage-1 emitter coil, and no run covers it. |
 | VDDD | supply | 1.2 V +-10 % logic supply of the level shifters |
 | IREF | in | 50 uA reference current, sunk from the pin |
 | S2_EN | in | 1.2 V, stage 2 on (HG) |
