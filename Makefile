@@ -176,13 +176,13 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl build/layout/devices.gds
 # Magic's netlist of each drawn leaf with RF nets on npn13G2, then those nets split at their
 # drawn wiring (layout/wiring.py). The leaves' extracted keys in signoff/lna.toml read the result,
 # and signoff extract checks that it still matches the schematic.
-WIRED := lna_esd lna_stage1 lna_stage2
+WIRED := lna_esd lna_stage1 lna_stage2 lna_bias
 
 wiring: $(WIRED:%=build/wiring/%.spice)
 
 build/wiring/%.spice: build/layout/%.gds build/netlist/%.spice layout/wiring.py
 	@mkdir -p build/wiring build/magic
-	signoff extract signoff/lna.toml $* -D esd_wiring= -D stage1_wiring= -D stage2_wiring= --to build/magic
+	signoff extract signoff/lna.toml $* -D esd_wiring= -D stage1_wiring= -D stage2_wiring= -D bias_wiring= --to build/magic
 	@rm -f $@.new $@.kept; [ ! -f $@ ] || cp -p $@ $@.kept
 	@python3 layout/wiring.py $* build/magic/$*.spice $@.new && mv -f $@.new $@ \
 	  && signoff extract signoff/lna.toml $* --to build/extracted \

@@ -124,17 +124,37 @@ C {lab_pin.sym} 1670 -60 0 1 {name=l11 lab=VSS}
 N 1670 -30 1670 0 {lab=outer}
 N 1610 -60 1630 -60 {lab=gate2}
 C {lab_wire.sym} 1620 -60 0 0 {name=l14 lab=gate2}
-C {sg13g2_pr/rppd.sym} 1580 -60 1 0 {name=RGATE2 w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1580 -60 1 0 {name=RGATE2 w=0.5e-6 l=9.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1550 -60 0 0 {name=l12 lab=BYP_ONB}
 T {240 um stage-2 switch, open in low gain
 so the off cascode sees no output swing.
 Wider costs more in its junction capacitance
 than it saves in Ron.} 1700 -300 0 0 0.15 0.15 {}
-T {20 kohm gate feed: the gate follows
-the channel at RF, 0.3 dB of high-gain S21} 1400 -260 0 0 0.15 0.15 {}
+T {5 kohm gate feed: the gate follows the channel
+at RF, and MS2 closes within about 2 ns of BYP_ONB,
+before MTERM lets go of stage 2} 1400 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1760 -70 0 0 {name=RHOLDS2 w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -40 0 0 {name=l13 lab=HOLD}
 T {20 kohm hold} 1775 -80 0 0 0.15 0.15 {}
+
+N 1760 -100 1940 -100 {lab=S2}
+C {sg13g2_pr/rsil.sym} 1970 -100 1 0 {name=RTERM w=2e-6 l=7e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 2000 -100 2040 -100 {lab=term}
+C {lab_wire.sym} 2020 -100 0 0 {name=l19 lab=term}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -70 0 0 {name=MTERM l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 -70 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 2040 -40 0 1 {name=l21 lab=HOLD}
+N 1970 -70 2000 -70 {lab=gatet}
+C {lab_wire.sym} 1990 -70 0 0 {name=l23 lab=gatet}
+C {sg13g2_pr/rppd.sym} 1940 -70 1 0 {name=RGATET w=0.5e-6 l=38.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1910 -70 0 0 {name=l22 lab=BYP_ON}
+T {Stage-2 termination, on while MS2 is open:
+30 ohm and a 40 um switch, about 100 ohm
+to the RF return at tt, so that with both
+enables high stage 2 swings no more than
+in high gain and Q4 stays within 1.5 V
+under a blocker} 2080 -210 0 0 0.15 0.15 {}
+T {20 kohm gate feed} 1870 -30 0 0 0.15 0.15 {}
 
 N 1490 0 1810 0 {lab=outer}
 C {lab_wire.sym} 1550 0 0 0 {name=l6 lab=outer}

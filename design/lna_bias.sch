@@ -320,18 +320,20 @@ N 4800 380 4800 690 {lab=FEED2}
 N 4800 750 4800 1200 {lab=VSS}
 T {1 pF, as CFEED1} 4900 695 0 0 0.2 0.2 {}
 T {Cascode dividers} 5300 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 5400 160 0 0 {name=RTOP1 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5400 160 0 0 {name=RTOP1 w=2e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5400 0 5400 130 {lab=VDD}
 N 5400 190 5400 320 {lab=VCAS1}
-T {12.9 kohm, sets about
-45 uA in the divider} 5550 135 0 0 0.2 0.2 {}
+T {1.8 kohm, about 300 uA: holds VCAS1
+within 0.2 V under Q2's base current
+from -12 to -7 dBm in HG at cold, where
+the clamp barely conducts} 5550 115 0 0 0.2 0.2 {}
 N 5400 250 5740 250 {lab=VCAS1}
 N 5740 250 5740 370 {lab=VCAS1}
 C {lab_wire.sym} 5640 250 0 0 {name=l38 lab=VCAS1}
-C {sg13g2_pr/rppd.sym} 5400 350 0 0 {name=RMID1 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5400 350 0 0 {name=RMID1 w=2e-6 l=6.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5400 380 5400 500 {lab=DIV1A}
 C {lab_pin.sym} 5400 440 0 1 {name=l39 lab=DIV1A}
-T {8.5 kohm, sets VCAS1 near
+T {0.93 kohm, sets VCAS1 near
 1.9 V at 2.5 V} 5550 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5380 530 0 0 {name=QCAS1A model=npn13G2 spiceprefix=X Nx=1}
 N 5360 530 5340 530 {lab=DIV1A}
@@ -357,18 +359,22 @@ N 5740 430 5740 1200 {lab=VSS}
 T {4 pF, RF ground at the
 Q2 bases, 16 ohm at
 2.44 GHz} 5840 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6100 160 0 0 {name=RTOP2 w=0.5e-6 l=24.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6100 160 0 0 {name=RTOP2 w=1e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 6100 0 6100 130 {lab=VDD}
 N 6100 190 6100 320 {lab=VCAS2}
-T {12.9 kohm, as RTOP1} 6250 135 0 0 0.2 0.2 {}
+T {3.6 kohm, about 150 uA: VCAS2
+recovers within a few ns when a
+blocker's base current stops at
+the change to LG} 6250 115 0 0 0.2 0.2 {}
 N 6100 250 6440 250 {lab=VCAS2}
 N 6440 250 6440 370 {lab=VCAS2}
 N 6440 250 6560 250 {lab=VCAS2}
 N 6560 250 6800 250 {lab=VCAS2}
-C {sg13g2_pr/rppd.sym} 6100 350 0 0 {name=RMID2 w=0.5e-6 l=16.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6100 350 0 0 {name=RMID2 w=1e-6 l=6.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 6100 380 6100 500 {lab=DIV2A}
 C {lab_pin.sym} 6100 440 0 1 {name=l42 lab=DIV2A}
-T {8.5 kohm, as RMID1} 6250 325 0 0 0.2 0.2 {}
+T {1.85 kohm, the ratio of RMID1
+to RTOP1} 6250 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 6080 530 0 0 {name=QCAS2A model=npn13G2 spiceprefix=X Nx=1}
 N 6060 530 6040 530 {lab=DIV2A}
 N 6040 530 6040 470 {lab=DIV2A}

@@ -51,11 +51,13 @@ tunes 4 nH to 2.44 GHz} 1215 -95 0 0 0.15 0.15 {}
 N 320 -20 1500 -20 {lab=OUT}
 
 N -200 -80 560 -80 {lab=VCAS}
-C {sg13g2_pr/cap_cmim.sym} 60 -50 0 0 {name=CCAS model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -50 0 0 {name=CCAS model=cap_cmim w=36.5e-6 l=73e-6 m=1 spiceprefix=X}
 N 60 -20 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 0 1 {name=l2 lab=VSS}
-T {2 pF: the cascode base
-is an RF ground} -180 -50 0 0 0.15 0.15 {}
+T {4 pF: the cascode base is an RF
+ground. Under a -5 dBm blocker Q2's
+base draws mA pulses, and with 2 pF
+VCAS ripple took Q1 to 1.50 V at fast} -180 -40 0 0 0.15 0.15 {}
 
 N 280 -80 280 40 {lab=VCAS}
 N 420 -80 420 40 {lab=VCAS}

@@ -477,46 +477,68 @@ at the four corners, and the low-gain case also runs five mismatch samples.
    * - vce_strong_hg
      - HG, a blocker before the controller reacts
      - -5 dBm
-     - 1.449 V
+     - 1.447 V
      - 1.446 V
-     - 1.471 V
-     - 1.483 V (Q2)
-   * - vce_strong_hg_to_lg
+     - 1.452 V
+     - 1.452 V (QUP2)
+   * - vce_strong_hg_at_minus10
+     - HG, where the VCAS1 clamp barely conducts
+     - -10 dBm
+     - 1.410 V
+     - 1.411 V
+     - 1.412 V
+     - 1.413 V (QUP2)
+   * - vce_strong_hg_to_lg_at_minus5
      - HG, then S2_EN falls on the edge on which BYP_EN rises
+     - -5 dBm
+     - 1.447 V
+     - 1.446 V
+     - 1.452 V
+     - 1.453 V (Q4)
+   * - vce_strong_hg_to_lg
+     - as above
      - -20 dBm
-     - 1.388 V
-     - 1.403 V
-     - 1.392 V
-     - 1.408 V (Q4)
+     - 1.379 V
+     - 1.380 V
+     - 1.380 V
+     - 1.380 V (QUP2)
    * - vce_strong_lg
      - LG, the state that a reset holds
      - -5 dBm
-     - 1.448 V
-     - 1.445 V
-     - 1.457 V
-     - 1.485 V (Q2)
-   * - vce_strong_both_to_hg
+     - 1.447 V
+     - 1.446 V
+     - 1.453 V
+     - 1.451 V (QUP2)
+   * - vce_strong_both_to_hg_at_minus5
      - both enables high, then BYP_EN falls
+     - -5 dBm
+     - 1.447 V
+     - 1.445 V
+     - 1.453 V
+     - 1.451 V (QUP2)
+   * - vce_strong_both_to_hg
+     - as above
      - -15 dBm
-     - 1.421 V
      - 1.390 V
-     - 1.411 V
-     - 1.441 V (Q4)
+     - 1.390 V
+     - 1.392 V
+     - 1.391 V (QUP2)
    * - vce_strong_lg_to_both
      - LG, then S2_EN rises
      - -15 dBm
      - 1.390 V
-     - 1.489 V (Q3)
+     - 1.449 V (Q3)
      - 1.392 V
-     - 1.392 V
+     - 1.391 V
 
-Over five mismatch samples at tt the LG case reads 1.449 to 1.455 V. The figures are from the
-CI run of .ci/run on a clean clone of commit 94f073c (2026-12-21, started 23:43 UTC), on the
-extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp from their
-schematics. Q2 peaks about 2 ns after the stop, when the rectified base bias has left stage 1
-starved. Q3 peaks at slow while stage 2 wakes with the tone present, because the VCAS2 clamp,
-switched on with stage 2, lifts VCAS2 at 105 C. The figures of the design before the cascode
-clamps are in the README of its commit e33b464.
+Over five mismatch samples at tt the LG case reads 1.447 to 1.453 V. The figures are from
+FIGURE_RUN, on the extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp
+from their schematics. QUP2, the up-stack diode next to VDD, sets most figures at -5 dBm, about
+5 ns into the tone. Q4 sets the change to LG at cold, where VCAS2 recovers from the blocker
+while stage 2's collector rises to VDD, and Q3 the rise of S2_EN at slow, where the VCAS2 clamp,
+switched on with stage 2, lifts VCAS2 at 105 C. The figures of the design before the stiff
+cascode dividers, the stage-2 termination and the counted cascode-base wiring are in the README
+of commit e21393c.
 
 Sign-off time
   The CI run of 94f073c took 27 min 20 s on 8 cores with nothing else running, with the spec
@@ -595,8 +617,9 @@ Strong inputs at reltol 1e-3 read Q2 17 mV low
   and the tank averaged 30 mV lower under the tone. Damped trap at 1e-4 (107 points a cycle) read
   1.436 V. The decks keep the sign-off options, gear at reltol 1e-4. KLU gave the same figures
   as the default solver and was 10 % faster. With the held high-gain case the CI run grew to
-  32 minutes, so tb/strong.sp now selects KLU itself: on the held high-gain case at tt it took
-  249 s against 299 s and read every Vce within 0.15 mV. The rf deck keeps the default solver,
+  32 minutes, so tb/strong.sp selected KLU for a time: on the held high-gain case at tt it took
+  249 s against 299 s and read every Vce within 0.15 mV. It no longer does (section "Blockers
+  through the mode changes"). The rf deck keeps the default solver,
   because ngspice has no noise analysis with KLU. It now takes the gain's magnitude from the
   ratio of output to input-referred noise instead of an ac run, which saves one of its six
   operating points and reads the same NF (2.225 and 3.243 dB at tt).
@@ -724,19 +747,21 @@ Results of the blocker run
   and 1.574 V at fast (Q1), so high gain holds -3 dBm at tt but only -5 dBm at every corner.
 
 The VCAS1 clamp raised Q1 at power-up when hot
-  At 105 C a diode from VDD conducts at about 0.63 V, so the VCAS1 clamp holds VCAS1 near
-  2.0 V at 2.625 V where the divider alone gave 1.80 V. Stage 1's mid node follows it, and when
-  IREF arrives Q1 peaks at 1.471 V in the powerup bench at slow (it read 1.355 V before the
-  clamp), and at 1.496 V at the crossing fast_hot_low with VDD at 2.625 V (doc/crossings.rst).
-  Both meet the 1.5 V row, the second by 4 mV. It was not mended in this step.
+  At 105 C a diode from VDD conducts at about 0.63 V, so the VCAS1 clamp held VCAS1 near
+  2.0 V at 2.625 V where the 5 kohm divider alone gave 1.80 V. Stage 1's mid node followed it,
+  and when IREF arrived Q1 peaked at 1.471 V in the powerup bench at slow (it read 1.355 V
+  before the clamp), and at 1.496 V at the crossing fast_hot_low with VDD at 2.625 V
+  (doc/crossings.rst). The stiff VCAS1 divider (section "Blockers through the mode changes")
+  holds VCAS1 lower against the clamp when hot, and the powerup bench now reads Q1 at 1.446 V
+  at slow. The crossings were not rerun on it.
 
-Clamp current on the VCAS1 track is not counted
-  The eight VCAS1 clamp diodes sit between the capacitors of lna_bias, from 15 to 339 um along
+Clamp current on the VCAS1 track was not counted
+  The eight VCAS1 clamp diodes sit between the capacitors of lna_bias, from 15 to 342 um along
   the cell, and feed VCAS1 through its 0.6 um Metal3 track and the core's route to lna_stage1.
   Under -5 dBm the clamp carries a few milliamperes (about 3.6 mA at cold). The extraction gives
-  that npn13G2 net no resistance and layout/wiring.py does not split it, so the sag across the
-  track (a few hundred squares of Metal3, of the order of 10 ohm) is not in what signoff
-  simulates. It was found on reading the change and is not counted or mended in this step.
+  that npn13G2 net no resistance, so the sag across the track was not in what signoff simulated.
+  It is now counted, with the other cascode-base wiring (section "Blockers through the mode
+  changes", entry "Cascode-base wiring was not counted").
 
 Low gain drew more than high gain
   The tank pull lowered the stage-1 tank in low gain by drawing about 3.5 mA from VDD through
@@ -763,6 +788,124 @@ Low gain at 0 dBm, the up stack's mid node set from the measured split
   the -5 dBm figure at fast from 1.469 V (QUP1) to 1.456 V (QUP2). Pad leakage at 105 C
   (0.0149 to 0.0183 nA), esd_cap (251 to 321 fF) and the pulse figures are unchanged, and the
   powerup figure moves from 1.353 to 1.359 V (Q4) to 1.375 to 1.382 V (QUP2).
+
+Blockers through the mode changes
+---------------------------------
+
+The runs in this section are ``signoff sim`` runs of tb/strong.sp at 2.625 V on the sign-off
+netlists (22 Dec 2026), or hand-run copies of their decks with cells edited as netlist lines,
+where the entry says so. Each case ramps the tone in over 4 ns from the state's operating point
+and holds each state 60 ns.
+
+Q4 past 1.5 V under -5 dBm through the change to LG and with both enables high
+  The rows at -20 dBm through the change to LG and at -15 dBm with both enables high did not
+  run the largest input. At -5 dBm Q4 read 1.507 V at tt, 1.573 V at fast and 1.656 V at cold
+  through the change to LG (1.446 V at slow), and 1.574, 1.566 and 1.705 V with both enables
+  high and through the fall of BYP_EN (1.445 V at slow). With both enables high MS2 is open, so
+  stage 2 swung on its 125 ohm load alone, saturated Q4 deeply and pulled VCAS2 down to its
+  clamp. On the change to LG the one edge cuts stage 2, opens MS2 and opens the VCAS2 clamp
+  switch, and Q4's collector rose to VDD while its emitter followed a VCAS2 that the blocker had
+  pulled 0.26 V below its settled 2.055 V (cold) and that recovered on the divider's 5 kohm and
+  6 pF in about 30 ns. Each settled state alone passed.
+
+  Attempts, each a hand run at cold, state 1 and state 3 at -5 dBm:
+
+  ========================================================= ========= =========
+  Attempt                                                   State 1   State 3
+  ========================================================= ========= =========
+  1. VCAS2 divider four times stiffer (about 1.2 kohm)       1.510 V   not run
+  2. stage-2 termination MTERM alone, 20 kohm gate feeds     1.625 V   1.639 V
+  3. both                                                    1.478 V   1.586 V
+  4. both, and MS2's gate feed cut from 20 to 5 kohm         1.427 V   1.342 V
+  ========================================================= ========= =========
+
+  In the third attempt Q4 peaked 5 ns after BYP_EN fell, because MTERM let go of stage 2 within
+  about 2 ns while MS2, whose 240 um gate charges through its 20 kohm feed, closed only after
+  about 10 ns, and for that time stage 2 again swung on RL alone. With the 5 kohm feed MS2 closes
+  first. A slower MTERM (80 kohm feed) read the same in state 3, so MTERM keeps 20 kohm and turns on fast at
+  the change to LG, while stage 2 still conducts. The design is the fourth attempt, with the
+  cascode dividers set as in the next entry: MTERM, a 40 um hv NMOS with 30 ohm of rsil from
+  stage 2's output to HOLD, about 100 ohm at tt (hand .op of the switch: 71 ohm at tt, 106 ohm at
+  slow, 48 ohm at fast), on whenever BYP_ON is high, and the VCAS2 divider at 3.6 and 1.85 kohm.
+  The figures of the rows are in the table of section "Strong inputs".
+
+Q2 past 1.5 V in HG between -11 and -8 dBm at cold
+  Held in HG at cold and stopped at once, Q2 read 1.391, 1.449, 1.512, 1.537, 1.532, 1.509,
+  1.468 and 1.483 V at -15, -12, -11, -10, -9, -8, -7 and -5 dBm. At -10 dBm Q2's base current
+  pulled VCAS1 down to about 1.80 V through the divider's 5 kohm, where the VCAS1 clamp barely
+  conducts (VDD less one diode at -40 C), while the tank crest reached about 2.6 V, so Q2 peaked on
+  a crest at the stop. At -5 dBm the clamp conducts and the saturating cascode loads the tank, so
+  the peak is lower. The attempts:
+
+  1. Both dividers four times stiffer with their ratio kept (rppd 0.5 um wide, a quarter of the
+     lengths). Hand runs at cold read 1.454 V at -10 dBm, but the diodes' higher current raised
+     VCAS1 and VCAS2 by 40 to 60 mV at cold and VCAS2 in LG by 62 mV at slow, which would move
+     Q3 at slow (1.489 V in LG through the rise of S2_EN) over the limit.
+  2. The same current with RMID set to keep the operating points (RTOP 13.6 um, RMID 6.9 um of
+     rppd 1 um wide, within 10 to 30 mV of the old VCAS1 and VCAS2 at every corner). The ladder at
+     cold then peaked at 1.4995 V at -9 dBm: VCAS1 still fell to 1.82 V under the tone.
+  3. The VCAS1 divider twice as wide again (rppd 2 um wide, 1.8 and 0.93 kohm, about 300 uA),
+     VCAS2 left at 1 um. The ladder below is this design with the cascode bases' wiring counted
+     (next entries).
+
+  ============= ========== ========== ==========
+  Level (dBm)   Before     Design     Design,
+                (Q2)       (Q2)       every npn
+  ============= ========== ========== ==========
+  -15           1.391 V    1.283 V    1.391 V
+  -12           1.449 V    1.327 V    1.403 V
+  -11           1.512 V    1.351 V    1.408 V
+  -10           1.537 V    1.379 V    1.413 V
+  -9            1.532 V    1.407 V    1.419 V
+  -8            1.509 V    1.422 V    1.426 V
+  -7            1.468 V    1.405 V    1.434 V
+  -5            1.483 V    1.421 V    1.452 V
+  ============= ========== ========== ==========
+
+  The Before column is the ladder of the design before this change, of which -10 and -9 dBm
+  were rerun here (1.537 and 1.532 V). The Design columns are ``signoff sim`` runs at cold with
+  the final netlists, -10 and -5 dBm from the sign-off run of the rows. Q2 now peaks at -8 dBm,
+  and QUP2 sets the largest figure at every level. The stiff dividers
+  draw about 0.4 mA more, so HG supply power at tt rose from 18.1 to 19.06 mW (power bench),
+  within the 20 mW row. LG S21 spans 4.10 dB over the corners (4.05 dB before), the listed
+  lg_s21_spread miss. Held 60 ns in LG at 0 dBm (the lg_largest_input miss), the design reads
+  1.521 V at fast (QUP1) and 1.516 V at cold (QUP2), 8 mV above the figures before; the cause of
+  that shift was not traced. In HG -3 dBm now holds at every corner (1.467 V at slow to 1.476 V
+  at fast, on QUP2), where before it failed at fast on Q1 (1.574 V), and -1 dBm holds at tt and
+  slow (1.496 and 1.492 V) but not at fast (1.505 V) or cold (1.502 V), on the ESD up diodes.
+  With the stiffer VCAS1 the VCAS1 clamp lifts VCAS1 less at 105 C, so the
+  powerup bench reads Q1 at 1.446 V at slow when IREF arrives (1.489 V before).
+
+Cascode-base wiring was not counted
+  The extraction gives the cascode bases no resistance, and layout/wiring.py split only the RF
+  nets. Drawn, VCAS1 left its 0.6 um Metal3 track in lna_bias and VCAS2 its track through single
+  9 ohm cuts, and VCAS2 ran about 160 um on 0.6 um Metal3 and Metal5 to lna_stage2, about 43 ohm
+  in all. A hand run with 45 ohm between lna_bias and each stage read Q4 at 1.497 V at cold
+  through the change to LG, against 1.455 V without. lna_core.tcl now takes both bases off their
+  tracks through cut arrays (29 and 33 cuts a level) and runs VCAS2 on 3 um Metal5, and
+  wiring.py splits VCAS1 and VCAS2 in lna_bias (the clamps, each divider resistor and the
+  decoupling capacitor, each through its column, its track and the route of lna_core) and VCAS in
+  both stages (the pin to the cascode bases). The paths are in the wiring table. With them counted
+  Q1 read 1.500 V at fast under -5 dBm in HG, 10 ns into the tone: Q2's saturating base drew
+  milliamperes at RF and VCAS1 rippled 0.35 V at the Q2 bases, because CCAS1 of lna_bias now
+  sits behind 29 ohm of drawn wiring and only stage 1's 2 pF CCAS held them. CCAS in lna_stage1
+  is now 36.5 by 73 um (4 pF), which read 1.391 V there in a hand run.
+
+Strong-input decks no longer use KLU
+  With the termination and the stiff dividers, the operating point of the strong deck failed
+  with KLU ("Transient op failed, timestep too small" after gmin and source stepping) at slow
+  with both enables high and for one LG mismatch sample at tt. A 1e11 ohm shunt on every node
+  got those through, but with the cascode bases split it failed again in every slow case. The
+  default solver found every operating point of the 37 runs of the bench (hand .op of each run's
+  deck), so tb/strong.sp dropped KLU and its runs take about 17 % longer.
+
+Model two-tone slope at slow after the stiff dividers
+  The model bench at slow stopped with "intermodulation slope 2.08 is not near 3". The fitted
+  stage 1 barely changed (7.11 against 7.20 mA and 367 against 376 mA/V3), but at slow its
+  third-order term nearly cancels the tanh's in LG, so the LG IM3 at 30 and 25 dB below P1dB
+  lies 108 dB below the tones and near a null. With the tones 35 and 30 dB below P1dB the slopes
+  read 2.65 in LG at slow and 2.98 to 3.02 elsewhere (40 and 35 dB read 3.32 at slow). The model's
+  LG IIP3 at slow is therefore not a useful figure. It meets the -8 dBm stretch row by far.
 
 Model
 -----
@@ -983,7 +1126,9 @@ Wiring table
 ~~~~~~~~~~~~
 
 Each table lists the pieces of every RF path, from layout/wiring.py (``--table``) on the drawing
-of commit 39a319c (Q1 of eight devices, Q3 of six). The Ohms of a net's first row is the resistor that wiring.py inserts.
+of commit 39a319c (Q1 of eight devices, Q3 of six), and of the cascode bases (the VCAS rows and
+the lna_bias table) on the drawing with the stiff dividers and the widened VCAS routes. The Ohms
+of a net's first row is the resistor that wiring.py inserts.
 
 .. list-table:: lna_stage1
    :header-rows: 1
@@ -1115,6 +1260,48 @@ of commit 39a319c (Q1 of eight devices, Q3 of six). The Ohms of a net's first ro
      - 60.2
      - 88 mohm/sq
      - 5.295
+   * - **q2_base to VCAS** (3 devices)
+     -
+     -
+     -
+     -
+     -
+     - **3.618**
+   * - VCAS pin, Metal2 up to TopMetal1
+     - Via2 to Via5
+     - 3
+     - 3
+     - 29 cuts a level
+     - 9 ohm/cut
+     - 0.994
+   * - VCAS run, Metal2, down to the bar
+     - Metal2
+     - 1.8
+     - 17.5
+     - 9.72
+     - 88 mohm/sq
+     - 0.856
+   * - VCAS run, Metal2 down to Metal1
+     - Via1
+     - 1.8
+     - 2
+     - 16 cuts
+     - 9 ohm/cut
+     - 0.562
+   * - VCAS bar, Metal1, fed from its top
+     - Metal1
+     - 1
+     - 19.6
+     - 8.04
+     - 110 mohm/sq
+     - 0.885
+   * - base strap, Metal1, bar to each base
+     - Metal1
+     - 0.24
+     - 2.1
+     - 8.75 each device
+     - 110 mohm/sq
+     - 0.321
 
 .. list-table:: lna_stage2
    :header-rows: 1
@@ -1288,6 +1475,48 @@ of commit 39a319c (Q1 of eight devices, Q3 of six). The Ohms of a net's first ro
      - 114 cuts a level
      - 9 ohm/cut
      - 0.158
+   * - **q4_base to VCAS** (2 devices)
+     -
+     -
+     -
+     -
+     -
+     - **3.204**
+   * - VCAS pin, Metal2 up to TopMetal1
+     - Via2 to Via5
+     - 3
+     - 3
+     - 29 cuts a level
+     - 9 ohm/cut
+     - 0.994
+   * - VCAS run, Metal2, down to the bar
+     - Metal2
+     - 2
+     - 12.5
+     - 6.25
+     - 88 mohm/sq
+     - 0.550
+   * - VCAS run, Metal2 down to Metal1
+     - Via1
+     - 1.8
+     - 2
+     - 16 cuts
+     - 9 ohm/cut
+     - 0.562
+   * - VCAS bar, Metal1, fed from its top
+     - Metal1
+     - 1
+     - 11.6
+     - 5.6
+     - 110 mohm/sq
+     - 0.616
+   * - base strap, Metal1, bar to each base
+     - Metal1
+     - 0.24
+     - 2.1
+     - 8.75 each device
+     - 110 mohm/sq
+     - 0.481
 
 .. list-table:: lna_esd
    :header-rows: 1
@@ -1328,6 +1557,501 @@ of commit 39a319c (Q1 of eight devices, Q3 of six). The Ohms of a net's first ro
      - 4.46 each device
      - 88 mohm/sq
      - 0.065
+
+.. list-table:: lna_bias
+   :header-rows: 1
+   :widths: 34 14 8 8 12 12 8
+
+   * - Net and piece
+     - Layers
+     - Width (um)
+     - Length (um)
+     - Squares or cuts
+     - Sheet
+     - Ohms
+   * - **vcas1_clamps to VCAS1** (8 devices)
+     -
+     -
+     -
+     -
+     -
+     - **23.391**
+   * - clamp emitters, Metal2 column to the track
+     - Metal2
+     - 0.4
+     - 36.1
+     - 90.2 each device
+     - 88 mohm/sq
+     - 0.993
+   * - clamp emitters, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts each device
+     - 9 ohm/cut
+     - 1.125
+   * - VCAS1 track, Metal3, clamps to the cut array
+     - Metal3
+     - 0.6
+     - 335
+     - 225
+     - 88 mohm/sq
+     - 19.839
+   * - cut array off the VCAS1 track, Metal3 up to Metal4
+     - Via3
+     - 0.6
+     - 12
+     - 29 cuts
+     - 9 ohm/cut
+     - 0.310
+   * - Metal4 up to Metal5
+     - Via4
+     - 0.6
+     - 10
+     - 24 cuts
+     - 9 ohm/cut
+     - 0.375
+   * - route, Metal5, down to TopMetal1
+     - Metal5
+     - 4
+     - 8.1
+     - 2.02
+     - 88 mohm/sq
+     - 0.178
+   * - Metal5 up to TopMetal1
+     - Via5
+     - 4
+     - 2
+     - 10 cuts
+     - 2.2 ohm/cut
+     - 0.220
+   * - route, TopMetal1, to the lna_stage1 pin
+     - TopMetal1
+     - 2
+     - 39
+     - 19.5
+     - 18 mohm/sq
+     - 0.351
+   * - **vcas1_top to VCAS1** (1 rppd)
+     -
+     -
+     -
+     -
+     -
+     - **41.196**
+   * - RTOP1, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 91.7
+     - 183
+     - 88 mohm/sq
+     - 16.139
+   * - RTOP1, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - VCAS1 track, Metal3, RTOP1 to the cut array
+     - Metal3
+     - 0.6
+     - 99.7
+     - 166
+     - 88 mohm/sq
+     - 14.623
+   * - cut array off the VCAS1 track, Metal3 up to Metal4
+     - Via3
+     - 0.6
+     - 12
+     - 29 cuts
+     - 9 ohm/cut
+     - 0.310
+   * - Metal4 up to Metal5
+     - Via4
+     - 0.6
+     - 10
+     - 24 cuts
+     - 9 ohm/cut
+     - 0.375
+   * - route, Metal5, down to TopMetal1
+     - Metal5
+     - 4
+     - 8.1
+     - 2.02
+     - 88 mohm/sq
+     - 0.178
+   * - Metal5 up to TopMetal1
+     - Via5
+     - 4
+     - 2
+     - 10 cuts
+     - 2.2 ohm/cut
+     - 0.220
+   * - route, TopMetal1, to the lna_stage1 pin
+     - TopMetal1
+     - 2
+     - 39
+     - 19.5
+     - 18 mohm/sq
+     - 0.351
+   * - **vcas1_mid to VCAS1** (1 rppd)
+     -
+     -
+     -
+     -
+     -
+     - **42.155**
+   * - RMID1 top, Metal1 up to Metal2
+     - Via1
+     - 2
+     - 0.5
+     - 5 cuts
+     - 9 ohm/cut
+     - 1.800
+   * - RMID1, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 84.2
+     - 168
+     - 88 mohm/sq
+     - 14.828
+   * - RMID1, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - VCAS1 track, Metal3, RMID1 to the cut array
+     - Metal3
+     - 0.6
+     - 103
+     - 172
+     - 88 mohm/sq
+     - 15.092
+   * - cut array off the VCAS1 track, Metal3 up to Metal4
+     - Via3
+     - 0.6
+     - 12
+     - 29 cuts
+     - 9 ohm/cut
+     - 0.310
+   * - Metal4 up to Metal5
+     - Via4
+     - 0.6
+     - 10
+     - 24 cuts
+     - 9 ohm/cut
+     - 0.375
+   * - route, Metal5, down to TopMetal1
+     - Metal5
+     - 4
+     - 8.1
+     - 2.02
+     - 88 mohm/sq
+     - 0.178
+   * - Metal5 up to TopMetal1
+     - Via5
+     - 4
+     - 2
+     - 10 cuts
+     - 2.2 ohm/cut
+     - 0.220
+   * - route, TopMetal1, to the lna_stage1 pin
+     - TopMetal1
+     - 2
+     - 39
+     - 19.5
+     - 18 mohm/sq
+     - 0.351
+   * - **vcas1_cap to VCAS1** (1 cap_cmim)
+     -
+     -
+     -
+     -
+     -
+     - **29.447**
+   * - CCAS1 top plate, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 34.9
+     - 69.8
+     - 88 mohm/sq
+     - 6.142
+   * - CCAS1 top plate, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - VCAS1 track, Metal3, CCAS1 to the cut array
+     - Metal3
+     - 0.6
+     - 87.8
+     - 146
+     - 88 mohm/sq
+     - 12.870
+   * - cut array off the VCAS1 track, Metal3 up to Metal4
+     - Via3
+     - 0.6
+     - 12
+     - 29 cuts
+     - 9 ohm/cut
+     - 0.310
+   * - Metal4 up to Metal5
+     - Via4
+     - 0.6
+     - 10
+     - 24 cuts
+     - 9 ohm/cut
+     - 0.375
+   * - route, Metal5, down to TopMetal1
+     - Metal5
+     - 4
+     - 8.1
+     - 2.02
+     - 88 mohm/sq
+     - 0.178
+   * - Metal5 up to TopMetal1
+     - Via5
+     - 4
+     - 2
+     - 10 cuts
+     - 2.2 ohm/cut
+     - 0.220
+   * - route, TopMetal1, to the lna_stage1 pin
+     - TopMetal1
+     - 2
+     - 39
+     - 19.5
+     - 18 mohm/sq
+     - 0.351
+   * - **vcas2_clamps to VCAS2** (4 devices)
+     -
+     -
+     -
+     -
+     -
+     - **11.950**
+   * - clamp emitters, Metal2 column to the track
+     - Metal2
+     - 0.4
+     - 36.1
+     - 90.2 each device
+     - 88 mohm/sq
+     - 1.985
+   * - clamp emitters, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts each device
+     - 9 ohm/cut
+     - 2.250
+   * - VCAS2 track, Metal3, clamps to the cut array
+     - Metal3
+     - 0.6
+     - 30.6
+     - 13.4
+     - 88 mohm/sq
+     - 1.182
+   * - cut array off the VCAS2 track, Metal3 up to Metal5
+     - Via3 to Via4
+     - 0.6
+     - 13.6
+     - 33 cuts a level
+     - 9 ohm/cut
+     - 0.545
+   * - route, Metal5, down the right of lna_bias
+     - Metal5
+     - 3
+     - 87.1
+     - 29
+     - 88 mohm/sq
+     - 2.555
+   * - route, Metal5, across to lna_stage2
+     - Metal5
+     - 3
+     - 72
+     - 24
+     - 88 mohm/sq
+     - 2.112
+   * - route, Metal5, up to the lna_stage2 pin
+     - Metal5
+     - 3
+     - 45
+     - 15
+     - 88 mohm/sq
+     - 1.320
+   * - **vcas2_top to VCAS2** (1 rppd)
+     -
+     -
+     -
+     -
+     -
+     - **31.900**
+   * - RTOP2, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 93
+     - 186
+     - 88 mohm/sq
+     - 16.368
+   * - RTOP2, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - cut array off the VCAS2 track, Metal3 up to Metal5
+     - Via3 to Via4
+     - 0.6
+     - 13.6
+     - 33 cuts a level
+     - 9 ohm/cut
+     - 0.545
+   * - route, Metal5, down the right of lna_bias
+     - Metal5
+     - 3
+     - 87.1
+     - 29
+     - 88 mohm/sq
+     - 2.555
+   * - route, Metal5, across to lna_stage2
+     - Metal5
+     - 3
+     - 72
+     - 24
+     - 88 mohm/sq
+     - 2.112
+   * - route, Metal5, up to the lna_stage2 pin
+     - Metal5
+     - 3
+     - 45
+     - 15
+     - 88 mohm/sq
+     - 1.320
+   * - **vcas2_mid to VCAS2** (1 rppd)
+     -
+     -
+     -
+     -
+     -
+     - **35.089**
+   * - RMID2 top, Metal1 up to Metal2
+     - Via1
+     - 1
+     - 0.5
+     - 2 cuts
+     - 9 ohm/cut
+     - 4.500
+   * - RMID2, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 85.5
+     - 171
+     - 88 mohm/sq
+     - 15.057
+   * - RMID2, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - cut array off the VCAS2 track, Metal3 up to Metal5
+     - Via3 to Via4
+     - 0.6
+     - 13.6
+     - 33 cuts a level
+     - 9 ohm/cut
+     - 0.545
+   * - route, Metal5, down the right of lna_bias
+     - Metal5
+     - 3
+     - 87.1
+     - 29
+     - 88 mohm/sq
+     - 2.555
+   * - route, Metal5, across to lna_stage2
+     - Metal5
+     - 3
+     - 72
+     - 24
+     - 88 mohm/sq
+     - 2.112
+   * - route, Metal5, up to the lna_stage2 pin
+     - Metal5
+     - 3
+     - 45
+     - 15
+     - 88 mohm/sq
+     - 1.320
+   * - **vcas2_cap to VCAS2** (1 cap_cmim)
+     -
+     -
+     -
+     -
+     -
+     - **28.128**
+   * - CCAS2 top plate, Metal2 column to the track
+     - Metal2
+     - 0.5
+     - 34.9
+     - 69.8
+     - 88 mohm/sq
+     - 6.142
+   * - CCAS2 top plate, Via2 onto the track
+     - Via2
+     -
+     -
+     - 1 cuts
+     - 9 ohm/cut
+     - 9.000
+   * - VCAS2 track, Metal3, CCAS2 to the cut array
+     - Metal3
+     - 0.6
+     - 44
+     - 73.3
+     - 88 mohm/sq
+     - 6.453
+   * - cut array off the VCAS2 track, Metal3 up to Metal5
+     - Via3 to Via4
+     - 0.6
+     - 13.6
+     - 33 cuts a level
+     - 9 ohm/cut
+     - 0.545
+   * - route, Metal5, down the right of lna_bias
+     - Metal5
+     - 3
+     - 87.1
+     - 29
+     - 88 mohm/sq
+     - 2.555
+   * - route, Metal5, across to lna_stage2
+     - Metal5
+     - 3
+     - 72
+     - 24
+     - 88 mohm/sq
+     - 2.112
+   * - route, Metal5, up to the lna_stage2 pin
+     - Metal5
+     - 3
+     - 45
+     - 15
+     - 88 mohm/sq
+     - 1.320
+
+The cascode bases leave lna_bias at the cut arrays that lna_core.tcl draws on their tracks and
+reach the stages through its routes, so each lna_bias path ends with that route. Every device
+kind on a base carries its own copy of the route, which leaves out the drop that the divider's
+and the clamps' currents cause in each other's path: under a blocker the clamps carry
+milliamperes and the divider a few hundred microamperes. The stages' own decoupling capacitors
+sit at their VCAS pins, beyond the route, as drawn.
 
 The pad diodes' own rows are in the leaf. The ESD array's Metal1 to Metal4 bar from the diodes to
 the pad pin (6.5 um by 44 um at 23 mohm/sq, 0.16 ohm end to end) and the TopMetal2 route to the

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases by hand and with the kit's model cards, and reported the faults below, each with
 its failing case. A second reading of the plan added cases S1 to S3, the review of the first
 circuit added C1 to C5, the review of the steps after it added T1 to T5, the review of the
-work beyond the specification added U1 to U5, and the review of the Vce bench added V1 to V9.
+work beyond the specification added U1 to U5, the review of the Vce bench added V1 to V9, and
+strong-input runs of the landed design added W1 and W2.
 The table keeps the fix
 that went into the design and the bench or test that covers each finding. Where the covering
 run belongs to a part that is not built yet, the entry says so, and signoff/pending lists it.
@@ -309,9 +310,9 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
      - The powerup bench held each strong level 25 ns and stepped it down gently. Held 500 ns and
        stopped at once, -5 dBm in LG reads Q2 0.1 V higher.
      - medium
-     - The strong-input bench holds each state 100 ns, six times the 2 % settling of the bias
-       nodes that set an npn13G2's voltage, stops the tone at once on a whole cycle and watches
-       the recovery for 200 ns.
+     - The strong-input bench holds each state 60 ns, three and a half times the 2 % settling of
+       the bias nodes that set an npn13G2's voltage, stops the tone at once on a whole cycle and
+       watches the recovery for 150 ns.
      - vce_strong_lg at every corner and over five mismatch samples; the other strong-input
        rows at every corner.
    * - V7
@@ -344,3 +345,14 @@ run belongs to a part that is not built yet, the entry says so, and signoff/pend
        records were rerun on this circuit.
      - signoff/pending as CI prints it; doc/mode_change.csv, doc/linearity.rst and the README,
        each naming its run.
+   * - W1
+     - Q4 reached 1.66 to 1.71 V at cold under -5 dBm through the change to LG and with both
+       enables high.
+     - high
+     - Stage-2 termination MTERM while MS2 is open, 5 kohm MS2 gate feed, stiffer VCAS2 divider.
+     - vce_strong_hg_to_lg_at_minus5, vce_strong_both_to_hg_at_minus5.
+   * - W2
+     - Q2 reached 1.54 V at cold in HG at -10 dBm, where the VCAS1 clamp barely conducts.
+     - low
+     - VCAS1 divider at 1.8 kohm, 4 pF local CCAS, cascode-base wiring counted.
+     - vce_strong_hg_at_minus10; the cold ladder in the design notes.

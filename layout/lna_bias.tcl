@@ -67,8 +67,9 @@ next_tie ptap VSS
 next_mos nmos_w0p3_l20 1 20.38 20 0.3 HELP1 VDD VSS
 
 # Add the stage-1 cascode divider
-next_resistor rppd_l24p8 0.5 24.8 VDD VCAS1
-next_resistor rppd_l16p27 0.5 16.27 VCAS1 DIV1A
+puts "VCAS1 divider at $at"
+next_resistor rppd_w2_l13p6 2 13.6 VDD VCAS1
+next_resistor rppd_w2_l6p9 2 6.9 VCAS1 DIV1A
 next_npn DIV1A DIV1A DIV1B
 next_npn DIV1B DIV1B VSS
 next_tie ptap VSS
@@ -121,8 +122,9 @@ next_npn HELP2 FEED2 VB2
 next_npn SUP2 SUP2 HELP2
 
 # Add the stage-2 cascode divider
-next_resistor rppd_l24p8 0.5 24.8 VDD VCAS2
-next_resistor rppd_l16p27 0.5 16.27 VCAS2 DIV2A
+puts "VCAS2 divider at $at"
+next_resistor rppd_w1_l13p6 1 13.6 VDD VCAS2
+next_resistor rppd_w1_l6p9 1 6.9 VCAS2 DIV2A
 next_npn DIV2A DIV2A DIV2B
 next_npn DIV2B DIV2B VSS
 next_tie ptap VSS
@@ -149,6 +151,7 @@ foreach {cell w top bottom} {
         set x [expr {$x + 0.5}]
     }
     capacitor $cell $x $y $w $top $bottom
+    puts "capacitor $top over $bottom at $x"
     lappend tabs [list $x [expr {$x + $w}]]
     set x [expr {$x + $w + 6}]
 }

@@ -26,12 +26,14 @@ stack 4 5 34 110.6 34.6 111.2
 rect metal5 34 8 34.6 111.2
 rect metal5 29.8 8 34.6 10
 stack 3 5 29.8 8 31.8 10
-stack 3 4 40 113.2 40.6 113.8
-rect metal4 36 113.2 40.6 113.8
-stack 4 5 36 113.2 36.6 113.8
-rect metal5 36 [expr {min($vcas1_y, 113.2)}] 36.6 [expr {max($vcas1_y + 2, 113.8)}]
-stack 5 6 35.5 $vcas1_y 37.5 [expr {$vcas1_y + 2}]
-rect metal6 -1 $vcas1_y 37.5 [expr {$vcas1_y + 2}]
+# VCAS1 leaves its track through cut arrays along it, since one cut is 9 ohm
+stack 3 4 40 113.2 52 113.8
+rect metal4 36 113.2 40 113.8
+rect metal5 34 112.9 46 114.1
+stack 4 5 36 113.2 46 113.8
+rect metal5 34 112.9 38 [expr {max($vcas1_y + 2, 114.1)}]
+stack 5 6 34 $vcas1_y 38 [expr {$vcas1_y + 2}]
+rect metal6 -1 $vcas1_y 38 [expr {$vcas1_y + 2}]
 
 # Run VB2 and VCAS2 from the right end of their tracks to lna_stage2
 rect metal3 300 111.9 451 112.5
@@ -39,11 +41,13 @@ stack 3 5 450.4 111.9 451 112.5
 rect metal5 450.4 25 451 112.5
 rect metal5 450.4 25 512 27
 stack 3 5 510 25 512 27
+# VCAS2 carries its clamp's current under a blocker, so it leaves its track through cut
+# arrays and runs on 3 um Metal5
 rect metal3 300 114.5 453.6 115.1
-stack 3 5 453 114.5 453.6 115.1
-rect metal5 453 30 453.6 115.1
-rect metal5 453 30 525 31
-rect metal5 522 30 525 $vcas2_top
+stack 3 5 440 114.5 453.6 115.1
+rect metal5 453 28 456 115.1
+rect metal5 453 28 525 31
+rect metal5 522 28 525 $vcas2_top
 
 # Run TANK1 on narrow TopMetal2 from the CTANK plate to the CIN plate, to keep its load low
 stack 6 7 -152 $tank1_y -142 [expr {$tank1_y + 10}]

@@ -13,7 +13,7 @@ set cdc    {cmim_22 22.0}
 set cex    {cmim_22p3 22.3}
 set ctank  {cmim_21p5 21.5}
 set cfeed  {cmim_57p7 57.7}
-set ccas   {cmim_36p5 36.5}
+set ccas   {cmim_36p5x73 36.5}
 
 # Derive the rows from the counts
 set pitch 8

@@ -51,6 +51,26 @@ def cuts(level, width, length):
     return max(across, 0) * max(along, 0)
 
 
+def tap_squares(taps, feed, width):
+    """Squares of a track with an equal current from each tap, summed at feed: each stretch
+    counts by the square of the share of current it carries."""
+    total = 0.0
+    points = sorted(set(list(taps) + [feed]))
+    for low, high in zip(points, points[1:]):
+        if high <= feed:
+            carried = sum(1 for tap in taps if tap <= low)
+        else:
+            carried = sum(1 for tap in taps if tap >= high)
+        total += (high - low) / width * (carried / len(taps)) ** 2
+    return total
+
+
+def track_ohms(piece, count):
+    rsh, tc = sheet(piece.levels)
+    r = rsh * piece.squares_for(count)
+    return r, r * tc
+
+
 # Pieces of a path, each giving (ohms at 27 C, ohms times coefficient) for a device count
 
 @dataclass
@@ -111,20 +131,31 @@ class Spine:
             feed = rows[-1] + self.feed_gap
         else:
             feed = self.feed_gap
-        points = sorted(set(rows + [feed]))
-        total = 0.0
-        for low, high in zip(points, points[1:]):
-            if high <= feed:
-                carried = sum(1 for row in rows if row <= low)
-            else:
-                carried = sum(1 for row in rows if row >= high)
-            total += (high - low) / self.width * (carried / count) ** 2
-        return total
+        return tap_squares(rows, feed, self.width)
 
     def ohms(self, count):
-        rsh, tc = sheet(self.levels)
-        r = rsh * self.squares_for(count)
-        return r, r * tc
+        return track_ohms(self, count)
+
+
+@dataclass
+class Taps:
+    """A track that collects one current from each device at the given positions (um along it)
+    and passes their sum on at feed. Each stretch counts by the square of the share of current it
+    carries, so the figure is the single resistor that dissipates the same power as the track."""
+    what: str
+    levels: tuple
+    width: float
+    positions: tuple
+    feed: float
+
+    def squares_for(self, count):
+        taps = sorted(self.positions)
+        if len(taps) != count:
+            raise SystemExit(f"wiring: {self.what}: {len(taps)} positions for {count} devices")
+        return tap_squares(taps, self.feed, self.width)
+
+    def ohms(self, count):
+        return track_ohms(self, count)
 
 
 @dataclass
@@ -186,7 +217,40 @@ class Split:
     level: str = ""
 
 
-# Drawn paths, one per RF net on an npn13G2. Geometry in um, from the layout scripts beside this file.
+# Cascode bases from lna_bias to the stages, drawn in lna_core.tcl. Each starts at the cut array
+# that takes the base off its Metal3 track in lna_bias and ends at the stage's VCAS pin.
+VCAS1_ROUTE = [
+    Vias("cut array off the VCAS1 track, Metal3 up to Metal4", 3, 4, 0.6, 12.0),
+    Vias("Metal4 up to Metal5", 4, 5, 0.6, 10.0),
+    Bar("route, Metal5, down to TopMetal1", (5,), 4.0, 8.1),
+    Vias("Metal5 up to TopMetal1", 5, 6, 4.0, 2.0),
+    Bar("route, TopMetal1, to the lna_stage1 pin", (6,), 2.0, 39.0),
+]
+VCAS2_ROUTE = [
+    Vias("cut array off the VCAS2 track, Metal3 up to Metal5", 3, 5, 0.6, 13.6),
+    Bar("route, Metal5, down the right of lna_bias", (5,), 3.0, 87.1),
+    Bar("route, Metal5, across to lna_stage2", (5,), 3.0, 72.0),
+    Bar("route, Metal5, up to the lna_stage2 pin", (5,), 3.0, 45.0),
+]
+
+# Columns from lna_bias's devices to their Metal3 tracks: Metal2 with one Via2 cut
+def column(what, width, length, each=False):
+    return [Bar(f"{what}, Metal2 column to the track", (2,), width, length, each=each),
+            Vias(f"{what}, Via2 onto the track", 2, 3, 0, 0, each=each, per_cut=1)]
+
+
+# The cascode base inside each stage, from its VCAS pin down a Metal2 run to the Metal1 bar that
+# taps the bases; the stages differ in the run
+def cascode_base(run_width, run_length):
+    return [Vias("VCAS pin, Metal2 up to TopMetal1", 2, 6, 3.0, 3.0),
+            Bar("VCAS run, Metal2, down to the bar", (2,), run_width, run_length),
+            Vias("VCAS run, Metal2 down to Metal1", 1, 2, 1.8, 2.0),
+            Spine("VCAS bar, Metal1, fed from its top", (1,), 1.0, "top", 3.6),
+            Bar("base strap, Metal1, bar to each base", (1,), 0.24, 2.1, each=True)]
+
+
+# Drawn paths, one per RF net on an npn13G2, and the cascode bases, which carry a clamp's
+# milliamperes under a blocker. Geometry in um, from the layout scripts beside this file.
 SPLITS = {
     "lna_stage1": [
         Split("base", "base_feed", about="CDC, CEX, RB and QD to the Q1 bases", branches=[Branch(("mid", "base", "E"), [
@@ -209,6 +273,8 @@ SPLITS = {
             Vias("OUT bar, Metal1 up to Metal5 at its top", 1, 5, 3.0, 6.0),
             Bar("OUT run, Metal5, to CTANK", (5,), 3.0, 180.5),
         ])]),
+        Split("VCAS", "", about="the VCAS pin to the Q2 bases", branches=[Branch((None, "VCAS", "mid"), node="q2_base",
+                                                                                  path=cascode_base(1.8, 17.5))]),
     ],
     "lna_stage2": [
         Split("base", "base_feed", about="CIN and RB to the Q3 bases", branches=[Branch(("mid", "base", "emitter"), [
@@ -238,6 +304,57 @@ SPLITS = {
             Bar("tab, Metal5 from the COUT plate", (5,), 9.0, 3.0),
             Vias("OUT pin, Metal5 down to Metal3", 3, 5, 9.0, 3.0),
         ])]),
+        Split("VCAS", "", about="the VCAS pin to the Q4 bases", branches=[Branch((None, "VCAS", "mid"), node="q4_base",
+                                                                                  path=cascode_base(2.0, 12.5))]),
+    ],
+    "lna_bias": [
+        # Positions in um along the tracks, from the puts lines of lna_bias.tcl in its log
+        Split("VCAS1", "", about="divider, clamps and CCAS1 to the lna_stage1 pin", branches=[
+            Branch(("clamp1", "clamp1", "VCAS1"), node="vcas1_clamps", path=[
+                *column("clamp emitters", 0.4, 36.1, each=True),
+                Taps("VCAS1 track, Metal3, clamps to the cut array", (3,), 0.6,
+                     (16.15, 91.85, 149.55, 197.25, 243.95, 266.15, 310.35, 343.05), 8.0),
+                *VCAS1_ROUTE,
+            ]),
+            Branch(("VDD", "VCAS1"), model="rppd", node="vcas1_top", path=[
+                *column("RTOP1", 0.5, 91.7),
+                Bar("VCAS1 track, Metal3, RTOP1 to the cut array", (3,), 0.6, 99.7),
+                *VCAS1_ROUTE,
+            ]),
+            Branch(("VCAS1", "div1a"), model="rppd", node="vcas1_mid", path=[
+                Vias("RMID1 top, Metal1 up to Metal2", 1, 2, 2.0, 0.5),
+                *column("RMID1", 0.5, 84.25),
+                Bar("VCAS1 track, Metal3, RMID1 to the cut array", (3,), 0.6, 102.9),
+                *VCAS1_ROUTE,
+            ]),
+            Branch(("VCAS1", "VSS"), model="cap_cmim", node="vcas1_cap", path=[
+                *column("CCAS1 top plate", 0.5, 34.9),
+                Bar("VCAS1 track, Metal3, CCAS1 to the cut array", (3,), 0.6, 87.75),
+                *VCAS1_ROUTE,
+            ]),
+        ]),
+        Split("VCAS2", "", about="divider, clamps and CCAS2 to the lna_stage2 pin", branches=[
+            Branch(("clamp2", "clamp2", "VCAS2"), node="vcas2_clamps", path=[
+                *column("clamp emitters", 0.4, 36.1, each=True),
+                Taps("VCAS2 track, Metal3, clamps to the cut array", (3,), 0.6,
+                     (406.25, 418.45, 427.65, 436.85), 409.6),
+                *VCAS2_ROUTE,
+            ]),
+            Branch(("VDD", "VCAS2"), model="rppd", node="vcas2_top", path=[
+                *column("RTOP2", 0.5, 93.0),
+                *VCAS2_ROUTE,
+            ]),
+            Branch(("VCAS2", "div2a"), model="rppd", node="vcas2_mid", path=[
+                Vias("RMID2 top, Metal1 up to Metal2", 1, 2, 1.0, 0.5),
+                *column("RMID2", 0.5, 85.55),
+                *VCAS2_ROUTE,
+            ]),
+            Branch(("VCAS2", "VSS"), model="cap_cmim", node="vcas2_cap", path=[
+                *column("CCAS2 top plate", 0.5, 34.9),
+                Bar("VCAS2 track, Metal3, CCAS2 to the cut array", (3,), 0.6, 44.0),
+                *VCAS2_ROUTE,
+            ]),
+        ]),
     ],
     "lna_esd": [
         Split("PAD", "", about="ESD diodes to the pad bar", branches=[
@@ -396,12 +513,14 @@ def table(cell, rows):
                 lines.append(f"     - {VIA[piece.low]:g} ohm/cut")
             else:
                 rsh, _ = sheet(piece.levels)
-                squares = piece.squares_for(count) if isinstance(piece, Spine) else piece.squares()
+                squares = piece.squares_for(count) if isinstance(piece, (Spine, Taps)) else piece.squares()
                 length = getattr(piece, "length", None)
                 if isinstance(piece, Tapped):
                     length = piece.tapped_length + piece.plain_length
                 if isinstance(piece, Spine):
                     length = (count - 1) * PITCH + piece.feed_gap
+                if isinstance(piece, Taps):
+                    length = max(piece.positions + (piece.feed,)) - min(piece.positions + (piece.feed,))
                 width = piece.wide if isinstance(piece, Spread) else piece.width
                 lines.append(f"     - {levels_name(piece.levels)}")
                 lines.append(f"     - {width:.3g}")

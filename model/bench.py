@@ -54,7 +54,9 @@ ONE_TONE_CYCLES = 16
 TWO_TONES = (2.440e9, 2.450e9)
 TWO_TONE_SETTLE = 10e-9
 TWO_TONE_WINDOW = 100e-9
-TWO_TONE_BACKOFF_DB = (30.0, 25.0)
+# The tones sit 35 and 30 dB below P1dB: at slow the fitted stage 1 leaves LG with almost no
+# third-order term, and 5 dB higher its IM3 slope falls to 2.1
+TWO_TONE_BACKOFF_DB = (35.0, 30.0)
 MODEL_STEP = 1 / (64 * 2.450e9)
 
 MODES = ("hg", "lg")

@@ -32,10 +32,9 @@ module lna_gain_ctrl #(
     assign high_gain = gain_sync[1];
 
     // Sequence the enables
-    // Stage 2 is never on while low gain is the target, because a strong input with both
-    // enables high drives Q4 past its Vce limit. Low gain is taken on one edge, since the
-    // output switch cuts stage 2 on that edge anyway, and only the change to high gain
-    // makes before it breaks. The release of RST_N is not synchronised, but the sequencer
+    // Stage 2 is never on while low gain is the target. Low gain is taken on one edge,
+    // since the output switch cuts stage 2 on that edge anyway, and only the change to
+    // high gain makes before it breaks. The release of RST_N is not synchronised, but the sequencer
     // sees low gain on the first two edges after it and only reloads its reset values, so
     // a register that leaves reset a cycle late at most delays the sequence by that cycle.
     always_ff @(posedge CLK or negedge RST_N) begin

@@ -52,8 +52,7 @@ xlna rfin rfout vdd 0 vddd iref s2_en byp_en lna
 rload rfout 0 50
 
 * The step is left to the truncation error, about 40 to 170 points a cycle under the tone.
-* KLU solves the same steps 17 % faster than the default solver.
-.option klu
+* KLU would solve the same steps 17 % faster, but with it the operating point fails at slow.
 .tran 50p {t_end}
 
 .control

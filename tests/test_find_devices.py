@@ -138,6 +138,7 @@ def test_wiring_split_is_found(tmp_path):
     result, out = run(tmp_path, "lna_stage1", "xs1", "mid", "base", "E", "ic", "ic1_sum",
                       "--count", "5", text=None)
     assert result.returncode == 0, result.stderr
-    result, out = run(tmp_path, "lna_stage1", "xs1", "q2_collector", "VCAS", "mid", "ic", "ic2_sum",
+    # Q2's collector and base are both split, so its devices sit on the nodes of the splits
+    result, out = run(tmp_path, "lna_stage1", "xs1", "q2_collector", "q2_base", "mid", "ic", "ic2_sum",
                       "--count", "3", text=None)
     assert result.returncode == 0, result.stderr

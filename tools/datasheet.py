@@ -818,15 +818,15 @@ def section_gain_control():
         "| State | S2_EN | BYP_EN | Stage 2 | Output switch MS2 | Attenuator path and tank pull |",
         "|---|---|---|---|---|---|",
         "| HG | 1 | 0 | on | closed | off, shunts on |",
-        "| LG, and in reset | 0 | 1 | Q3 off | open | on |",
-        "| changing from LG to HG | 1 | 1 | settling | open | on |",
+        "| LG, and in reset | 0 | 1 | Q3 off | open, stage 2 terminated | on |",
+        "| changing from LG to HG | 1 | 1 | settling | open, stage 2 terminated | on |",
         "",
         f"lna_gain_ctrl runs from the {number(CLOCK_HZ / 1e6)} MHz CLK. GAIN passes a two-flop "
         "synchroniser, so a change starts on the third rising CLK edge after GAIN moves "
-        f"({duration(2)} to {duration(3)}). Stage 2 is never on while LG is the target, because "
-        "a strong input with both enables high drives Q4, stage 2's cascode device, beyond the "
-        "1.5 V Vce limit. The change to LG therefore takes one edge, and only the change to HG is "
-        "make before break:", "",
+        f"({duration(2)} to {duration(3)}). Stage 2 is never on while LG is the target, so the "
+        "change to LG takes one edge, and only the change to HG is make before break. While both "
+        "enables are high, MS2 is open and MTERM terminates stage 2's output with about 100 ohm, so "
+        "stage 2 swings no more than in HG:", "",
         "| Change | First edge | Then | Both enables high |",
         "|---|---|---|---|",
         "| HG to LG | BYP_EN rises and S2_EN falls | on the same edge | never |",

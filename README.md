@@ -9,15 +9,16 @@ Its main figure is the noise figure with the ESD network in place.
 
 The core (both cascodes, the DC block, the bias and the ESD array) is drawn in Magic and
 extracted. The extraction gives no resistance to a wire on an npn13G2 net, so layout/wiring.py
-splits every RF net on an npn13G2 at its drawn wiring and inserts the resistance computed from
-the drawn widths and lengths, and every row of signoff/lna.toml is signed off on those
-netlists. The
-attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
+splits every RF net and cascode base on an npn13G2 at its drawn wiring and inserts the
+resistance computed from the drawn widths and lengths, and every row of signoff/lna.toml is
+signed off on those netlists. The attenuator, the gain driver and the rail clamp are still simulated from their schematics. In LG
 an output switch in lna_atten disconnects stage 2 and an AC-coupled pull de-Qs the stage-1 tank,
-so LG takes inputs up to -5 dBm and draws less than HG. Diode clamps from VDD hold the cascode
-bases (VCAS1 always, VCAS2 while stage 2 runs) when a blocker saturates the cascodes, so HG
-holds -5 dBm as well until the controller has changed to LG. The gain controller lna_gain_ctrl (SystemVerilog) sequences the two
-modes and never turns stage 2 on while LG is the target. It runs in the loop of the power-up
+so LG takes inputs up to -5 dBm and draws less than HG. Stiff cascode dividers and diode clamps
+from VDD hold the cascode bases (VCAS1 always, VCAS2 while stage 2 runs) when a blocker
+saturates the cascodes, and a switched termination loads stage 2 while its output switch is
+open, so HG holds every level up to -5 dBm, and so does the amplifier through each gain change,
+until the controller has changed to LG. The gain controller lna_gain_ctrl (SystemVerilog)
+sequences the two modes and never turns stage 2 on while LG is the target. It runs in the loop of the power-up
 bench through ngspice's d_cosim. Strong inputs are checked from the operating point of each
 state by short held-tone benches.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
@@ -39,13 +40,14 @@ RFIN --+--[Lb 9.8 nH]---lna_stage1--+--lna_stage2--[MS2]--+-- RFOUT   12 mm hv N
        |                 cascode      |   cascode         |               VSS
     lna_esd              0.73 pF DC   +--switched rsil pi-+
   2 + 2 stacked           block       |   LG
-  diodes, 6 x Nx=10         |       tank pull    lna_atten holds MS2, the pi, the tank
-                        [Le 0.38 nH]  (LG, AC)  pull and the 8 pF output coupling
+  diodes, 6 x Nx=10         |       tank pull    lna_atten holds MS2, the stage-2
+                        [Le 0.38 nH]  (LG, AC)  termination MTERM, the pi, the tank
+                          |                     pull and the 8 pF output coupling
                           |                                  ^ BYP_ON, BYP_ONB
                          VSS             lna_gain_drv <-- S2_EN, BYP_EN (1.2 V)
                                                | S2_ON
-IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off; diode clamps
-                      from VDD hold VCAS1, and VCAS2 while stage 2 runs)
+IREF --> lna_bias --> VB1, VB2, VCAS1, VCAS2 (S2_ON low turns Q3 off; stiff dividers,
+                      and diode clamps from VDD on VCAS1, and on VCAS2 while stage 2 runs)
 ```
 
 The coils are lumped models (design/lna_coil.spice): L with a fixed series R for Q = 10 at
@@ -210,16 +212,20 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -5 dBm in
-both modes. In HG that level is held until the controller has changed to LG: the controller
-needs 2 to 3 edges of its clock (125 to 190 ns) plus the time of the detector that drives GAIN,
-and `make blocker` holds -5 dBm in HG for 400 ns at every corner. Under a blocker the cascodes
-saturate in the troughs of the swing and their bases draw milliamperes, which the cascode
-dividers cannot source. Diode clamps from VDD (eight npn13G2 on VCAS1 through 10 ohm, four on
-VCAS2 through a PMOS that is on only with stage 2) hold the bases within about 0.25 V of their
-settled values. In LG an AC-coupled pull in lna_atten de-Qs the stage-1 tank, so Q2 and stage 2
-see less swing, without drawing current from VDD. The level is set by Q2 of stage 1, which peaks
-about 2 ns after a strong input stops while the rectified base bias recovers, and by the ESD
-up diodes, which hold the supply plus the pad's negative peak between them.
+both modes, every level below it included, and through each change of mode. In HG that level
+is held until the controller has changed to LG: the controller needs 2 to 3 edges of its clock
+(125 to 190 ns) plus the time of the detector that drives GAIN, and `make blocker` holds -5 dBm
+in HG for 400 ns at every corner. Under a blocker the cascodes saturate in the troughs of the
+swing and their bases draw milliamperes. The cascode dividers are stiff (about 0.6 kohm on
+VCAS1 and 1.2 kohm on VCAS2), so that VCAS1 holds where the clamp does not yet conduct and VCAS2
+recovers within a few nanoseconds when the change to LG cuts stage 2, and diode clamps from VDD
+(eight npn13G2 on VCAS1 through 10 ohm, four on VCAS2 through a PMOS that is on only with
+stage 2) hold the bases under the largest input. While BYP_EN is high, MS2 is open and MTERM in
+lna_atten terminates stage 2's output with about 100 ohm, so with both enables high stage 2
+swings no more than in HG. In LG an AC-coupled pull in lna_atten de-Qs the stage-1 tank, so Q2 and stage 2
+see less swing, without drawing current from VDD. The level is set by the ESD up diodes,
+which hold the supply plus the pad's negative peak between them, and at cold by Q4 through the
+change to LG, while VCAS2 recovers from the blocker.
 
 The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logic:
 
@@ -232,8 +238,7 @@ The gain controller rtl/lna_gain_ctrl.sv drives S2_EN and BYP_EN from 1.2 V logi
 | READY | out | 1 while the requested gain is in force |
 
 GAIN passes a two-flop synchroniser. To LG, BYP_EN rises and S2_EN falls on the same clock
-edge, because a strong input with both enables high drives Q4 above 1.5 V and the output switch
-MS2 cuts stage 2 on that edge anyway. To HG, S2_EN rises first and BYP_EN falls 48 cycles
+edge, because the output switch MS2 cuts stage 2 on that edge anyway. To HG, S2_EN rises first and BYP_EN falls 48 cycles
 (3.0 us) later, because stage 2 takes 1.6 us to turn on at the cold corner. A request for LG
 during that count drops S2_EN at once. Reset holds LG (S2_EN low, BYP_EN high, READY high), and
 the synchroniser reads LG while RST_N is low. After the release the controller stays in LG with
@@ -332,17 +337,16 @@ at 16 MHz, and drives the amplifier's enables through sg13g2_buf_1 cells on VDDD
 released 1 us after IREF is up, and GAIN goes from HG to LG and back. The strong-input bench
 (tb/strong.sp) starts from the operating point of one state with VDD at 2.625 V, ramps a
 2.44 GHz tone in over 4 ns, holds each state 60 ns, stops the tone at once on a whole cycle and
-follows the recovery for 150 ns. Its five cases in CI are HG at -5 dBm (a blocker before the
-controller reacts), HG at -20 dBm through the change to LG, LG at -5 dBm (the state that a reset
-holds), both enables high at -15 dBm through the fall of BYP_EN, and LG at -15 dBm through the
-rise of S2_EN. A sixth case, run by `make blocker`, holds -5 dBm in HG for 400 ns. The enables
+follows the recovery for 150 ns. Its cases in CI are HG at -5 and -10 dBm (a blocker before the
+controller reacts), HG at -5 and -20 dBm through the change to LG, LG at -5 dBm (the state that a
+reset holds), both enables high at -5 and -15 dBm through the fall of BYP_EN, and LG at -15 dBm
+through the rise of S2_EN. A sixth case, run by `make blocker`, holds -5 dBm in HG for 400 ns. The enables
 come through sg13g2_buf_1 cells with the edges that lna_gain_ctrl gives them. The hold is three
 and a half times the 2 % settling of the stage-1 bias under -5 dBm at fast, reads up to 6 mV
 below a long hold in LG (design notes, section "Strong inputs"), and read the same peak as the
 400 ns hold in HG at tt and fast (section "Blockers in every state"). The cascode bench loads
 VCAS1 and VCAS2 with 1 mA with IREF at 50 uA and S2_ON high, a point on the clamps' curve that
-the dividers alone cannot reach. Under -5 dBm the VCAS1 clamp carries a few milliamperes (about
-3.6 mA at cold, from the drop across its 10 ohm).
+the dividers alone cannot reach.
 
 ## Planted faults
 
