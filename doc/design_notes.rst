@@ -873,7 +873,10 @@ Q2 past 1.5 V in HG between -11 and -8 dBm at cold
   that shift was not traced. In HG -3 dBm now holds at every corner (1.467 V at slow to 1.476 V
   at fast, on QUP2), where before it failed at fast on Q1 (1.574 V), and -1 dBm holds at tt and
   slow (1.496 and 1.492 V) but not at fast (1.505 V) or cold (1.502 V), on the ESD up diodes.
-  With the stiffer VCAS1 the VCAS1 clamp lifts VCAS1 less at 105 C, so the
+  ``make blocker`` (20:15 UTC, this design) held -5 dBm in HG for 400 ns and read 1.447 V at tt,
+  1.446 V at slow, 1.452 V at fast and 1.452 V at cold, each on QUP2, with the stage-1 mid node
+  drifting under 0.12 mV over the last 40 ns; the runs took 12 to 17 minutes while other
+  simulations shared the cores. With the stiffer VCAS1 the VCAS1 clamp lifts VCAS1 less at 105 C, so the
   powerup bench reads Q1 at 1.446 V at slow when IREF arrives (1.489 V before).
 
 Cascode-base wiring was not counted

@@ -277,7 +277,7 @@ make check                    # the tests, then signoff run on signoff/lna.toml 
 | `make linearity` | two-tone and compression sweeps of the fitted model in both modes at every corner, into doc/linearity.rst |
 | `make twotone` | two-tone run of the whole amplifier on transistors at tt in both modes, outside CI |
 | `make mode [CORNER=...]` | output dip of each gain change with the controller in the loop, at every corner or one, into doc/mode_change.csv; outside CI |
-| `make blocker [CORNER=...]` | the strong-input bench holding -5 dBm in HG for 400 ns, at every corner or one, into build/signoff/lna.blocker; outside CI, 22 to 31 min a run |
+| `make blocker [CORNER=...]` | the strong-input bench holding -5 dBm in HG for 400 ns, at every corner or one, into build/signoff/lna.blocker; outside CI, 12 to 17 min a run |
 | `make logic` | the controller's self-checking testbench in Icarus |
 | `make flow` | the controller through the kit's stock OpenROAD flow, in build/flow |
 | `make rtl` | the controller compiled for Icarus, which the powerup and mode benches load |
@@ -321,7 +321,7 @@ their currents.
 | flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 112 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
 | twotone, mode | records outside CI (`make twotone`, `make mode`), judged by no row | 12 min; 10 to 26 min a run |
-| strong, case 6 | -5 dBm held 400 ns in HG, outside CI (`make blocker`) | 22 to 31 min a run |
+| strong, case 6 | -5 dBm held 400 ns in HG, outside CI (`make blocker`) | 12 to 17 min a run |
 
 Times are wall-clock times of one run at tt in the CI run named under Results, taken from its
 run folders, while seven other runs shared the 8 cores. Each of the rf deck's five operating
