@@ -532,8 +532,9 @@ at the four corners, and the low-gain case also runs five mismatch samples.
      - 1.391 V
 
 Over five mismatch samples at tt the LG case reads 1.447 to 1.453 V. The figures are from
-FIGURE_RUN, on the extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp
-from their schematics. QUP2, the up-stack diode next to VDD, sets most figures at -5 dBm, about
+the CI run of .ci/run on a clean clone of commit 273552b (2026-12-22, started 20:58 UTC), on
+the extracted leaves with their wiring and lna_atten, lna_gain_drv and lna_clamp from their
+schematics. QUP2, the up-stack diode next to VDD, sets most figures at -5 dBm, about
 5 ns into the tone. Q4 sets the change to LG at cold, where VCAS2 recovers from the blocker
 while stage 2's collector rises to VDD, and Q3 the rise of S2_EN at slow, where the VCAS2 clamp,
 switched on with stage 2, lifts VCAS2 at 105 C. The figures of the design before the stiff
@@ -541,6 +542,12 @@ cascode dividers, the stage-2 termination and the counted cascode-base wiring ar
 of commit e21393c.
 
 Sign-off time
+  The CI run of 273552b took 18 min 37 s on 8 cores with nothing else running, with the spec
+  check at 864 s, the planted faults at 200 s and the 37 strong-input runs at 5280 s of one
+  thread each, without KLU. Its strong-input runs took 72 to 259 s at tt, against 149 to 332 s
+  in the run of 94f073c with KLU; the cases and the circuit differ too, and the cause of the
+  difference was not traced.
+
   The CI run of 94f073c took 27 min 20 s on 8 cores with nothing else running, with the spec
   check at 1211 s, the planted faults at 334 s and the 25 strong-input runs at 5890 s of one
   thread each. The one before it, at cd4432b without KLU in the strong deck and with the ac run
@@ -901,6 +908,13 @@ Strong-input decks no longer use KLU
   got those through, but with the cascode bases split it failed again in every slow case. The
   default solver found every operating point of the 37 runs of the bench (hand .op of each run's
   deck), so tb/strong.sp dropped KLU and its runs take about 17 % longer.
+
+Planted fault bias_clamp2_gate could not run
+  The first CI run of this design failed the faults check: lna_bias is now simulated from its
+  split extraction, and the fault's build (make netlists layout) left the wiring netlist of the
+  unpatched layout, which signoff then refused as not an extraction of the patched cell. The
+  fault now builds with make netlists layout wiring, and vcas2_loaded catches it (-0.97 to
+  -0.59 V).
 
 Model two-tone slope at slow after the stiff dividers
   The model bench at slow stopped with "intermodulation slope 2.08 is not near 3". The fitted

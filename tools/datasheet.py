@@ -774,7 +774,7 @@ def section_largest_input(run, corners, specs):
         f"sign-off rows hold it {number(times['hold_state'])} ns, and `make blocker` holds it "
         f"{number(times['hold_reaction'])} ns at every corner, more than twice the controller's "
         "reaction of 2 to 3 clock edges at 16 MHz (125 to 190 ns) plus the detector's own time "
-        "(figures in the design notes, section \"Blockers in every state\"). Keep your input at or "
+        "(figures in the design notes, section \"Blockers through the mode changes\"). Keep your input at or "
         "below -5 dBm in both modes, because larger inputs are not covered by any run, and answer a "
         "blocker that appears in high gain with a change to low gain within that time. Both modes "
         "are compressed well before these levels:", "",

@@ -24,9 +24,9 @@ state by short held-tone benches.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
 records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
 `make datasheet` in the clone of the CI run named under Results, from its build/signoff
-folders, with the plot script of the commit that follows it (for the rf deck without its ac
-run), which the datasheet's first line records as local changes. The layout picture was drawn
-from the same layout.
+folders, with the datasheet generator and the pending list of the commit that follows it, which
+the datasheet's first line records as local changes. The layout picture was drawn from the same
+layout.
 
 ## Block diagram
 
@@ -61,9 +61,9 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit 94f073c (2026-12-21, started 23:43 UTC), with lna_esd, lna_stage1,
-lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three split at
-their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
+clean clone of commit 273552b (2026-12-22, started 20:58 UTC), with lna_esd, lna_stage1,
+lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three and the
+cascode bases split at their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
 corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
 2.375 V, -40 C). Mismatch rows are fixed-seed samples at tt. The core row is from
 `signoff run signoff/lna_core.toml` in the same CI run, with the whole core extracted flat
@@ -72,31 +72,31 @@ corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and c
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | HG S21 at 2.44 GHz | >= 14 dB | 19.7 dB | 17.1 dB | slow |
-| HG NF with ESD, 290 K | <= 4.5 dB | 2.22 dB | 3.14 dB | slow |
-| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -23.7 dB | -13.1 dB | slow |
-| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -25.3 dB | -12.9 dB | fast |
-| Gain step HG - LG | 14 to 20 dB | 17.4 dB | 17.4 / 18.2 dB | fast / cold |
-| HG K, 0.1 to 20 GHz | > 1 | 97 | 89 | fast |
-| HG mu, 0.1 to 20 GHz | > 1 | 1.031 | 1.022 | fast |
-| LG K, 0.1 to 20 GHz | > 1 | 615 | 615 | tt |
-| LG mu, 0.1 to 20 GHz | > 1 | 1.103 | 1.064 | fast |
+| HG NF with ESD, 290 K | <= 4.5 dB | 2.25 dB | 3.18 dB | slow |
+| HG S11, 2.400 to 2.4835 GHz | <= -10 dB | -23.8 dB | -12.9 dB | slow |
+| LG S11, 2.400 to 2.4835 GHz | <= -10 dB | -25.5 dB | -12.8 dB | fast |
+| Gain step HG - LG | 14 to 20 dB | 17.4 dB | 17.4 / 18.1 dB | fast / cold |
+| HG K, 0.1 to 20 GHz | > 1 | 101 | 94 | fast |
+| HG mu, 0.1 to 20 GHz | > 1 | 1.035 | 1.026 | fast |
+| LG K, 0.1 to 20 GHz | > 1 | 607 | 607 | tt |
+| LG mu, 0.1 to 20 GHz | > 1 | 1.123 | 1.079 | fast |
 | Pad peak, 0.5 A PS pulse (compact-model estimate) | <= 4.5 V | 3.84 V | 4.10 V | slow |
 | Pad peak, 0.5 A ND pulse (compact-model estimate) | <= 4.5 V | 3.70 V | 3.94 V | cold |
-| Stage-1 base current, PS pulse | <= 2 mA | 1.02 mA | 1.17 mA | cold |
+| Stage-1 base current, PS pulse | <= 2 mA | 1.04 mA | 1.20 mA | slow |
 | Stage-1 base current, ND pulse | <= 2 mA | 0.33 mA | 0.38 mA | cold |
-| Supply power, HG | <= 20 mW at tt | 18.1 mW | | |
-| Largest npn13G2 abs(Vce) at 2.625 V, power-up, late IREF and mode changes, no input | <= 1.5 V | 1.377 V | 1.489 V | slow (Q1) |
+| Supply power, HG | <= 20 mW at tt | 19.1 mW | | |
+| Largest npn13G2 abs(Vce) at 2.625 V, power-up, late IREF and mode changes, no input | <= 1.5 V | 1.377 V | 1.446 V | slow (Q1) |
 | Clamp current on a 10 us supply ramp | <= 10 uA | 5.4 uA | 6.6 uA | cold |
 | HG S21 over mismatch (10 samples, tt) | >= 14 dB | | 19.4 dB | sample 5 |
-| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 17.3 / 18.0 dB | samples 5 / 10 |
+| Gain step over mismatch (10 samples, tt) | 14 to 20 dB | | 17.0 / 17.9 dB | samples 1 / 4 |
 | abs(Vce) over mismatch, powerup (5 samples, tt, 2.625 V) | <= 1.5 V | | 1.382 V | sample 5 |
-| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.039 dB | 0.039 dB | tt |
+| Model against transistors, HG S21 at 2.44 GHz (model) | <= 1 dB | 0.036 dB | 0.036 dB | tt |
 | Controller testbench failures (Icarus) | 0 | 0 | | |
 | Controller unknown outputs in the reset cases (Icarus) | 0 | 0 | | |
 | Controller flow: routing and DRC violations | 0 | 0 | | |
 | Controller flow: setup slack, slow library, 5 % derate | >= 0 ns | 49.08 ns | | |
 | Controller flow: hold slack, fast library, 5 % derate | >= 0 ns | 0.13 ns | | |
-| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 19.6 dB | 16.8 dB | slow |
+| HG S21, whole core extracted flat (tt, slow, fast) | >= 14 dB | 19.5 dB | 16.8 dB | slow |
 
 The base current is the compact model's junction current of Q1, without the current that
 charges its junction capacitances, so the current at the base terminal is higher, most of all in
@@ -109,49 +109,53 @@ cycle (section "Benches"):
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Stage-2 current when BYP_EN falls, controller in the loop | >= 90 % | 99.4 % | 99.2 % | cold |
-| abs(Vce), -5 dBm in HG, a blocker before the controller reacts | <= 1.5 V | 1.449 V | 1.483 V | cold (Q2) |
-| abs(Vce), -20 dBm in HG, then the change to LG | <= 1.5 V | 1.388 V | 1.408 V | cold (Q4) |
-| abs(Vce), -5 dBm in LG (also a reset) | <= 1.5 V | 1.448 V | 1.485 V | cold (Q2) |
-| abs(Vce), -15 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.421 V | 1.441 V | cold (Q4) |
-| abs(Vce), -15 dBm in LG, then S2_EN rises | <= 1.5 V | 1.390 V | 1.489 V | slow (Q3) |
-| abs(Vce), -5 dBm in LG over mismatch (5 samples, tt) | <= 1.5 V | | 1.455 V | sample 5 |
-| VCAS1 with 1 mA drawn, HG | >= 1.7 V | 1.815 V | 1.748 V | cold |
-| VCAS2 with 1 mA drawn, HG | >= 1.55 V | 1.674 V | 1.595 V | cold |
+| abs(Vce), -5 dBm in HG, a blocker before the controller reacts | <= 1.5 V | 1.447 V | 1.452 V | fast, cold (QUP2) |
+| abs(Vce), -10 dBm in HG | <= 1.5 V | 1.410 V | 1.413 V | cold (QUP2) |
+| abs(Vce), -5 dBm in HG, then the change to LG | <= 1.5 V | 1.447 V | 1.453 V | cold (Q4) |
+| abs(Vce), -20 dBm in HG, then the change to LG | <= 1.5 V | 1.379 V | 1.380 V | cold (QUP2) |
+| abs(Vce), -5 dBm in LG (also a reset) | <= 1.5 V | 1.447 V | 1.453 V | fast (QUP2) |
+| abs(Vce), -5 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.447 V | 1.453 V | fast (QUP2) |
+| abs(Vce), -15 dBm with both enables high, then BYP_EN falls | <= 1.5 V | 1.390 V | 1.392 V | fast (QUP2) |
+| abs(Vce), -15 dBm in LG, then S2_EN rises | <= 1.5 V | 1.390 V | 1.449 V | slow (Q3) |
+| abs(Vce), -5 dBm in LG over mismatch (5 samples, tt) | <= 1.5 V | | 1.453 V | sample 5 |
+| VCAS1 with 1 mA drawn, HG | >= 1.7 V | 1.808 V | 1.751 V | cold |
+| VCAS2 with 1 mA drawn, HG | >= 1.55 V | 1.690 V | 1.623 V | cold |
 
 Each mode's VDD current at 2.625 V, records of the same run (settled from the powerup bench,
 under the largest input from the strong-input bench):
 
 | Mode | Settled, tt | Settled, corners | Largest input | Under it, tt | Under it, corners |
 |---|---|---|---|---|---|
-| HG | 7.29 mA | 7.17 to 7.52 mA | -5 dBm | 19.5 mA | 12.9 to 25.7 mA |
-| LG | 4.30 mA | 4.20 to 4.49 mA | -5 dBm | 10.5 mA | 7.0 to 16.2 mA |
+| HG | 7.73 mA | 7.57 to 7.95 mA | -5 dBm | 19.7 mA | 13.3 to 26.7 mA |
+| LG | 4.74 mA | 4.57 to 4.90 mA | -5 dBm | 10.7 mA | 7.3 to 16.2 mA |
 
 LG draws about 3 mA less than HG at every corner, because stage 2 is off and the tank pull is
 AC-coupled, so it draws no DC. Under a blocker both modes draw more, because Q1 rectifies the
 tone and the cascode clamps source the saturated cascodes' base current.
 
-The largest abs(Vce) under a strong input is on Q2 of stage 1 just after the stop at cold, in
-both modes (1.483 V in HG and 1.485 V in LG at -5 dBm), and on Q3 at slow while stage 2 wakes
-with -15 dBm present (1.489 V). With no input the powerup bench reads 1.489 V on Q1 at slow when
-IREF arrives, because the VCAS1 clamp holds VCAS1 near 2.0 V at 105 C (design notes, section
-"Blockers in every state"). Stretch rows and records from the model in the same run: HG IIP3 is
--17.6 dBm at tt and -18.7 dBm worst (cold), which meets the -20 dBm stretch row at every corner.
-LG IIP3 is -3.4 dBm at tt and -6.0 dBm worst (fast), which meets the -8 dBm stretch row. The
-input 1 dB compression point is -26.7 dBm in HG and -10.2 dBm in LG at tt (-27.8 dBm in HG at
-cold and -12.3 dBm in LG at slow, the worst). LG compresses well below its largest input, so
+The largest abs(Vce) under a strong input is on QUP2, the up-stack ESD diode next to VDD, in
+most cases at -5 dBm, on Q4 at cold through the change to LG (1.453 V), and on Q3 at slow while
+stage 2 wakes with -15 dBm present (1.449 V). With no input the powerup bench reads 1.446 V on
+Q1 at slow when IREF arrives, because the VCAS1 clamp lifts VCAS1 at 105 C (design notes,
+section "Blockers in every state"). Stretch rows and records from the model in the same run: HG IIP3 is
+-17.8 dBm at tt and -18.7 dBm worst (cold), which meets the -20 dBm stretch row at every corner.
+LG IIP3 is -3.9 dBm at tt and -7.1 dBm worst (fast), which meets the -8 dBm stretch row. The
+input 1 dB compression point is -26.7 dBm in HG and -10.7 dBm in LG at tt (-27.8 dBm in HG at
+cold and -12.6 dBm in LG at slow, the worst). At slow the fitted stage 1 leaves LG with almost no
+third-order term, so the model's LG IIP3 there (4.9 dBm) is not a useful figure. LG compresses well below its largest input, so
 the -5 dBm level is the level at which every npn13G2 stays within 1.5 V, not a linear range.
 
-Records from the same run, at tt unless a corner is named: LG S21 2.27 dB (-0.54 dB at slow to
-3.51 dB at fast), LG NF 3.24 dB (4.77 dB at slow), ESD capacitance at the pad 283 fF (251 to
-320 fF over the corners, with the drawn pads and bars), pad leakage 0.017 nA at 2.625 V and
-105 C, stage-1 reverse Vbe under ND 0.64 V (0.72 V at cold), Ic1 3.92 mA and Ic3 3.02 mA. With
-both enables high (the change to HG) K is at least 329 and mu at least 1.064 over the four
+Records from the same run, at tt unless a corner is named: LG S21 2.32 dB (-0.54 dB at slow to
+3.56 dB at fast), LG NF 3.25 dB (4.78 dB at slow), ESD capacitance at the pad 283 fF (251 to
+320 fF over the corners, with the drawn pads and bars), pad leakage 0.018 nA at 2.625 V and
+105 C, stage-1 reverse Vbe under ND 0.63 V (0.72 V at cold), Ic1 3.95 mA and Ic3 3.02 mA. With
+both enables high (the change to HG) K is at least 180 and mu at least 1.074 over the four
 corners, because the output switch is open while BYP_EN is high. lna_core is 907 um by 307 um
 (278,450 um2).
 
 The least mu of each mode lies near 0.1 GHz, where the output coupling capacitor makes the
 output look nearly open, so mu is close to 1/abs(S22). The output is passive there, so mu stays
-above 1, but the HG margin is small (1.022 at fast).
+above 1, but the HG margin is small (1.026 at fast).
 
 The pulse figures run the npn13G2 model beyond its stated range: on the flat top of the pulse
 the line drives 0.52 A, which is 8.7 mA per Nx in the six-device diodes. They include the drawn
@@ -165,7 +169,9 @@ and the two design review cases) were run on the extracted leaves with their wir
 the crossings): 81 runs, none failed, no row of the limits file missed. The cascode rows, stated
 at 2.625 V, were run only at each crossing's own supply, where VCAS1 and VCAS2 with 1 mA drawn
 fall below their limits at several crossings. doc/crossings.rst holds the figures. The
-strong-input bench is not run at the crossings.
+strong-input bench is not run at the crossings. The crossings were not rerun on the stiff
+cascode dividers, the stage-2 termination, the 4 pF stage-1 CCAS and the counted cascode-base
+wiring.
 
 The mode-change record (doc/mode_change.csv, `make mode`, 2026-12-21 12:54 UTC, at the commit
 that brought the new controller sequence) runs each change with a -40 dBm tone. A reset in LG
@@ -194,8 +200,8 @@ picture is drawn by tools/plot_layout.py. In the CI run, lna_core, which holds e
 zero DRC errors in the kit's KLayout deck and matches design/lna_core.spice in LVS.
 
 Both stages feed their input devices from the middle of the array on wide stacked metal, with the
-emitters under a Metal3 and Metal4 plate. The drawn resistance of every RF net on an npn13G2 is
-counted in what signoff/lna.toml simulates. The wiring table, the emitter loop and the runs that
+emitters under a Metal3 and Metal4 plate. The drawn resistance of every RF net and cascode base on an
+npn13G2 is counted in what signoff/lna.toml simulates. The wiring table, the emitter loop and the runs that
 measured them are in the section "RF wiring of the drawn leaves" of the design notes.
 
 ## Pins
@@ -306,17 +312,17 @@ their currents.
 
 | Bench | Prints | Run time at tt |
 |---|---|---|
-| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 101 s |
-| esd_cap | ESD capacitance and conductance at the pad | 3 s |
-| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 35 and 33 s |
-| power | HG and LG supply power | 77 s |
-| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 52 s |
-| strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 332 s (HG), 149 s (HG to LG), 299 s (LG), 263 s (both to HG), 217 s (LG to both) |
-| cascode | VCAS1 and VCAS2 unloaded and with 1 mA drawn from each in HG, and VCAS2 in LG, on lna_bias alone | 5 s |
+| rf | S21, S11, NF, step, K and mu of both modes, Ic1 and Ic3 | 41 s |
+| esd_cap | ESD capacitance and conductance at the pad | under 1 s |
+| pulse_ps, pulse_nd | pad peak, base current, reverse Vbe, pad slope | 24 and 20 s |
+| power | HG and LG supply power | 48 s |
+| powerup | abs(Vce) of every npn13G2 through the ramp, the late IREF and both modes, with lna_gain_ctrl in the loop and no input; stage-2 current at each fall of BYP_EN; settled VDD current of each mode | 25 s |
+| strong | abs(Vce) of every npn13G2 under a 2.44 GHz tone held from one state's operating point and stopped at once, with the points a cycle, the VDD current under the tone and the drift of stage 1's mid node | 142 s (HG, -5 dBm), 115 s (HG, -10 dBm), 242 s (HG to LG, -5 dBm), 72 s (HG to LG, -20 dBm), 103 s (LG), 259 s (both to HG, -5 dBm), 100 s (both to HG, -15 dBm), 97 s (LG to both) |
+| cascode | VCAS1 and VCAS2 unloaded and with 1 mA drawn from each in HG, and VCAS2 in LG, on lna_bias alone | 1 s |
 | clamp_ramp | clamp current on a 10 us ramp | 1 s |
-| leak | pad leakage | 3 s |
+| leak | pad leakage | 2 s |
 | core_rf (signoff/lna_core.toml) | HG S21 and S11 at 2.44 GHz with the whole core extracted flat, probing ports only | 7 s |
-| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 83 s |
+| model (command, model/bench.py) | block benches, fit, model against the transistors' HG S21, model IIP3 and P1dB of both modes | 50 s |
 | logic (command, rtl/run_logic.sh) | failures of the controller's self-checking testbench, unknown outputs in its reset cases | 2 s |
 | flow (command, flow/run.sh) | routing and DRC violations, setup slack (slow library) and hold slack (fast library) with a 5 % derate | 112 s |
 | bias, gain_drv | block checks of lna_bias and lna_gain_drv, judged by no row | |
@@ -356,20 +362,20 @@ corners in the CI run named under Results.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.2 to 6.1 V) |
-| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.1 to -33.8 dB), and model_s21_agreement (52.5 to 57.7 dB) because the model's block benches set S2_ON themselves |
+| clamp_m1 | the clamp NMOS multiplier typed as m=1 instead of m=12 | pad_peak_ps (5.1 to 6.1 V) |
+| gain_drv_s2_on | lna_gain_drv takes S2_ON from the wrong side of its level shifter, so stage 2 is off in HG | s21_hg (-37.0 to -33.8 dB), and model_s21_agreement (52.4 to 57.6 dB) because the model's block benches set S2_ON themselves |
 | ctrl_break_before_make | on the way to HG the controller drops BYP_EN on the edge on which S2_EN rises | logic_failures (24863) |
 | ctrl_reset_both_on | reset loads both enables high and READY low instead of LG | logic_failures (1052) |
 | core_vb2_via | the via stack that lands VB2 on lna_stage2 left out | LVS of lna_core |
-| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-1.9 to 2.0 dB) |
-| bias_clamp2_gate | the gate of MCLAMP2, the switch of the VCAS2 clamp, on S2_ON instead of S2_OFF in the schematic and the layout, so the clamp is open in HG | vcas2_loaded (-1.72 to -1.34 V) |
+| atten_s2_gate | the gate feed of MS2 in lna_atten labelled BYP_ON instead of BYP_ONB, so stage 2's output switch opens in HG | gain_step (-0.2 to 2.5 dB) |
+| bias_clamp2_gate | the gate of MCLAMP2, the switch of the VCAS2 clamp, on S2_ON instead of S2_OFF in the schematic and the layout, so the clamp is open in HG | vcas2_loaded (-0.97 to -0.59 V) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | design/ | leaf schematics (*.sch), lna_coil.spice, lna_core.spice (the four leaves, also the LVS netlist of the core), lna.spice (the IP, with the drawn bus resistances and wiring) |
-| layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, the KLayout script that makes the kit's devices, and wiring.py, which splits the leaves' RF nets at their drawn wiring |
+| layout/ | Magic Tcl scripts, one for each leaf and one for lna_core, their drawing helpers, the KLayout script that makes the kit's devices, and wiring.py, which splits the leaves' RF nets and cascode bases at their drawn wiring |
 | tb/ | benches (vce.inc is the Vce list that powerup and strong share), the rf post script, the device finder and the crossing runs |
 | rtl/ | lna_gain_ctrl.sv, its self-checking testbench and the script that runs it |
 | flow/ | the controller's OpenROAD-flow-scripts configuration, constraints and run script |
@@ -383,28 +389,29 @@ corners in the CI run named under Results.
 
 Both configurations end in SIGNOFF PASS in the CI run named under Results. Every row of the
 specification is built, and every binding row is met at every corner and over mismatch on the
-extracted leaves with their drawn RF wiring. Every strong-input row of the project's own is met
+extracted leaves with their drawn RF and cascode-base wiring. Every strong-input row of the project's own is met
 at every corner at 2.625 V and over mismatch. The seven planted faults are caught.
 signoff/pending, which `signoff run` prints, holds five rows of the project's own:
 
 | Item | State |
 |---|---|
 | scr_clamp | the SCR-based rail clamp, which the specification leaves to later work; the MOS clamp stands |
-| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed. With the up stack's mid node set from the measured split (the fourth recorded attempt), 0 dBm reads 1.513 V at fast and 1.507 V at cold, because QUP1 and QUP2 hold the supply plus the pad's negative peak between them |
+| lg_largest_input | LG takes -5 dBm, not the 0 dBm aimed. With the up stack's mid node set from the measured split (the fourth recorded attempt), 0 dBm reads 1.521 V at fast and 1.516 V at cold, because QUP1 and QUP2 hold the supply plus the pad's negative peak between them |
 | lg_s21_spread | LG S21 spans 4.1 dB over the corners, not the 1.5 dB aimed. The series switches' on-resistance at slow sets most of it, and the best of three recorded designs (1.28 dB, with wider switches) costs 1.1 dB of HG S21 at slow, below the 17 dB aim |
-| hg_blocker_reaction_row | HG holds -5 dBm for 400 ns at every corner in `make blocker` (1.446 to 1.468 V), but one such run takes 22 to 31 minutes, so the CI row holds 60 ns |
-| hg_blocker_ceiling_row | the highest HG input held is taken from hand runs (-3 dBm holds at tt, not at fast), not from a row |
+| hg_blocker_reaction_row | HG holds -5 dBm for 400 ns at every corner in `make blocker` (1.446 to 1.452 V), but one such run takes 12 to 17 minutes, so the CI row holds 60 ns |
+| hg_blocker_ceiling_row | the highest HG input held is taken from runs outside the rows (-3 dBm holds at every corner, -1 dBm at tt and slow but not at fast and cold, on the ESD up diodes), not from a row |
 
 The project's own aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
 and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
 stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
--20 dBm stretch row at every corner. HG holds LG's largest input (-5 dBm) until the controller
-has changed to LG, and LG draws less than HG at every corner.
+-20 dBm stretch row at every corner. HG holds every level up to LG's largest input (-5 dBm)
+until the controller has changed to LG, the amplifier holds it through each gain change, and LG
+draws less than HG at every corner.
 
-The tightest Vce figures are 1.483 to 1.489 V: Q2 after a -5 dBm stop at cold, Q3 while stage 2
-wakes at slow, and Q1 when IREF arrives at slow with no input. The last reads 1.496 V at the
-crossing fast_hot_low with VDD at 2.625 V (doc/crossings.rst), because the VCAS1 clamp lifts
-VCAS1 at 105 C. Power-down, the SCR clamp and the 2 kV figures are the next step.
+The tightest Vce figures are 1.449 to 1.453 V: QUP2 at -5 dBm at fast and cold, Q4 through the
+change to LG at cold, and Q3 while stage 2 wakes at slow. The crossing runs in doc/crossings.rst
+predate the stiff cascode dividers, and their tightest figure (Q1 at 1.496 V at fast_hot_low
+when IREF arrives) was not rerun. Power-down, the SCR clamp and the 2 kV figures are the next step.
 
 The clamp's trigger inverter trips near VDD/3 rather than VDD/4, because VDD/4 lies at the
 NMOS threshold. The clamp stays off on a 10 us ramp at every corner and stays on for about
@@ -414,8 +421,7 @@ QREF1, the stage-1 reference device in lna_bias, sits beside the third of the ei
 the same orientation, not beside the middle row, so that the replica resistor chain stays
 beside RB (design notes, section "RF wiring of the drawn leaves").
 
-The whole CI run (.ci/run on a clean clone of 94f073c with an empty HOME) took 27 min 20 s on
-8 cores with nothing else running. The checks of signoff/lna.toml took 1211 s (spec) and 334 s
-(planted faults), and the 25 strong-input runs 5890 s of one thread each. The commits after
-94f073c hold the README, the datasheet and plots built from that run, a change to the plot
-script for the rf deck without its ac run, and the design notes.
+The whole CI run (.ci/run on a clean clone of 273552b with an empty HOME) took 18 min 37 s on
+8 cores with nothing else running. The checks of signoff/lna.toml took 864 s (spec) and 200 s
+(planted faults), and the 37 strong-input runs 5280 s of one thread each. The commits after
+273552b hold the README, the datasheet and plots built from that run, and the design notes.
