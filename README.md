@@ -177,10 +177,11 @@ The mode-change record (doc/mode_change.csv, `make mode`, 2026-12-21 12:54 UTC, 
 that brought the new controller sequence) runs each change with a -40 dBm tone. A reset in LG
 shows no dip. Each change shows a notch 0.8 to 2.9 ns long where the paths swap, 4.6 to
 11.8 dB deep from HG to LG and 6.6 to 19.5 dB deep from LG to HG. It predates the cascode
-clamps and the AC-coupled tank pull and was not rerun for them. The linearity records in
-doc/linearity.rst are from `make twotone` (2026-12-21 22:36 UTC) and `make linearity`
-(22:50 UTC) on this circuit. On transistors at tt the 3:1 intercepts are -18.7 and -18.8 dBm in
-HG and -4.7 and -4.6 dBm in LG, so the model lies 1.1 to 1.3 dB above in HG and 1.0 to 2.3 dB
+clamps, the AC-coupled tank pull, the stiff cascode dividers, the stage-2 termination and the
+5 kohm MS2 gate feed, and was not rerun for them. The linearity records in
+doc/linearity.rst are from `make twotone` (2026-12-22 21:27 UTC) and `make linearity`
+(21:32 UTC) on this circuit. On transistors at tt the 3:1 intercepts are -18.7 and -18.9 dBm in
+HG and -4.7 and -4.6 dBm in LG, so the model lies 1.1 to 1.3 dB above in HG and 1.0 to 2.6 dB
 above in LG.
 
 ![S21 and S11 over the corners](doc/lna_sparams.png)
