@@ -323,10 +323,10 @@ T {Cascode dividers} 5300 -90 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 5400 160 0 0 {name=RTOP1 w=2e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5400 0 5400 130 {lab=VDD}
 N 5400 190 5400 320 {lab=VCAS1}
-T {1.8 kohm, about 300 uA: holds VCAS1
-within 0.2 V under Q2's base current
-from -12 to -7 dBm in HG at cold, where
-the clamp barely conducts} 5550 115 0 0 0.2 0.2 {}
+T {1.8 kohm, about 300 uA: a stiff
+divider holds VCAS1 under Q2's base
+current at blockers that the clamp
+barely meets (-12 to -7 dBm at cold)} 5550 115 0 0 0.2 0.2 {}
 N 5400 250 5740 250 {lab=VCAS1}
 N 5740 250 5740 370 {lab=VCAS1}
 C {lab_wire.sym} 5640 250 0 0 {name=l38 lab=VCAS1}
@@ -356,14 +356,15 @@ T {second diode of the
 VCAS1 divider} 5500 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5740 400 0 0 {name=CCAS1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 N 5740 430 5740 1200 {lab=VSS}
-T {4 pF, RF ground at the
-Q2 bases, 16 ohm at
-2.44 GHz} 5840 375 0 0 0.2 0.2 {}
+T {4 pF: about 30 ohm of drawn
+wiring from the Q2 bases, so
+CCAS of lna_stage1 is their
+RF ground} 5840 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6100 160 0 0 {name=RTOP2 w=1e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 6100 0 6100 130 {lab=VDD}
 N 6100 190 6100 320 {lab=VCAS2}
 T {3.6 kohm, about 150 uA: VCAS2
-recovers within a few ns when a
+recovers in about 10 ns when a
 blocker's base current stops at
 the change to LG} 6250 115 0 0 0.2 0.2 {}
 N 6100 250 6440 250 {lab=VCAS2}
@@ -393,8 +394,8 @@ N 6100 740 6100 1200 {lab=VSS}
 T {as QCAS1B} 6200 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6440 400 0 0 {name=CCAS2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 N 6440 430 6440 1200 {lab=VSS}
-T {4 pF, RF ground at
-the Q4 bases} 6540 375 0 0 0.2 0.2 {}
+T {4 pF: CCAS of lna_stage2
+is the Q4 bases' RF ground} 6540 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5840 190 0 0 {name=QCLAMP1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 N 5860 0 5860 20 {lab=VDD}
 C {sg13g2_pr/rsil.sym} 5860 50 0 0 {name=RCLAMP1 w=2e-6 l=3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}

@@ -225,7 +225,7 @@ is held until the controller has changed to LG: the controller needs 2 to 3 edge
 in HG for 400 ns at every corner. Under a blocker the cascodes saturate in the troughs of the
 swing and their bases draw milliamperes. The cascode dividers are stiff (about 0.6 kohm on
 VCAS1 and 1.2 kohm on VCAS2), so that VCAS1 holds where the clamp does not yet conduct and VCAS2
-recovers within a few nanoseconds when the change to LG cuts stage 2, and diode clamps from VDD
+recovers in about 10 ns when the change to LG cuts stage 2, and diode clamps from VDD
 (eight npn13G2 on VCAS1 through 10 ohm, four on VCAS2 through a PMOS that is on only with
 stage 2) hold the bases under the largest input. While BYP_EN is high, MS2 is open and MTERM in
 lna_atten terminates stage 2's output with about 100 ohm, so with both enables high stage 2
