@@ -173,8 +173,8 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl build/layout/devices.gds
 	    for file in $*.gds $*.mag; do rm -f build/layout/$$file; [ ! -f build/layout/kept/$$file ] || cp -p build/layout/kept/$$file build/layout/; done; \
 	    echo "make layout: Magic did not write $*; see build/layout/$*.log (the last good $* is kept)" >&2; exit 1; fi
 
-# Magic's netlist of each drawn leaf with RF nets on npn13G2, then those nets split at their
-# drawn wiring (layout/wiring.py). The leaves' extracted keys in signoff/lna.toml read the result,
+# Magic's netlist of each drawn leaf with RF nets or cascode bases on npn13G2, then those nets
+# split at their drawn wiring (layout/wiring.py). The leaves' extracted keys in signoff/lna.toml read the result,
 # and signoff extract checks that it still matches the schematic.
 WIRED := lna_esd lna_stage1 lna_stage2 lna_bias
 
@@ -184,7 +184,7 @@ build/wiring/%.spice: build/layout/%.gds build/netlist/%.spice layout/wiring.py
 	@mkdir -p build/wiring build/magic
 	signoff extract signoff/lna.toml $* -D esd_wiring= -D stage1_wiring= -D stage2_wiring= -D bias_wiring= --to build/magic
 	@rm -f $@.new $@.kept; [ ! -f $@ ] || cp -p $@ $@.kept
-	@python3 layout/wiring.py $* build/magic/$*.spice $@.new && mv -f $@.new $@ \
+	@python3 layout/wiring.py $* build/magic/$*.spice $@.new --layout-log build/layout/$*.log && mv -f $@.new $@ \
 	  && signoff extract signoff/lna.toml $* --to build/extracted \
 	  || { rm -f $@.new $@; [ ! -f $@.kept ] || mv -f $@.kept $@; echo "make wiring: $* failed; the last good netlist is kept" >&2; exit 1; }
 	@rm -f $@.kept

@@ -531,13 +531,52 @@ def table(cell, rows):
     return "\n".join(lines)
 
 
+# Places that the lna_bias paths above were measured from, as lna_bias.tcl prints them in its
+# Magic log. A redrawn lna_bias that moves one of them stops the split until the paths follow.
+DRAWN_PLACES = {
+    "lna_bias": [
+        "VCAS1 divider at 104.98", "VCAS2 divider at 403.05",
+        "capacitor VCAS1 over VSS at 94.0", "capacitor VCAS2 over VSS at 350.2",
+        "clamp on VCAS1 at 15.0", "clamp on VCAS1 at 90.7", "clamp on VCAS1 at 148.4",
+        "clamp on VCAS1 at 196.1", "clamp on VCAS1 at 242.8", "clamp on VCAS1 at 265.0",
+        "clamp on VCAS1 at 309.2", "clamp on VCAS1 at 341.9", "clamp on VCAS2 at 405.1",
+        "clamp on VCAS2 at 417.3", "clamp on VCAS2 at 426.5", "clamp on VCAS2 at 435.7",
+    ],
+}
+
+
+def check_places(cell, layout_log):
+    """Fail unless the drawing still puts the devices where the paths were measured."""
+    wanted = DRAWN_PLACES.get(cell)
+    if not wanted:
+        return
+    if layout_log is None or not Path(layout_log).is_file():
+        raise SystemExit(f"wiring: {cell}: the layout log {layout_log} is needed to check the drawn places")
+    drawn = []
+    for line in Path(layout_log).read_text().splitlines():
+        head, sep, value = line.rpartition(" at ")
+        if sep and head.startswith(("VCAS", "capacitor VCAS", "clamp on VCAS")):
+            try:
+                drawn.append((head, round(float(value), 2)))
+            except ValueError:
+                raise SystemExit(f"wiring: {cell}: unreadable place in {layout_log}: {line}")
+    expected = sorted((line.rpartition(" at ")[0], round(float(line.rpartition(" at ")[2]), 2)) for line in wanted)
+    if sorted(drawn) != expected:
+        raise SystemExit(f"wiring: {cell}: the drawn places in {layout_log} differ from those the paths were "
+                         f"measured from: {sorted(set(drawn) ^ set(expected))}")
+    log(f"{cell}: {len(drawn)} drawn places match the paths")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="split the RF nets of an extracted leaf at their drawn wiring")
     parser.add_argument("cell", choices=sorted(SPLITS))
     parser.add_argument("extracted", help="Magic's netlist of the cell, as signoff extract writes it")
     parser.add_argument("out")
     parser.add_argument("--table", action="store_true", help="print every piece of each path as RST rows")
+    parser.add_argument("--layout-log", help="Magic's log of the cell, for the cells whose paths name drawn places")
     args = parser.parse_args(argv[1:])
+
+    check_places(args.cell, args.layout_log)
 
     log(f"reading {args.extracted}")
     text, rows = rewrite(Path(args.extracted).read_text(), args.cell)

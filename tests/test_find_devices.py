@@ -142,3 +142,27 @@ def test_wiring_split_is_found(tmp_path):
     result, out = run(tmp_path, "lna_stage1", "xs1", "q2_collector", "q2_base", "mid", "ic", "ic2_sum",
                       "--count", "3", text=None)
     assert result.returncode == 0, result.stderr
+
+
+def test_bias_places_are_checked(tmp_path):
+    print("checking lna_bias's drawn places against those its paths were measured from")
+    sys.path.insert(0, str(WIRING.parent))
+    import wiring
+    places = wiring.DRAWN_PLACES["lna_bias"]
+    good = tmp_path / "good.log"
+    good.write_text("layout lna_bias\n" + "\n".join(reversed(places)) + "\nwrote build/layout/lna_bias.gds\n")
+    wiring.check_places("lna_bias", good)
+    moved = tmp_path / "moved.log"
+    moved.write_text("\n".join(places).replace("clamp on VCAS2 at 435.7", "clamp on VCAS2 at 437.7") + "\n")
+    with pytest.raises(SystemExit, match="differ"):
+        wiring.check_places("lna_bias", moved)
+    short = tmp_path / "short.log"
+    short.write_text("\n".join(places[:-1]) + "\n")
+    with pytest.raises(SystemExit, match="differ"):
+        wiring.check_places("lna_bias", short)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("\n".join(places) + "\nclamp on VCAS1 at here\n")
+    with pytest.raises(SystemExit, match="unreadable"):
+        wiring.check_places("lna_bias", garbled)
+    with pytest.raises(SystemExit, match="needed"):
+        wiring.check_places("lna_bias", tmp_path / "missing.log")

@@ -16,8 +16,8 @@ an output switch in lna_atten disconnects stage 2 and an AC-coupled pull de-Qs t
 so LG takes inputs up to -5 dBm and draws less than HG. Stiff cascode dividers and diode clamps
 from VDD hold the cascode bases (VCAS1 always, VCAS2 while stage 2 runs) when a blocker
 saturates the cascodes, and a switched termination loads stage 2 while its output switch is
-open, so HG holds every level up to -5 dBm, and so does the amplifier through each gain change,
-until the controller has changed to LG. The gain controller lna_gain_ctrl (SystemVerilog)
+open, so HG holds -5 dBm, and the levels below it that were run, and so does the amplifier
+through each gain change, until the controller has changed to LG. The gain controller lna_gain_ctrl (SystemVerilog)
 sequences the two modes and never turns stage 2 on while LG is the target. It runs in the loop of the power-up
 bench through ngspice's d_cosim. Strong inputs are checked from the operating point of each
 state by short held-tone benches.
@@ -219,7 +219,9 @@ measured them are in the section "RF wiring of the drawn leaves" of the design n
 | BYP_EN | in | 1.2 V, attenuator path on (LG) |
 
 HG is S2_EN = 1 and BYP_EN = 0, LG is S2_EN = 0 and BYP_EN = 1. The largest input is -5 dBm in
-both modes, every level below it included, and through each change of mode. In HG that level
+both modes, and through each change of mode. The rows run HG at -5 and -10 dBm at every
+corner, and a ladder of levels from -15 to -5 dBm at cold (design notes, section "Blockers
+through the mode changes") holds at every level; the other corners were not run on a ladder. In HG that level
 is held until the controller has changed to LG: the controller needs 2 to 3 edges of its clock
 (125 to 190 ns) plus the time of the detector that drives GAIN, and `make blocker` holds -5 dBm
 in HG for 400 ns at every corner. Under a blocker the cascodes saturate in the troughs of the
@@ -405,8 +407,8 @@ signoff/pending, which `signoff run` prints, holds five rows of the project's ow
 The project's own aims met on the extracted leaves with the wiring counted: HG NF at most 2.4 dB at tt
 and 3.5 dB at the worst corner, HG S21 at least 17 dB, S11 at most -12 dB in both modes, and the
 stage-1 base current at most 1.6 mA in both pulse polarities. HG IIP3 from the model meets the
--20 dBm stretch row at every corner. HG holds every level up to LG's largest input (-5 dBm)
-until the controller has changed to LG, the amplifier holds it through each gain change, and LG
+-20 dBm stretch row at every corner. HG holds LG's largest input (-5 dBm), and the
+lower levels that were run, until the controller has changed to LG, the amplifier holds it through each gain change, and LG
 draws less than HG at every corner.
 
 The tightest Vce figures are 1.449 to 1.453 V: QUP2 at -5 dBm at fast and cold, Q4 through the
@@ -425,4 +427,7 @@ beside RB (design notes, section "RF wiring of the drawn leaves").
 The whole CI run (.ci/run on a clean clone of 273552b with an empty HOME) took 18 min 37 s on
 8 cores with nothing else running. The checks of signoff/lna.toml took 864 s (spec) and 200 s
 (planted faults), and the 37 strong-input runs 5280 s of one thread each. The commits after
-273552b hold the README, the datasheet and plots built from that run, and the design notes.
+273552b hold the README, the datasheet and plots built from that run, the design notes, the
+linearity records, schematic texts, wording of the datasheet generator and the pending list, and a
+check in layout/wiring.py that lna_bias is still drawn where its paths were measured. A clean
+clone of 27e875f also passed .ci/run with an empty HOME, in 18 min 46 s, with the same figures.
