@@ -64,7 +64,12 @@ next_npn FEED1 FEED1 COLL1
 next_npn HELP1 FEED1 VB1
 next_npn SUP1 SUP1 HELP1
 next_tie ptap VSS
+# The far end of the 20 um HELP1 channel is 19.9 um from the tie before it, at the edge of the
+# 20 um latch-up reach, so a tie under its middle, on its source strap, brings every part within 11 um
+set help1_x [expr {$at + 1.2 + 0.07 + 20.38 / 2 - 0.5}]
 next_mos nmos_w0p3_l20 1 20.38 20 0.3 HELP1 VDD VSS
+place ptap $help1_x 0.3
+rect metal1 [expr {$help1_x + 0.25}] 0.55 [expr {$help1_x + 0.75}] 2.1
 
 # Add the stage-1 cascode divider
 puts "VCAS1 divider at $at"
@@ -100,7 +105,12 @@ next_tie ptap VSS
 next_mos nmos_w2_l0p45 1 0.83 0.45 2 VB2 S2_OFF VSS
 next_mos nmos_w1_l0p45 1 0.83 0.45 1 S2_OFF S2_ON VSS
 next_mos nmos_w1_l0p45 1 0.83 0.45 1 S2_BUF S2_OFF VSS
+# The 20 um HELP2 channel reaches past the 20 um latch-up reach of the ties beside it, so a tie under
+# its middle, on its source strap, brings every part within 11 um
+set help2_x [expr {$at + 1.2 + 0.07 + 20.38 / 2 - 0.5}]
 next_mos nmos_w0p3_l20 1 20.38 20 0.3 HELP2 VDD VSS
+place ptap $help2_x 0.3
+rect metal1 [expr {$help2_x + 0.25}] 0.55 [expr {$help2_x + 0.75}] 2.1
 
 # Add the helper gate filters
 next_resistor rhigh_l67p5 0.5 67.5 IREF HGATE

@@ -116,6 +116,9 @@ lassign $cout cout_cell cout_side
 place $ccas_cell -30 $cap_y
 place $cmid_cell 8 $cap_y
 place $cout_cell 34 $cap_y
+# CCAS and CMID share the VSS plate, so their Metal5 bottom plates are drawn as one: the 0.3 um
+# between the cells is under the 0.6 um that Metal5 keeps beside a plate over 10 um wide
+rect metal5 [expr {-30 + $ccas_side}] [expr {$cap_y - 0.6}] 8 [expr {$cap_y + $cmid_side + 0.6}]
 
 # Wire CIN, IN on top
 rect metal6 -48 [expr {$cap_y - 6}] -45 [expr {$cap_y + 2}]
