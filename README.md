@@ -61,7 +61,7 @@ array size against capacitance, pad peak and NF is in doc/design_notes.rst.
 ## Results
 
 Rows of the specification from `signoff run signoff/lna.toml` in the CI run of .ci/run on a
-clean clone of commit 273552b (2026-12-22, started 20:58 UTC), with lna_esd, lna_stage1,
+clean clone of commit 8cb0907 (2026-12-24, started 04:08 UTC), with lna_esd, lna_stage1,
 lna_stage2 and lna_bias extracted from their layouts, the RF nets of the first three and the
 cascode bases split at their drawn wiring, and lna_atten, lna_gain_drv and lna_clamp from their schematics, at the
 corners tt, slow (ss, wcs, 2.375 V, 105 C), fast (ff, bcs, 2.625 V, -40 C) and cold (ss, wcs,
@@ -142,7 +142,7 @@ section "Blockers in every state"). Stretch rows and records from the model in t
 LG IIP3 is -3.9 dBm at tt and -7.1 dBm worst (fast), which meets the -8 dBm stretch row. The
 input 1 dB compression point is -26.7 dBm in HG and -10.7 dBm in LG at tt (-27.8 dBm in HG at
 cold and -12.6 dBm in LG at slow, the worst). At slow the fitted stage 1 leaves LG with almost no
-third-order term, so the model's LG IIP3 there (4.9 dBm) is not a useful figure. LG compresses well below its largest input, so
+third-order term, so the model's LG IIP3 there (4.7 dBm) is not a useful figure. LG compresses well below its largest input, so
 the -5 dBm level is the level at which every npn13G2 stays within 1.5 V, not a linear range.
 
 Records from the same run, at tt unless a corner is named: LG S21 2.32 dB (-0.54 dB at slow to
@@ -424,10 +424,7 @@ QREF1, the stage-1 reference device in lna_bias, sits beside the third of the ei
 the same orientation, not beside the middle row, so that the replica resistor chain stays
 beside RB (design notes, section "RF wiring of the drawn leaves").
 
-The whole CI run (.ci/run on a clean clone of 273552b with an empty HOME) took 18 min 37 s on
-8 cores with nothing else running. The checks of signoff/lna.toml took 864 s (spec) and 200 s
-(planted faults), and the 37 strong-input runs 5280 s of one thread each. The commits after
-273552b hold the README, the datasheet and plots built from that run, the design notes, the
-linearity records, schematic texts, wording of the datasheet generator and the pending list, and a
-check in layout/wiring.py that lna_bias is still drawn where its paths were measured. A clean
-clone of 27e875f also passed .ci/run with an empty HOME, in 18 min 46 s, with the same figures.
+The whole CI run (.ci/run on a clean clone of 8cb0907 with an empty HOME) took 19 min 17 s on
+8 cores with nothing else running. The checks of signoff/lna.toml took 872 s (spec) and 230 s
+(planted faults), and the 37 strong-input runs 5319 s of one thread each. The commit after
+8cb0907 holds the README, the datasheet and plots built from that run.
