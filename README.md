@@ -24,9 +24,8 @@ state by short held-tone benches.
 A behavioural Verilog-A model, fitted from block benches at each corner, carries the linearity
 records. The datasheet, doc/datasheet.md, and its plots were built by `make plots` and
 `make datasheet` in the clone of the CI run named under Results, from its build/signoff
-folders, with the datasheet generator and the pending list of the commit that follows it, which
-the datasheet's first line records as local changes. The layout picture was drawn from the same
-layout.
+folders, with the datasheet generator and the pending list of that commit, as the datasheet's
+first line records. The layout picture was drawn from the same layout.
 
 ## Block diagram
 
